@@ -1,8 +1,12 @@
 """The primitives, each a function of its sizes that returns a cell and its subcircuit."""
 
-from .mim import cmim_unit
+from .mim import cmim_array, cmim_unit
+from .taps import nwell_ring, ptap_ring
 
 # The signed-off instance of each primitive, by cell name
 SIGNED_OFF = {
     "cc_cmim_unit": lambda layout: cmim_unit(layout),
+    "cc_cmim_array": lambda layout: cmim_array(layout),
+    "cc_ptap_ring": lambda layout: ptap_ring(layout),
+    "cc_nwell_ring": lambda layout: nwell_ring(layout),
 }

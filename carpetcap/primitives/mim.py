@@ -1,5 +1,7 @@
 """MIM capacitors: the unit cell and an array of units framed by dummy strips."""
 
+import klayout.db as db
+
 from .. import tech
 from ..draw import Canvas, cuts
 from ..spice import Primitive, Subckt
@@ -47,4 +49,86 @@ def cmim_unit(layout, width=70.0, length=70.0, name="cc_cmim_unit"):
     canvas.label("Metal5", "BOT", -PLATE_MARGIN // 2, l // 2)
     circuit = Subckt(name, ["TOP", "BOT"])
     circuit.cmim("C1", "TOP", "BOT", width, length)
+    return Primitive(canvas.cell, circuit)
+
+
+DUMMY_WIDTH = nm(10.0)
+DUMMY_REACH = nm(2.4)  # bottom plate beyond a dummy strip's outer edge, for the TopVia1 row that ties it to VSS
+STRAP = nm(10.0)
+
+
+def dummy_strip(canvas, left, bottom, right, top, outward):
+    """A dummy MIM whose plates are both tied to VSS by a TopVia1 row beyond its outer edge."""
+    canvas.box("MIM", left, bottom, right, top)
+    for via in cuts(left, bottom, right, top, VIA_SIZE, VIA_SPACE, VIA_MARGIN):
+        canvas.box("Vmim", *via)
+    inset, reach = nm(0.2), nm(2.2)
+    plate_box = [left + inset, bottom + inset, right - inset, top - inset]
+    row = [left, bottom, right, top]
+    side = {"left": 0, "bottom": 1, "right": 2, "top": 3}[outward]
+    sign = -1 if side < 2 else 1
+    plate_box[side] = row[side] + sign * reach
+    canvas.box("TopMetal1", *plate_box)
+    edge = row[side] + sign * nm(1.5)
+    low, high = sorted((edge - VIA_SIZE // 2, edge + VIA_SIZE // 2))
+    end = inset + nm(RULES["TV1.d"])
+    if side in (0, 2):
+        vias = cuts(low, bottom + end, high, top - end, VIA_SIZE, nm(RULES["TV1.b"]), 0)
+    else:
+        vias = cuts(left + end, low, right - end, high, VIA_SIZE, nm(RULES["TV1.b"]), 0)
+    for via in vias:
+        canvas.box("TopVia1", *via)
+
+
+def cmim_array(layout, columns=2, rows=2, width=70.0, length=70.0, name="cc_cmim_array"):
+    """Unit cells in parallel (TOP, BOT), framed by dummy MIM strips on VSS so every cell sees the same edge."""
+    for label, count in (("columns", columns), ("rows", rows)):
+        if not isinstance(count, int) or count < 1:
+            raise SizeError(f"{label}: {count!r} is not a whole number of at least 1")
+    unit_name = "cc_cmim_unit" if (width, length) == (70.0, 70.0) else f"cc_cmim_unit_{width:g}x{length:g}"
+    unit = cmim_unit(layout, width, length, name=unit_name)
+    canvas = Canvas(layout, name)
+    w, l = nm(width), nm(length)
+    pitch_x, pitch_y = w + GAP, l + GAP
+    right, top = columns * pitch_x - GAP, rows * pitch_y - GAP
+    circuit = Subckt(name, ["TOP", "BOT", "VSS"])
+
+    # active cells, plates joined
+    for row in range(rows):
+        for column in range(columns):
+            canvas.place(unit.cell, column * pitch_x, row * pitch_y)
+            circuit.instance(f"U{row}_{column}", unit.subckt, ["TOP", "BOT"])
+    canvas.box("Metal5", -PLATE_MARGIN, -PLATE_MARGIN, right + PLATE_MARGIN, top + PLATE_MARGIN)
+    for row in range(rows):
+        for column in range(columns - 1):
+            x = (column + 1) * pitch_x - GAP
+            y = row * pitch_y + (l - STRAP) // 2
+            canvas.box("TopMetal1", x - nm(1.0), y, x + GAP + nm(1.0), y + STRAP)
+    for row in range(rows - 1):
+        for column in range(columns):
+            x = column * pitch_x + (w - STRAP) // 2
+            y = (row + 1) * pitch_y - GAP
+            canvas.box("TopMetal1", x, y - nm(1.0), x + STRAP, y + GAP + nm(1.0))
+
+    # dummy frame on its own bottom-plate ring
+    inner = GAP
+    outer = GAP + DUMMY_WIDTH
+    strips = [
+        ("left", -outer, -outer, -inner, top + outer),
+        ("right", right + inner, -outer, right + outer, top + outer),
+        ("bottom", 0, -outer, right, -inner),
+        ("top", 0, top + inner, right, top + outer),
+    ]
+    for outward, *box in strips:
+        dummy_strip(canvas, *box, outward)
+        circuit.cmim(f"D{outward}", "VSS", "VSS", (box[2] - box[0]) / 1000, (box[3] - box[1]) / 1000)
+    ring_outer = outer + DUMMY_REACH
+    ring_inner = inner - PLATE_MARGIN
+    frame = db.Region(db.Box(-ring_outer, -ring_outer, right + ring_outer, top + ring_outer))
+    frame -= db.Region(db.Box(-ring_inner, -ring_inner, right + ring_inner, top + ring_inner))
+    canvas.region("Metal5", frame)
+
+    canvas.label("TopMetal1", "TOP", w // 2, l // 2)
+    canvas.label("Metal5", "BOT", -PLATE_MARGIN // 2, l // 2)
+    canvas.label("Metal5", "VSS", -ring_outer + nm(0.3), top // 2)
     return Primitive(canvas.cell, circuit)
