@@ -71,6 +71,8 @@ def check_box(inner_width, inner_height, ring_width):
     for name, value in (("inner_width", inner_width), ("inner_height", inner_height), ("ring_width", ring_width)):
         if value * 1000 % 5:
             raise SizeError(f"{name}: {value} um is off the 5 nm grid")
+    if nm(ring_width) < NARROWEST:
+        raise SizeError(f"ring_width: {ring_width} um holds no contact (at least {NARROWEST / 1000:g} um)")
     if min(inner_width, inner_height) < 1.0:
         raise SizeError(f"inner_width, inner_height: {inner_width} x {inner_height} um is too small a box to ring")
 

@@ -1,0 +1,34 @@
+# carpetcap build and test targets
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+
+.PHONY: all gds netlist views signoff test check clean
+
+all: gds netlist
+
+gds:
+	$(PYTHON) -m carpetcap.build --gds build/gds
+
+netlist:
+	$(PYTHON) -m carpetcap.build --spice build/spice
+
+# committed netlists; signoff's rebuilt check holds them equal to build/spice
+views: netlist
+	cp build/spice/*.spice views/
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+# Each stage prints its own time, for doc/ci_timing.md.
+check:
+	@echo "== pending rows (signoff/pending)"
+	@cat signoff/pending
+	@start=$$(date +%s); $(MAKE) --no-print-directory all && echo "== stage build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff && echo "== stage signoff: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory test && echo "== stage pytest: $$(( $$(date +%s) - start )) s"
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+# carpetcap
+
+carpetcap draws layout primitives for the IHP SG13G2 process (ihp-sg13g2) with klayout.db and will compile them into an N-phase interleaved 2:1 series-parallel step-down converter. The converter takes the 3.0 to 3.6 V pad supply and gives a rail near VIN/2 for analog blocks. Every cell is written twice from the same data, as GDS and as a SPICE subcircuit with the same ports in the same order, and both are signed off on the extracted layout over corners.
+
+The primitives so far:
+
+| Cell | Ports | Contents |
+|---|---|---|
+| cc_cmim_unit | TOP BOT | one cap_cmim, 70 um square (Metal5 bottom plate, TopMetal1 top plate) |
+| cc_cmim_array | TOP BOT VSS | 2 x 2 unit cells in parallel, framed by 10 um dummy MIM strips on VSS |
+| cc_switch_top | VIN TOP VOUT G1 G2 VSS | S1 sg13_hv_pmos 60 um in an n-well on VIN, S2 sg13_hv_nmos 30 um |
+| cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 um in an n-well on VOUT, S4 sg13_hv_nmos 20 um with substrate ties |
+| cc_ptap_ring | VSS | closed p+ substrate guard ring around a 20 um box |
+| cc_nwell_ring | VIN | closed n-well ring with n+ ties around a 20 um box |
+
+Each primitive is a Python function of its sizes (see `carpetcap/primitives/`). A size the kit cannot take is refused with a `SizeError` that names the parameter, and nothing is drawn.
+
+## Setting up
+
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout's Python module and the sign-off command `signoff`. Set `PDK=ihp-sg13g2` (the Makefile does this for its own targets).
+
+Build the main job, which for now is every primitive's GDS and netlist (in `build/`):
+
+    python3 -m pip install -e '.[test]' && make all
+
+Run the tests (build, sign-off, pytest):
+
+    make check
+
+`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone.
+
+## Sign-off
+
+`signoff run signoff/primitives.toml` is the project's sign-off. It runs the kit's DRC, Magic and Netgen LVS, extraction and the benches of `benches/` at every corner of `signoff/primitives.limits.toml`, the locked specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. `make check` prints that list first.
