@@ -79,6 +79,9 @@ RULES = {
     "TM1.a": 1.64, "TM1.b": 1.64,
     "MIM.a": 1.14, "MIM.b": 0.60, "MIM.c": 0.60, "MIM.d": 0.36, "MIM.e": 0.60, "MIM.f": 1.30, "MIM.g": 5625.0,
     "LU.b": 20.0, "LU.d1": 6.0,
+    "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "NW.f": 0.24,
+    "V1.c": 0.01, "V1.c1": 0.05, "Mn.c": 0.005, "Mn.c1": 0.05,
+    "LU.a": 20.0, "M1.d": 0.09,
 }
 
 # Shortest channel of each thick-oxide device, from rules Gat.a3 and Gat.a4

@@ -1,6 +1,7 @@
 """The primitives, each a function of its sizes that returns a cell and its subcircuit."""
 
 from .mim import cmim_array, cmim_unit
+from .switches import switch_bottom, switch_top
 from .taps import nwell_ring, ptap_ring
 
 # The signed-off instance of each primitive, by cell name
@@ -9,4 +10,6 @@ SIGNED_OFF = {
     "cc_cmim_array": lambda layout: cmim_array(layout),
     "cc_ptap_ring": lambda layout: ptap_ring(layout),
     "cc_nwell_ring": lambda layout: nwell_ring(layout),
+    "cc_switch_top": lambda layout: switch_top(layout),
+    "cc_switch_bottom": lambda layout: switch_bottom(layout),
 }
