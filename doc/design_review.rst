@@ -1,0 +1,283 @@
+Design review
+=============
+
+The tile is an interleaved 2:1 series-parallel converter of eight units, each a
+flying capacitor and two hv switch pairs driven in split-rail domains (top pair
+between VOUT and VIN, bottom pair between VSS and VOUT). Before any layout the
+plan went through a review that hunted failures in normal operation, limits,
+mode changes and budgets. This page keeps our own record of what was found, how
+the plan answers it, and which test or run is meant to catch it.
+
+Most of the tile does not exist yet. What is built today is the MIM unit cell
+and array with dummy strips, the two hv switch pairs (cc_switch_top and
+cc_switch_bottom), the p+ and n-well guard rings, and two benches: the MIM
+capacitance against the process specification (row cmim_cap) and the on-state
+resistance of S1 to S4 at every corner (rows ron_s1 to ron_s4). Every other
+covering test below is named with the part that will bring it, and is marked
+"not built yet". signoff/pending lists the same parts.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 7 25 25 20
+
+   * - Ref
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - The 70 % efficiency row fails at 3.6 V once level shifters, plate
+       parasitics and logic are counted.
+     - critical
+     - fast_cold at 3.6 V: the full-drive study's 72.6 % falls to 67 to 69 %
+       with a level-shifter-fed first driver stage (0.11 mW) and 44 fF of
+       bottom-plate oxide per cell. tt at 3.6 V falls to 69 %.
+     - Split-rail drive is the baseline (83.5 to 85.2 % at all six points in
+       the schematic study). The sizing is redone with real level shifters and
+       non-overlap cells before layout, and the prediction counts every loss,
+       with CLK as charge times VDDL.
+     - The sizing study at six points, rows efficiency and efficiency_stretch
+       of the load bench, and the prediction-against-signoff test. Not built
+       yet. The ron rows hold the switches to the on-resistance that the
+       sizing assumes.
+   * - R2
+     - hv gates are overstressed at VIN = 3.6 V.
+     - critical
+     - With full drive S1, S4 and every driver see 3.6 V and S2 up to 3.70 V
+       gate to drain, against 3.3 V in the process specification. An lv limit
+       equal to VDDL would fail on a harmless 1.44 V transient.
+     - Split-rail drive keeps hv gates near VIN/2. Locked rows on \|VGS\| and
+       \|VGD\|, terminals either way round.
+     - Rows hv_stress and lv_stress of the load bench, and startup_overstress
+       of the startup bench. Not built yet. See also the first case of the
+       second review, which no row covers.
+   * - R3
+     - The undershoot row, not the VOUT row, bounds R_out, and dead time at
+       slow_hot adds to it.
+     - major
+     - slow_hot, 3.0 V, 0.1 to 1 mA step: 143.4 mV with 1 ns of dead time and
+       152.6 mV with 3 ns, against 150 mV. A 1 to 2 ns gap at tt becomes 1.6 to
+       3.2 ns at slow_hot.
+     - R_out at most 105 ohm at slow_hot, at least 20 pF of decap, and a
+       non-overlap gap of 1.1 to 1.4 ns at tt.
+     - Rows ron_s1 to ron_s4 (built) hold each switch to a quarter of the
+       R_FSL share that 105 ohm leaves. The undershoot row (step bench) and
+       gate_gap (load bench) are not built yet, nor is the step case of the
+       sizing study.
+   * - R4
+     - VIN before VDDL turns switches on.
+     - major
+     - A level shifter with VDDL at 0 V while VIN ramps settles by mismatch. A
+       unit with both switches of a pair on draws 4.2 to 6.2 mA, the tile up
+       to 50 mA.
+     - The VIN domain has its own off state (VDDL-good detector or a weak
+       pull on each latch).
+     - Rows powerup_current and powerup_vout of the powerup bench. Not built
+       yet, and the off state comes with cc_level_shifter.
+   * - R5
+     - The coupling null test could never fail, and time-step noise is close
+       to the limit.
+     - major
+     - Two quiet runs agree exactly. A 100 MHz source driving nothing moved
+       VOUT by 0.9 to 2.7 mV against the 5 mV rows.
+     - The quiet run keeps the source at zero amplitude, the null test drives
+       an unconnected net at full amplitude, and the coupling bench runs with
+       reltol 1e-4 and a 20 ps maximum step.
+     - Row coupling_floor of the coupling bench on cc_tile8_edge. Not built
+       yet.
+   * - R6
+     - CI does not fit 60 minutes on 2 cores.
+     - major
+     - 70 to 80 load-run equivalents at 60 s each take 35 to 40 minutes of
+       simulation, about 70 minutes with DRC, LVS and extraction.
+     - One settling and one measured period from the predicted steady state,
+       start-up stopped at 90 %, charge_share and gate_gap without the VIN
+       sweep, and a measured load run (target 20 s) before more is added.
+     - The CI timing table in doc/, measured on a clean clone. The Makefile
+       already prints each stage's time, but the table needs the first load
+       run on cc_tile8 and is not built yet.
+   * - R7
+     - Unit-size dummy cells break the area row and MIM.gR.
+     - major
+     - 26 dummy cells add 127,400 um2, so the tile holds 245,000 um2 of MIM,
+       over the area row and the 174,800 um2 that signoff enforces.
+     - Dummy MIM strips about 10 um wide on VSS, and a MIM budget of
+       150,000 um2 per tile.
+     - cc_cmim_array is drawn with the strips and is a cell of the primitives
+       sign-off. The area row and MIM.gR over the whole tile need cc_tile8,
+       not built yet.
+   * - R8
+     - Circuits or shields under the flying capacitors add switched
+       capacitance.
+     - major
+     - A Metal4 VSS shield under a unit's plates adds about 1 pF per unit, and
+       fast_cold at 3.6 V drops from 72.6 to 62.8 % in the full-drive study.
+     - Metal1 to Metal4 and devices stay clear of the flying capacitors, and
+       decap goes only under the VOUT bus and the dummy strips.
+     - Row efficiency of the load bench, and possibly a layout rule of our
+       own with the tiler. Not built yet.
+   * - R9
+     - Driver crowbar depends on an edge rate that no row bounds.
+     - major
+     - fast_cold, 3.6 V: phase edges of 0.5 and 1 ns instead of 0.3 ns cost 2.7
+       and 8.3 points.
+     - Tapered drivers with a fan-out near 4, and the level shifter's output
+       edge held in its own bench.
+     - Row efficiency of the load bench and a level-shifter edge row of our
+       own with cc_level_shifter. Not built yet.
+   * - R10
+     - The leakage stretch row cannot be met at 125 C.
+     - minor
+     - ff at 125 C: lv NMOS leak 7.1 nA/um and lv PMOS 15 nA/um, so the VDDL
+       logic alone passes 100 nA.
+     - The row runs at each corner's own temperature. It stays a stretch row
+       and may be listed out of reach with this analysis.
+     - Row leakage of the leak bench. Not built yet.
+   * - F1
+     - One of eight flying capacitors cut to a quarter hardly moves VOUT.
+     - fault plan
+     - tt, 3.3 V: VOUT moved by 8.7 mV in the full-drive study (8.6 mV with
+       split drive), against tens of millivolts of margin.
+     - Row charge_share (at most 20 % spread of one unit's charge per phase),
+       with a second fault entry against vout_ratio that is listed where it
+       does not fail.
+     - Faults quarter_unit_charge_share and quarter_unit_vout_ratio, a patch to
+       the compiler. Not built yet.
+   * - F2
+     - Removing the dead time costs efficiency but need not fail a row.
+     - fault plan
+     - tt, 3.3 V: 4.3 points lost with full drive (4.9 with split drive).
+     - Row gate_gap (at least 0.2 ns at the gates), with a second fault entry
+       against efficiency that is listed where it does not fail.
+     - Faults no_gap_gate_gap and no_gap_efficiency, a patch to cc_nonoverlap.
+       Not built yet.
+   * - S1
+     - From VOUT = 0 V into an ideal 1 mA sink the tile never starts.
+     - major
+     - The bottom domain has no supply at start-up and the sink pulls VOUT to
+       -0.79 V. With a 1.5 kohm load VOUT passes 90 % after 77 ns.
+     - The start-up rows use the 1.5 kohm load, and startup_bound (10 us,
+       binding) requires the tile to start at every corner.
+     - Rows startup_bound and startup_overstress of the startup bench. Not
+       built yet. The third case of the second review changes how that bench
+       stops.
+
+Second review
+-------------
+
+A second reading of the plan raised three cases. We ran the shortest deck that
+could show each one. Every deck is under tests/cases/ and was run on 2026-12-25
+with ngspice 45 and the kit's models, as ``PDK=ihp-sg13g2 ngspice -b DECK`` from
+a scratch folder holding a copy of the deck and the kit's .spiceinit. Corners
+other than the deck's own were made with the ``sed`` line given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 36 25 15
+
+   * - Case
+     - Held
+     - What the run showed
+     - Fix for the plan
+     - Status
+   * - Off-state stress. With EN low or VDDL absent and a load on VOUT, VOUT
+       falls to 0 V while VIN stays at 3.6 V, so every top-domain device sits
+       across 3.6 V. No row looks at this state.
+     - yes, and the suggested fix is not enough
+     - review4_disabled_top.sp, tt, 27 C, VIN 3.6 V, one unit with the plan's
+       switches, its 22.3 pF capacitor, 20 pF decap and the top drivers. From
+       1.71 V with a 1.5 kohm load, VOUT falls below VIN - 3.3 V after 52 ns,
+       and from then on the driver devices hold \|VGS\| = 3.60 V. An ideal
+       1 mA sink pulls VOUT below ground (-1.04 V at 2 us in this deck), which
+       puts 4.6 V on the drivers. At the leakage operating point the floating
+       top plate sits at 3.31 V, so S2 holds \|VGD\| = 3.31 V as well. Without
+       a load VOUT settles at 0.73 V, but only through leakage.
+
+       review4_disabled_clamp.sp, same corner, two sketches. Holding only the
+       top-domain low rail (three diode-connected hv NMOS from VIN) keeps the
+       drivers at 2.11 V, but S2's gate then sits 1.49 V above VOUT = 0 V, S2
+       turns on, the top plate follows VOUT, and S1 holds \|VGD\| = 3.60 V.
+       At ff, 125 C nothing pulls that rail down and it floats to 3.20 V.
+       Holding VOUT itself with three 240 um diode-connected hv NMOS keeps
+       every device at or below 3.16 V (VOUT 0.44 V, 0.29 mA from VIN with the
+       1.5 kohm load). At ff, 125 C
+       (``sed -e 's/mos_tt/mos_ff/' -e 's/^.temp 27/.temp 125/'``) it gives
+       0.58 V and 3.02 V. At ss, -40 C (``mos_ss`` and ``.temp -40`` in the
+       same way) the operating point converged only with
+       ``option rshunt=1e12`` added after ``set num_threads=1``, and gave
+       VOUT 0.32 V, 3.28 V on the drivers and 3.52 V on S1. In operation the
+       stack draws 48 pA (tt) and 29 nA (ff, 125 C) at VOUT = 1.62 V.
+     - A VDDL-independent clamp from VIN holds VOUT at or above VIN - 3.0 V
+       whenever the tile is off, sized for the largest load allowed in that
+       state, with its off-state current in the datasheet. A bare diode stack
+       does not close the window at ss, -40 C, so the clamp needs a referenced
+       follower. The PMOS cascodes of the top level shifter get their gates on
+       the same protected node. hv_stress is checked with EN low and with VDDL
+       absent at 3.6 V.
+     - still open, listed as project:review4:off_state_stress
+   * - Level-shifter pull-down stress. In the top shifter the PMOS cascode of
+       the high side passes VIN to the drain of its pull-down, which is off
+       with its gate at 0 V.
+     - yes
+     - review4_ls_cascode.sp, fast_cold (ff, -40 C, VIN 3.6 V, VDDL 1.32 V),
+       one shifter as the plan describes it beside the same shifter with hv
+       NMOS cascodes above the pull-downs. The plain pull-down holds
+       \|VGD\| = 3.60 V with VOUT at 1.7 V and at 0 V. With the cascodes, gated
+       from a bias made from VIN alone (two diode-connected hv PMOS over two
+       hv NMOS, 0.3 by 10 um, 1.76 V at -40 C), the pull-down holds 1.21 V and
+       the cascode at most 1.94 V. That shifter still switches at VOUT = 0 V,
+       with output delays of 0.76 and 1.32 ns. The same deck at tt, 27 C
+       (``sed -e 's/mos_ff/mos_tt/g' -e 's/^.temp -40/.temp 27/'
+       -e 's/vl=1.32/vl=1.2/' -e 's/val=0.66/val=0.6/g'``) gives 3.62 V plain
+       and 1.14 V with the cascodes. At VOUT = 0 V the PMOS cascodes
+       themselves hold \|VGS\| = 3.60 V in both forms. At ff the bias stack gives 1.76 to
+       1.63 V and draws 53 to 87 nA from -40 to 125 C, and its node dips to
+       1.67 V on average while the shifter switches. The sketch sizes are not tuned and miss the 2 ns
+       ls_delay row at VOUT = 1.7 V in both forms (3.8 to 7.4 ns at
+       fast_cold), so its
+       delays serve only for comparison.
+     - hv NMOS cascodes above the pull-downs, gated from a bias of about VIN/2
+       that is present whenever VIN is, decoupled and shared by the tile. The
+       ls bench reports \|VGS\| and \|VGD\| of every shifter device at 3.6 V,
+       with VOUT at VIN/2 and at 0 V, and the delay rows are met with the
+       cascodes in place.
+     - not built yet, listed as project:review4:ls_pulldown_stress
+   * - Start-up stop rule. On enable, four units in each phase form a
+       capacitive divider that takes VOUT past the stop level (0.425 VIN) in
+       the first period, before the converter has started.
+     - yes, and the suggested band must be tied to the prediction
+     - review4_startup_share.sp, ideal switches (5 ohm) and capacitors, VIN
+       3.6 V, 1.5 kohm, Johnson phases with four units in each phase at enable.
+       With every switch working VOUT is 1.61 V (0.446 VIN) after 2 ns, past
+       1.53 V at 0.08 ns, and settles at 1.71 V. With the bottom switches
+       never closing, the first share gives 2.56 V (0.71 VIN) and VOUT sags to
+       1.18 V (0.33 VIN). That broken tile enters a 10 % band around its own
+       settled value for the last time at 219 ns, so a band around the
+       simulated settled value would pass it. It leaves the band around the
+       predicted 1.71 V for good at 169 ns.
+
+       review4_startup_split.sp and review4_startup_split_bottom_off.sp, the
+       schematic study's split-rail tile (deck writer options
+       ``--drive split --corner tt --vin 3.6``), every node at 0 V, 1.5 kohm,
+       15 periods. Both pass 1.53 V at 3.5 and 3.7 ns and peak at 2.47 and
+       2.42 V in the first three periods. With every domain switching VOUT
+       ends at 1.70 V. With the bottom domain held off it ends at 1.23 V
+       (0.34 VIN) and stays under 90 % of the prediction from 202 ns on.
+     - The startup bench runs until VOUT has stayed within 10 % of the
+       predicted final value (carpetcap.analysis with the 1.5 kohm load) for
+       eight periods, and t90 is the last entry into that band. A run that
+       does not hold the band by 10 us fails startup_bound. Overstress is
+       counted over the whole run. The bench also prints the peak VOUT, since
+       the first period reaches about 0.68 VIN and no row bounds it.
+     - not built yet, listed as project:review4:startup_stop_rule
+
+The off-state case reaches further than the review put it. Every top-domain
+device, and S1 and S2 themselves, refer to VOUT, so protecting only the top
+domain's low rail moves the overstress onto the switches. The same is true of
+the PMOS cascodes in the level shifter. We therefore treat VOUT in the off
+state as the node to protect, and the clamp's sizing stays open until it holds
+at ss, -40 C.
