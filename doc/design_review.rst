@@ -218,7 +218,7 @@ other than the deck's own were made with the ``sed`` line given in the table.
        follower. The PMOS cascodes of the top level shifter get their gates on
        the same protected node. hv_stress is checked with EN low and with VDDL
        absent at 3.6 V.
-     - still open, listed as project:review4:off_state_stress
+     - still open, listed as carpetcap:review4:off_state_stress
    * - Level-shifter pull-down stress. In the top shifter the PMOS cascode of
        the high side passes VIN to the drain of its pull-down, which is off
        with its gate at 0 V.
@@ -245,7 +245,7 @@ other than the deck's own were made with the ``sed`` line given in the table.
        ls bench reports \|VGS\| and \|VGD\| of every shifter device at 3.6 V,
        with VOUT at VIN/2 and at 0 V, and the delay rows are met with the
        cascodes in place.
-     - not built yet, listed as project:review4:ls_pulldown_stress
+     - not built yet, listed as carpetcap:review4:ls_pulldown_stress
    * - Start-up stop rule. On enable, four units in each phase form a
        capacitive divider that takes VOUT past the stop level (0.425 VIN) in
        the first period, before the converter has started.
@@ -273,7 +273,7 @@ other than the deck's own were made with the ``sed`` line given in the table.
        does not hold the band by 10 us fails startup_bound. Overstress is
        counted over the whole run. The bench also prints the peak VOUT, since
        the first period reaches about 0.68 VIN and no row bounds it.
-     - not built yet, listed as project:review4:startup_stop_rule
+     - not built yet, listed as carpetcap:review4:startup_stop_rule
 
 The off-state case reaches further than the review put it. Every top-domain
 device, and S1 and S2 themselves, refer to VOUT, so protecting only the top

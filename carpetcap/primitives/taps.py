@@ -10,14 +10,15 @@ CONTACT = nm(RULES["Cnt.a"])
 CONTACT_SPACE = nm(RULES["Cnt.b1"])  # the array rule everywhere, so large taps need no second case
 CONTACT_ENCLOSURE = nm(RULES["Cnt.c"])
 NARROWEST = CONTACT + 2 * CONTACT_ENCLOSURE
+IMPLANT_MARGIN = nm(0.1)  # pSD beyond a substrate tie, over the 0.03 um of pSD.c1
 
 
 def implant_and_well(canvas, kind, region, thick):
     """pSD around a substrate tie, NWell around a well tie, ThickGateOx around either where asked."""
     if kind == "p":
-        canvas.region("pSD", region.sized(nm(0.1)))
+        canvas.region("pSD", region.sized(IMPLANT_MARGIN))
     else:
-        canvas.region("NWell", region.sized(nm(RULES["NW.e1"] if thick else 0.24)))
+        canvas.region("NWell", region.sized(nm(RULES["NW.e1"] if thick else RULES["NW.e"])))
     if thick:
         canvas.region("ThickGateOx", region.sized(nm(RULES["TGO.a"])))
 
