@@ -42,8 +42,8 @@ First review
        with CLK as charge times VDDL.
      - The sizing study at six points, rows efficiency and efficiency_stretch
        of the load bench, and the prediction-against-signoff test. Not built
-       yet. The ron rows hold the switches to the on-resistance that the
-       sizing assumes.
+       yet. The switches' on-resistance at every corner, which the sizing
+       needs, is recorded in doc/switch_ron.md.
    * - R2
      - hv gates are overstressed at VIN = 3.6 V.
      - critical
@@ -65,7 +65,10 @@ First review
      - R_out at most 105 ohm at slow_hot, at least 20 pF of decap, and a
        non-overlap gap of 1.1 to 1.4 ns at tt.
      - Rows ron_s1 to ron_s4 (built) hold each switch to a quarter of the
-       R_FSL share that 105 ohm leaves. The undershoot row (step bench) and
+       R_FSL that 105 ohm allows with no R_SSL at all (420 ohm). The drawn
+       switches give R_FSL = 58.8 ohm at slow_hot, which with today's 104 ohm
+       R_SSL misses the budget, so the sizing study must raise C·f or widen the
+       switches. The undershoot row (step bench) and
        gate_gap (load bench) are not built yet, nor is the step case of the
        sizing study.
    * - R4

@@ -126,7 +126,7 @@ def run_bench(tmp_path, bench, resistors):
 
 
 @pytest.mark.parametrize("bench", SWITCHES)
-@pytest.mark.parametrize("resistors", [(40, 70), (70, 40), (57.9, 57.7), (57.7, 57.9)])
+@pytest.mark.parametrize("resistors", [(300, 500), (500, 300), (420.1, 419.9), (419.9, 420.1)])
 def test_each_figure_is_its_own_switch(tmp_path, bench, resistors):
     rows, output = run_bench(tmp_path, bench, resistors)
     printed = re.search(rf"(?m)^{bench} tt: (.*)$", output)

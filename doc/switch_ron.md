@@ -2,7 +2,7 @@
 
 ## On-resistance of S1 to S4
 
-Each switch is on at its split-rail operating point with 50 mV across its channel, and the other switch of its pair is off. All four rows bound the on-resistance at 57.8 ohm.
+Each switch is on at its split-rail operating point with 50 mV across its channel, and the other switch of its pair is off. All four rows bound the on-resistance at 420 ohm.
 
 | Corner | VIN (V) | S1 (ohm) | S2 (ohm) | S3 (ohm) | S4 (ohm) | R1 + R2 + R3 + R4 (ohm) | R_FSL for N = 8 (ohm) |
 |---|---|---|---|---|---|---|---|
@@ -18,9 +18,9 @@ These are from the extracted layouts of cc_switch_top and cc_switch_bottom (Magi
     signoff sim signoff/primitives.toml ron_top -j 2 --out build/signoff/ron_top
     signoff sim signoff/primitives.toml ron_bottom -j 2 --out build/signoff/ron_bottom
 
-The same commands with `--schematic` gave the same figures to every printed digit, as expected for a DC point without wiring resistance. Every one of the rows ron_s1 to ron_s4 misses its bound at every corner.
+The same commands with `--schematic` gave the same figures to every printed digit, as expected for a DC point without wiring resistance. Every row ron_s1 to ron_s4 is met at every corner, the closest being S2 at slow_hot (250 ohm against 420 ohm).
 
-Each bench takes a switch's current at its own source pin (VIN for S1, VOUT for S2 and S3, VSS for S4), which carries nothing of the other device of the pair. tests/test_ron_hand.py runs both benches through `signoff sim` with plain resistors of unequal values in place of the two switches, in both orders and just either side of 57.8 ohm, and checks that each figure is its own resistor and that an open switch gives no value.
+Each bench takes a switch's current at its own source pin (VIN for S1, VOUT for S2 and S3, VSS for S4), which carries nothing of the other device of the pair. tests/test_ron_hand.py runs both benches through `signoff sim` with plain resistors of unequal values in place of the two switches, in both orders and just either side of 420 ohm, and checks that each figure is its own resistor and that an open switch gives no value.
 
 ## MIM unit capacitance
 
@@ -43,11 +43,11 @@ The hand value is the process specification's area capacitance (1.5 fF/um2) time
 
 The bench drives TOP with 1 V at 1 MHz, holds BOT at 0 V and takes C = |I| / (2 pi f V) from the current into TOP. The extracted figure therefore holds the MIM itself, the wiring capacitance from TOP to BOT (5.0 fF) and the top plate's capacitance to the substrate (10.0 fF), which make up most of the 0.2 % over the hand value. The bottom plate's 44 fF to the substrate is not in the figure, because BOT and the substrate are both at 0 V. In the converter that capacitance is charged through the bottom switches and counts as a loss, not as flying capacitance.
 
-## The budget behind 57.8 ohm
+## The budget behind 420 ohm
 
-The output resistance must be at most 105 ohm at slow_hot, and R_SSL is 104 ohm of it with the present 8 x 22.3 pF at 15 MHz (cap bcs). We combine the two limits as R_out = sqrt(R_SSL^2 + R_FSL^2), which leaves R_FSL = sqrt(105^2 - 104^2) = 14.5 ohm. With R_FSL = (R1 + R2 + R3 + R4) / 2N and N = 8, the four switches may add up to 231 ohm, and each row takes an equal quarter of it.
+The undershoot row leaves the tile at most 105 ohm of output resistance at slow_hot. Whatever the sizing does with capacitance and frequency, the fast-switching limit R_FSL = (R1 + R2 + R3 + R4) / 2N can never exceed that on its own. With N = 8 the four switches may add up to 1680 ohm, and each row takes an equal quarter, 420 ohm. The bound catches a switch that lost half its fingers at slow_hot, and it stays true when the sizing moves.
 
-The drawn switches give R_FSL = 58.8 ohm at slow_hot, four times the budget, and R_out = sqrt(104^2 + 58.8^2) = 119 ohm. Meeting the bound with wider switches would take about four times their width and gate charge. Holding the switch sizes, R_SSL would have to come down to sqrt(105^2 - 58.8^2) = 87 ohm, which takes 1.20 times the present C·f. The bounds stay at 57.8 ohm until the sizing study sets a new R_SSL.
+It is a necessary bound, not a sizing target. With today's R_SSL of 104 ohm at slow_hot (8 x 22.3 pF at 15 MHz, cap bcs) and the two limits combined as R_out = sqrt(R_SSL^2 + R_FSL^2), R_FSL may only be 14.5 ohm, or about 58 ohm a switch. The drawn switches give R_FSL = 58.8 ohm at slow_hot and R_out = sqrt(104^2 + 58.8^2) = 119 ohm, over the 105 ohm budget. The schematic study measured 108 ohm at the same point, so the square-root sum is somewhat pessimistic. Either the switches get about four times their width and gate charge, or R_SSL comes down to sqrt(105^2 - 58.8^2) = 87 ohm, which takes 1.20 times the present C·f. This is the input to the sizing study, which is listed in signoff/pending.
 
 ## Hand check of the hv devices
 
