@@ -1,0 +1,42 @@
+# Primitives
+
+Each primitive is a Python function of its sizes. It draws the cell with klayout.db from the kit's layer table (read from the kit's KLayout layer properties at run time) and our rule table in `carpetcap/tech.py`, and it writes the SPICE subcircuit from the same data. No kit cell or PCell is used. `make all` builds the signed-off instance of each one into `build/gds` and `build/spice`, and `make views` copies the netlists into `views/`.
+
+## Signed-off cells
+
+| Cell | Ports | Devices | Size (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|
+| cc_cmim_unit | TOP BOT | cap_cmim 70 x 70 um | 71.2 x 71.2 | 5069 | 59.0 |
+| cc_cmim_array | TOP BOT VSS | 4 x cc_cmim_unit, 4 dummy cap_cmim on VSS | 170.8 x 170.8 | 29173 | 364.7 |
+| cc_switch_top | VIN TOP VOUT G1 G2 VSS | S1 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S2 sg13_hv_nmos 30 / 0.45 um in 12 fingers | 12.70 x 13.63 | 173.1 | 26.9 |
+| cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S4 sg13_hv_nmos 20 / 0.45 um in 8 fingers | 12.70 x 13.41 | 170.3 | 21.8 |
+| cc_ptap_ring | VSS | none (p+ ties, 1 um wide, around a 20 um box) | 22.2 x 22.2 | 492.8 | 0 |
+| cc_nwell_ring | VIN | none (n+ ties in an n-well, 1 um wide, around a 20 um box) | 22.48 x 22.48 | 505.4 | 5.9 |
+
+Areas and wiring capacitances are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1 (Magic extraction, parasitics "c"). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+
+## MIM capacitors
+
+The unit cell is a MIM square on a Metal5 bottom plate that reaches 0.6 um beyond it (MIM.c). The top plate is a TopMetal1 sheet 0.2 um inside the MIM, tied down through a Vmim array at a 1.26 um pitch. The top plate is the first port, as LVS expects. The largest unit the code takes is 75 x 75 um, the 5625 um2 of MIM.g.
+
+The array places unit cells 2 um apart, joins their bottom plates on Metal5 and their top plates with 10 um TopMetal1 straps across the gaps. A frame of four dummy MIM strips, 10 um wide and 2 um from the active cells, gives every cell the same edge. Each dummy has both plates on VSS through a TopVia1 row on its own Metal5 ring, and the schematic holds them as capacitors with both terminals on VSS.
+
+The extracted unit gives 7.376 pF at tt against 7.361 pF from the process specification (doc/switch_ron.md).
+
+## Switch pairs
+
+Each pair stacks its hv PMOS over its hv NMOS, the NMOS flipped so that both drains meet on one Metal2 strap (TOP or BOT). The PMOS sits in an n-well tied to its source by an n+ tie along the top edge, and a p+ substrate tie runs along the bottom edge under the NMOS, so every NMOS lies well within the 20 um of LU.b. The cell boundary (prBoundary) keeps half of NW.b1 beyond the well, so two cells can abut without a well spacing error.
+
+The on-resistance of the four switches at their split-rail operating points is in doc/switch_ron.md.
+
+## Refused sizes
+
+Every refusal is a `carpetcap.SizeError` whose message begins with the parameter's name, and nothing is drawn.
+
+| Primitive | Refused |
+|---|---|
+| cmim_unit | a side off the 5 nm grid, under 1.14 um (MIM.a) or too small for a Vmim, and a MIM area over 5625 um2 (MIM.g) |
+| cmim_array | a row or column count that is not a whole number of at least 1 |
+| switch pairs | a width under 0.30 um, a length under 0.40 um (PMOS) or 0.45 um (NMOS), a size off the grid, a finger count under 1 or not whole, and a finger width off the grid or under 0.355 um |
+| rings | a box or ring width off the grid, a ring too narrow for a contact, and a box under 1 um |
+| build | a kit other than ihp-sg13g2, and an unknown cell name |
