@@ -62,6 +62,15 @@ def cuts(left, bottom, right, top, size, space, enclosure):
     return [(x, y, x + size, y + size) for y in along(bottom, top) for x in along(left, right)]
 
 
+def region(cell, name, purpose="drawing"):
+    """Every shape of a kit layer in a cell and below it, merged; empty where the layout lacks the layer."""
+    layout = cell.layout()
+    index = layout.find_layer(*tech.layer(name, purpose))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001

@@ -3,20 +3,13 @@
 import klayout.db as db
 
 from . import tech
+from .draw import region
 
 RING_REACH_UM = 1.0  # drawn rings carry a contact every 0.36 um, so a longer bare stretch is a fault
 
 
 class RuleInputError(ValueError):
     """A layout that the check cannot judge: a missing cell or layer."""
-
-
-def _region(cell, name, purpose="drawing"):
-    layout = cell.layout()
-    index = layout.find_layer(*tech.layer(name, purpose))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def check_ring(layout, cell_name, kind, net, reach_um=RING_REACH_UM):
@@ -29,25 +22,25 @@ def check_ring(layout, cell_name, kind, net, reach_um=RING_REACH_UM):
     cell = layout.cell(cell_name)
     if cell is None:
         raise RuleInputError(f"cell: {cell_name} is not in the layout")
-    activ = _region(cell, "Activ")
+    activ = region(cell, "Activ")
     if activ.is_empty():
         raise RuleInputError(f"cell: {cell_name} has no Activ")
-    implant = _region(cell, "pSD") if kind == "p" else _region(cell, "NWell")
+    implant = region(cell, "pSD") if kind == "p" else region(cell, "NWell")
     tie = activ & implant
-    tie -= _region(cell, "NWell") if kind == "p" else _region(cell, "pSD")
+    tie -= region(cell, "NWell") if kind == "p" else region(cell, "pSD")
     problems = []
 
     loops = list(tie.merged().each())
     if len(loops) != 1 or loops[0].holes() != 1:
         problems.append(f"the tie diffusion is {len(loops)} piece(s), not one closed loop")
-    metal = _region(cell, "Metal1")
+    metal = region(cell, "Metal1")
     metal_loops = [polygon for polygon in metal.each() if not (db.Region(polygon) & tie).is_empty()]
     if len(metal_loops) != 1 or metal_loops[0].holes() != 1:
         problems.append("the Metal1 over the ties is not one closed loop")
     elif not (tie - db.Region(metal_loops[0])).is_empty():
         problems.append("the Metal1 loop leaves tie diffusion uncovered")
 
-    contacts = _region(cell, "Cont") & tie
+    contacts = region(cell, "Cont") & tie
     bare = tie - contacts.sized(tech.nm(reach_um))
     if not bare.is_empty():
         box = bare.bbox()

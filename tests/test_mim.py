@@ -1,18 +1,16 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from carpetcap import SizeError, tech
-from carpetcap.draw import new_layout
+from carpetcap import SizeError
+from carpetcap.draw import new_layout, region
 from carpetcap.primitives.mim import cmim_array, cmim_unit
 
 CASES = Path(__file__).parent / "cases"
 
 
 def area(cell, name):
-    layout = cell.layout()
-    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged().area() / 1e6
+    return region(cell, name).area() / 1e6
 
 
 def test_unit_netlist():

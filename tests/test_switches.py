@@ -4,17 +4,12 @@ import klayout.db as db
 import pytest
 
 from carpetcap import SizeError, tech
-from carpetcap.draw import new_layout
+from carpetcap.draw import new_layout, region
 from carpetcap.primitives.mos import check
 from carpetcap.primitives.switches import switch_bottom, switch_top
 
 CASES = Path(__file__).parent / "cases"
 PAIRS = [(switch_top, "cc_switch_top"), (switch_bottom, "cc_switch_bottom")]
-
-
-def region(cell, name, purpose="drawing"):
-    index = cell.layout().layer(*tech.layer(name, purpose))
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def labels(cell, name):

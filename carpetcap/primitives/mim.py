@@ -11,6 +11,7 @@ VIA_SIZE = nm(RULES["TV1.a"])
 VIA_SPACE = nm(0.84)  # twice TV1.b, as the kit's own cell uses
 VIA_MARGIN = nm(RULES["MIM.d"] + RULES["TV1.d"] - 0.2)  # leaves TopMetal1 0.2 um inside the MIM
 PLATE_MARGIN = nm(RULES["MIM.c"])
+UNIT_SIDE = 70.0  # three units make a flying capacitor of about 22 pF
 GAP = nm(2.0)  # MIM to MIM, active or dummy; holds two MIM.c plus the wide-metal space Mn.f
 
 
@@ -34,7 +35,7 @@ def plate(canvas, left, bottom, width, length):
     canvas.box("TopMetal1", left + inset, bottom + inset, right - inset, top - inset)
 
 
-def cmim_unit(layout, width=70.0, length=70.0, name="cc_cmim_unit"):
+def cmim_unit(layout, width=UNIT_SIDE, length=UNIT_SIDE, name="cc_cmim_unit"):
     """One cap_cmim: Metal5 bottom plate (BOT), TopMetal1 top plate (TOP)."""
     check_side("width", width)
     check_side("length", length)
@@ -80,12 +81,12 @@ def dummy_strip(canvas, left, bottom, right, top, outward):
         canvas.box("TopVia1", *via)
 
 
-def cmim_array(layout, columns=2, rows=2, width=70.0, length=70.0, name="cc_cmim_array"):
+def cmim_array(layout, columns=2, rows=2, width=UNIT_SIDE, length=UNIT_SIDE, name="cc_cmim_array"):
     """Unit cells in parallel (TOP, BOT), framed by dummy MIM strips on VSS so every cell sees the same edge."""
     for label, count in (("columns", columns), ("rows", rows)):
         if not isinstance(count, int) or count < 1:
             raise SizeError(f"{label}: {count!r} is not a whole number of at least 1")
-    unit_name = "cc_cmim_unit" if (width, length) == (70.0, 70.0) else f"cc_cmim_unit_{width:g}x{length:g}"
+    unit_name = "cc_cmim_unit" if (width, length) == (UNIT_SIDE, UNIT_SIDE) else f"cc_cmim_unit_{width:g}x{length:g}"
     unit = cmim_unit(layout, width, length, name=unit_name)
     canvas = Canvas(layout, name)
     w, l = nm(width), nm(length)

@@ -20,7 +20,7 @@ These are from the extracted layouts of cc_switch_top and cc_switch_bottom (Magi
 
 The same commands with `--schematic` gave the same figures to every printed digit, as expected for a DC point without wiring resistance. Every row ron_s1 to ron_s4 is met at every corner, the closest being S2 at slow_hot (250 ohm against 420 ohm).
 
-Each bench takes a switch's current at its own source pin (VIN for S1, VOUT for S2 and S3, VSS for S4), which carries nothing of the other device of the pair. tests/test_ron_hand.py runs both benches through `signoff sim` with plain resistors of unequal values in place of the two switches, in both orders and just either side of 420 ohm, and checks that each figure is its own resistor and that an open switch gives no value.
+Each bench takes a switch's current at its own source pin (VIN for S1, VOUT for S2 and S3, VSS for S4), which carries nothing of the other device of the pair. tests/test_ron_bench.py runs both benches through `signoff sim` with plain resistors of unequal values in place of the two switches, in both orders and just either side of 420 ohm, and checks that each figure is its own resistor and that an open switch gives no value.
 
 ## MIM unit capacitance
 
