@@ -66,7 +66,7 @@ RULES = {
     "NW.a": 0.62, "NW.b": 0.62, "NW.b1": 1.80, "NW.c1": 0.62, "NW.d1": 0.62, "NW.e1": 0.62, "NW.f1": 0.62,
     "Act.a": 0.15, "Act.b": 0.21, "Act.c": 0.23,
     "TGO.a": 0.27, "TGO.b": 0.27, "TGO.c": 0.34, "TGO.d": 0.34, "TGO.e": 0.86, "TGO.f": 0.86,
-    "Gat.a3": 0.45, "Gat.a4": 0.40, "Gat.b": 0.18, "Gat.b1": 0.25, "Gat.c": 0.18, "Gat.d": 0.07,
+    "Gat.a": 0.13, "Gat.a3": 0.45, "Gat.a4": 0.40, "Gat.b": 0.18, "Gat.b1": 0.25, "Gat.c": 0.18, "Gat.d": 0.07,
     "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c": 0.18, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.d1": 0.03,
     "pSD.i1": 0.40, "pSD.j1": 0.40,
     "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.b1": 0.20, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.e": 0.14, "Cnt.f": 0.11,
@@ -84,8 +84,9 @@ RULES = {
     "LU.a": 20.0, "M1.d": 0.09,
 }
 
-# Shortest channel of each thick-oxide device, from rules Gat.a3 and Gat.a4
-MIN_LENGTH = {"sg13_hv_nmos": RULES["Gat.a3"], "sg13_hv_pmos": RULES["Gat.a4"]}
+# Shortest channel of each device, from rules Gat.a, Gat.a3 and Gat.a4
+MIN_LENGTH = {"sg13_lv_nmos": RULES["Gat.a"], "sg13_lv_pmos": RULES["Gat.a"],
+              "sg13_hv_nmos": RULES["Gat.a3"], "sg13_hv_pmos": RULES["Gat.a4"]}
 MIN_WIDTH = 0.15  # Act.a, the narrowest finger
 
 

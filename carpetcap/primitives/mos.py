@@ -1,4 +1,4 @@
-"""Multi-finger thick-oxide MOS devices with their gate, source and drain straps."""
+"""Multi-finger MOS devices with their gate, source and drain straps."""
 
 import dataclasses
 
@@ -8,7 +8,7 @@ from .. import tech
 from ..draw import cuts
 from ..tech import RULES, SizeError, nm
 
-MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 
 CONTACT = nm(RULES["Cnt.a"])
 CONTACT_SPACE = nm(RULES["Cnt.b"])
@@ -67,8 +67,12 @@ class Mos:
     gate: db.Box
     source: db.Box
     drains: list
-    oxide: db.Box
+    oxide: db.Box = None
     well: db.Box = None
+
+
+def thick(model):
+    return model.startswith("sg13_hv_")
 
 
 def check(model, width, length, fingers, prefix=""):
@@ -131,12 +135,12 @@ def mos(canvas, model, width, length, fingers, x=0, y=0, flip=False, reach=0, pr
         left = OUTER + index * pitch
         draw("GatPoly", db.Box(left, -POLY_NEAR, left + gate_length, finger + END_CAP))
 
-    # gate bar
-    bar = db.Box(first, -POLY_FAR, last, -POLY_NEAR)
+    # gate bar, widened to the left under a short single finger so that it holds a contact
+    bar = db.Box(min(first, last - CONTACT - 2 * CONTACT_IN_POLY), -POLY_FAR, last, -POLY_NEAR)
     draw("GatPoly", bar)
     for cut in cuts(bar.left, bar.bottom, bar.right, bar.top, CONTACT, CONTACT_SPACE, CONTACT_IN_POLY):
         draw("Cont", db.Box(*cut))
-    draw("Metal1", db.Box(first - reach, -GATE_METAL_FAR, last, -GATE_METAL_NEAR), "gate")
+    draw("Metal1", db.Box(min(first, bar.left) - reach, -GATE_METAL_FAR, last, -GATE_METAL_NEAR), "gate")
 
     # source and drain columns
     bus = db.Box(0, finger + BUS_NEAR, span, finger + BUS_NEAR + BUS)
@@ -155,7 +159,9 @@ def mos(canvas, model, width, length, fingers, x=0, y=0, flip=False, reach=0, pr
                 draw("Via1", db.Box(*cut))
 
     # oxide, implant and well
-    oxide = draw("ThickGateOx", active.enlarged(OXIDE_MARGIN, OXIDE_MARGIN) + bar)
+    oxide = None
+    if thick(model):
+        oxide = draw("ThickGateOx", active.enlarged(OXIDE_MARGIN, OXIDE_MARGIN) + bar)
     well = None
     if MODELS[model] == "p":
         draw("pSD", active.enlarged(IMPLANT_MARGIN, IMPLANT_MARGIN) + bar)

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Top-domain level shifters: delay, skew, static current, device stress and energy, both safe sides."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from carpetcap import bench, waves  # noqa: E402
+from carpetcap.measure import MeasureError  # noqa: E402
+from carpetcap.primitives.shifters import VBN_WINDOW, vbp_nominal, vbp_window  # noqa: E402
+
+# cell: prefix of its figures
+CELLS = {"cc_level_shifter": "", "cc_level_shifter_safe_high": "high_"}
+
+PERIOD = 20e-9
+PERIODS = 4
+EDGE = 0.1e-9
+LOAD = 50e-15
+STEP = 5e-12
+
+# VTF once a load has pulled VOUT to 0 V: the floor clamp's level
+FLOOR_DROP = 3.0
+
+
+def outer_nets(index):
+    return {"IN": "in", "FORCE": f"force{index}", "OUT": f"out{index}", "VIN": f"vin{index}", "VTF": f"vtf{index}",
+            "VBN": f"vbn{index}", "VBP": f"vbp{index}", "VDDL": f"vddl{index}", "VSS": "0"}
+
+
+def circuit(found, duts, vtf, bias, level=None):
+    """Each cell on its own supplies and 50 fF, all from one input: a square wave, or a level for a sweep."""
+    vddl = found.vddl
+    if level is None:
+        source = f"pulse(0 {vddl:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
+    else:
+        source = f"dc {level:g}"
+    lines = [f"vinput in 0 {source}"]
+    for index, dut in enumerate(duts):
+        lines += [
+            f"vvin{index} vin{index} 0 {found.vdd:g}",
+            f"vvtf{index} vtf{index} 0 {vtf:g}",
+            f"vvbn{index} vbn{index} 0 {bias[0]:g}",
+            f"vvbp{index} vbp{index} 0 {bias[1]:g}",
+            f"vvddl{index} vddl{index} 0 {vddl:g}",
+            f"vforce{index} force{index} vtf{index} 0",
+            dut.line(),
+            f"cload{index} out{index} 0 {LOAD:g}",
+        ]
+    return "\n".join(lines)
+
+
+def transient(found, duts, name, vtf, bias):
+    currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "tf", "bn", "bp", "ddl")]
+    return bench.simulate(found, name, circuit(found, duts, vtf, bias), bench.vectors(duts) + currents,
+                          f"tran {STEP:g} {PERIODS * PERIOD:g} 0 {STEP:g}")
+
+
+def swing_pct(data, index, vin, vtf):
+    """Output swing over the last periods as a share of VIN - VTF."""
+    time, out = data["time"], data[f"v(out{index})"]
+    late = time >= PERIOD
+    return float((out[late].max() - out[late].min()) / (vin - vtf) * 100)
+
+
+def bias_corners(vin):
+    """(name, (VBN, VBP)) at the four corners of the two windows."""
+    vbp = vbp_window(vin)
+    return [(f"n{vbn_end}_p{vbp_end}", (VBN_WINDOW[vbn_index], vbp[vbp_index]))
+            for vbn_index, vbn_end in enumerate(("low", "high")) for vbp_index, vbp_end in enumerate(("low", "high"))]
+
+
+def nominal(vin):
+    """VBN as cc_vbn_bias makes it, and VBP at the floor reference."""
+    return min(max(vin / 2, VBN_WINDOW[0]), VBN_WINDOW[1]), vbp_nominal(vin)
+
+
+def measure_all(found):
+    netlist = bench.netlist_text(found)
+    duts = [bench.Dut(netlist, cell, f"xdut{index}", outer_nets(index)) for index, cell in enumerate(CELLS)]
+    vin, vddl = found.vdd, found.vddl
+    running, floor = vin / 2, max(0.0, vin - FLOOR_DROP)
+    worst = {cell: {"delay": 0.0, "skew": 0.0, "static": 0.0, True: 0.0, False: 0.0, "swing": 1e9} for cell in CELLS}
+
+    for name, bias in bias_corners(vin):
+        # running: delay, skew and stress
+        data = transient(found, duts, f"ls_run_{name}", running, bias)
+        for index, dut in enumerate(duts):
+            rise, fall = waves.delays(data["time"], data["v(in)"], data[f"v(out{index})"], vddl / 2,
+                                      (vin + running) / 2, PERIOD, PERIODS * PERIOD)
+            entry = worst[dut.cell]
+            entry["delay"] = max(entry["delay"], rise, fall)
+            entry["skew"] = max(entry["skew"], waves.skew(rise, fall))
+            for thick, (volts, _) in dut.stress(data).items():
+                entry[thick] = max(entry[thick], volts)
+
+        # VOUT at 0 V: the low rail on the floor, output still switching
+        data = transient(found, duts, f"ls_floor_{name}", floor, bias)
+        for index, dut in enumerate(duts):
+            entry = worst[dut.cell]
+            entry["swing"] = min(entry["swing"], swing_pct(data, index, vin, floor))
+            for thick, (volts, _) in dut.stress(data).items():
+                entry[thick] = max(entry[thick], volts)
+
+        # static current, input held low and high
+        currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl")]
+        data = bench.simulate(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents,
+                              f"dc vinput 0 {vddl:g} {vddl:g}", scale="v-sweep")
+        for index, dut in enumerate(duts):
+            total = abs(data[f"i(vvin{index})"]) + abs(data[f"i(vvddl{index})"])
+            if len(total) != 2:
+                raise MeasureError(f"ls_static_{name}: expected the input at 0 V and at VDDL, got {len(total)} points")
+            worst[dut.cell]["static"] = max(worst[dut.cell]["static"], float(total.max()) * 1e9)
+
+    # energy per transition with both biases at their nominal, over one whole period
+    bias = nominal(vin)
+    data = transient(found, duts, "ls_energy", running, bias)
+    start, end = (PERIODS - 2) * PERIOD, (PERIODS - 1) * PERIOD
+    rails = {"vin": ("in", vin), "vtf": ("tf", running), "vbn": ("bn", bias[0]), "vbp": ("bp", bias[1]),
+             "vddl": ("ddl", vddl)}
+    figures = {}
+    for index, dut in enumerate(duts):
+        prefix = CELLS[dut.cell]
+        entry = worst[dut.cell]
+        figures[f"{prefix}delay_ns"] = entry["delay"] * 1e9
+        figures[f"{prefix}skew_ns"] = entry["skew"] * 1e9
+        figures[f"{prefix}static_na"] = entry["static"]
+        figures[f"{prefix}hv_stress_v"] = entry[True]
+        figures[f"{prefix}lv_stress_v"] = entry[False]
+        figures[f"{prefix}floor_swing_pct"] = entry["swing"]
+        for rail, (source, volts) in rails.items():
+            drawn = -waves.charge(data["time"], data[f"i(vv{source}{index})"], start, end)
+            figures[f"{prefix}{rail}_fj"] = drawn * volts / 2 * 1e15
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(measure_all, "ls"))

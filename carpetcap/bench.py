@@ -1,0 +1,110 @@
+"""Plumbing shared by our command benches: signoff's environment, decks, runs and printed figures."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure, waves
+from .measure import MeasureError
+
+SETTINGS = """\
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+"""
+
+
+class Setting(dict):
+    """signoff's variables for one run, with the corner's supplies as numbers."""
+
+    @property
+    def vdd(self):
+        return self.number("VDD")
+
+    @property
+    def vddl(self):
+        return self.number("VDDL")
+
+    @property
+    def temp(self):
+        return self.number("TEMP")
+
+    def number(self, key):
+        try:
+            return float(self[key])
+        except (KeyError, ValueError):
+            raise MeasureError(f"SIGNOFF_{key} is {self.get(key)!r}, not a number") from None
+
+
+def setting(environ=os.environ):
+    found = Setting({key[len("SIGNOFF_"):]: value for key, value in environ.items() if key.startswith("SIGNOFF_")})
+    missing = [key for key in ("CORNER", "HEADER", "NETLIST", "DIR") if key not in found]
+    if missing:
+        raise MeasureError(f"SIGNOFF_{missing[0]} is not set; run the bench from signoff")
+    return found
+
+
+def netlist_text(found):
+    try:
+        return Path(found["NETLIST"]).read_text()
+    except OSError as error:
+        raise MeasureError(f"netlist: can't read {found['NETLIST']}: {error.strerror}") from None
+
+
+def simulate(found, name, body, vectors, analysis, scale="time"):
+    """Runs one deck in the run folder and returns its waveforms.
+
+    body holds the circuit, analysis the ngspice commands that make the vectors, which are written out."""
+    folder = Path(found["DIR"])
+    data = folder / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include \"{found['HEADER']}\"\n.include \"{found['NETLIST']}\"\n{body}\n"
+                    f".control\n{SETTINGS}{analysis}\nwrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
+    measure.run_ngspice(deck, folder / f"{name}.log")
+    return waves.read(data, scale)
+
+
+def report(figures, out=sys.stdout):
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}", file=out)
+
+
+def main(measure_all, label):
+    """Prints the figures of measure_all(setting()), or says why not and exits non-zero."""
+    try:
+        figures = measure_all(setting())
+    except (MeasureError, OSError, ValueError) as problem:
+        print(f"{label}: {problem}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+class Dut:
+    """One instance of a cell in a bench deck, with ngspice's vector for each of its nets."""
+
+    def __init__(self, netlist, cell, instance, outer):
+        self.cell, self.instance = cell, instance
+        self.ports, self.parts = waves.devices(netlist, cell)
+        unknown = [port for port in self.ports if port not in outer]
+        if unknown:
+            raise MeasureError(f"{cell}: the bench has no net for port {unknown[0]}")
+        self.outer = [outer[port] for port in self.ports]
+        nets = {net for part in self.parts for net in (part.drain, part.gate, part.source, part.body)} | set(self.ports)
+        self.names = waves.node_names(self.ports, self.outer, instance, nets)
+
+    def line(self):
+        return f"{self.instance} {' '.join(self.outer)} {self.cell}"
+
+    def vectors(self):
+        return sorted({f"v({name})" for name in self.names.values() if name != "0"})
+
+    def stress(self, data):
+        return waves.stress(self.parts, data, self.names)
+
+
+def vectors(duts):
+    return sorted({vector for dut in duts for vector in dut.vectors()})

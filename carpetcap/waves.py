@@ -1,0 +1,171 @@
+"""Waveforms from ngspice's wrdata, and the figures our benches take from them."""
+
+import dataclasses
+import math
+import re
+
+import numpy
+
+from .measure import MeasureError
+
+DEVICE = re.compile(r"^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_(?:nmos|pmos))\b", re.I)
+
+
+def read(path, scale="time"):
+    """{vector name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"waveform: can't read {path}: {error.strerror}") from None
+    names = lines[0].split() if lines else []
+    if not names or names[0] != scale:
+        raise MeasureError(f"waveform: {path} does not start with a header of vector names beginning with {scale}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"waveform: {path} line {number} holds something other than numbers") from None
+        if len(values) != len(names):
+            raise MeasureError(f"waveform: {path} line {number} has {len(values)} values for {len(names)} vectors")
+        rows.append(values)
+    if len(rows) < (2 if scale == "time" else 1):
+        raise MeasureError(f"waveform: {path} holds too few points")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"waveform: {path} holds a value that is not finite")
+    if scale == "time" and numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"waveform: time in {path} does not increase")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def crossing(time, wave, level, rising, after=0.0):
+    """First time after 'after' that the wave passes level in the given sense, interpolated."""
+    above = wave >= level
+    changes = numpy.nonzero(above[1:] != above[:-1])[0] + 1
+    for index in changes:
+        if time[index] <= after or above[index] != rising:
+            continue
+        low, high = wave[index - 1], wave[index]
+        when = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+        if when > after:
+            return float(when)
+    raise MeasureError(f"waveform: no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g} s")
+
+
+def delays(time, driven, response, driven_level, response_level, start, end):
+    """Rise and fall delays (s) of a non-inverting stage: the worst of each over every input edge in [start, end).
+
+    An edge of the input whose response does not come before the next input edge fails, so a stage that stops
+    switching can't pass on stale edges."""
+    rise, fall = [], []
+    when = start
+    while True:
+        try:
+            edge = min(crossing(time, driven, driven_level, True, when), crossing(time, driven, driven_level, False, when))
+        except MeasureError:
+            break
+        if edge >= end:
+            break
+        rising = driven[numpy.searchsorted(time, edge)] >= driven_level
+        answer = crossing(time, response, response_level, rising, edge)
+        try:
+            following = min(crossing(time, driven, driven_level, True, edge), crossing(time, driven, driven_level, False, edge))
+        except MeasureError:
+            following = math.inf
+        if answer > following:
+            raise MeasureError(f"waveform: the output did not follow the input edge at {edge:.4g} s")
+        (rise if rising else fall).append(answer - edge)
+        when = edge
+    if not rise or not fall:
+        raise MeasureError("waveform: the window holds no rising or no falling input edge")
+    return max(rise), max(fall)
+
+
+def skew(rise, fall):
+    return abs(rise - fall)
+
+
+@dataclasses.dataclass
+class MosDevice:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+
+    @property
+    def thick(self):
+        return "_hv_" in self.model
+
+
+def devices(netlist, cell):
+    """The MOS devices of one subcircuit of a netlist, and its port list."""
+    body, ports, inside = [], None, False
+    for line in netlist.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends" and inside:
+            inside = False
+        elif inside and (match := DEVICE.match(line)):
+            body.append(MosDevice(*match.groups()))
+    if ports is None:
+        raise MeasureError(f"netlist: no subcircuit {cell}")
+    if not body:
+        raise MeasureError(f"netlist: {cell} holds no MOS device")
+    return ports, body
+
+
+def node_names(ports, outer, instance, nets):
+    """ngspice's name of each net of an instance: its outer net for a port, instance.net inside."""
+    if len(ports) != len(outer):
+        raise MeasureError(f"netlist: {len(outer)} nets for {len(ports)} ports")
+    joined = dict(zip(ports, outer))
+    return {net: joined.get(net, f"{instance}.{net}").lower() for net in nets}
+
+
+def stress(parts, waves, names):
+    """Largest |VGS| and |VGD| over the run, thick and thin devices apart: {True: (volts, device), False: ...}.
+
+    names maps each net to its vector; ground ('0') reads as 0 V."""
+    worst = {}
+    for device in parts:
+        def volts(net):
+            vector = names[net]
+            if vector == "0":
+                return 0.0
+            if f"v({vector})" in waves:
+                return waves[f"v({vector})"]
+            raise MeasureError(f"waveform: no vector for net {net} ({vector}) of {device.name}")
+        gate = volts(device.gate)
+        value = float(max(numpy.max(numpy.abs(gate - volts(device.source))), numpy.max(numpy.abs(gate - volts(device.drain)))))
+        if value > worst.get(device.thick, (-1.0, None))[0]:
+            worst[device.thick] = (value, device.name)
+    return worst
+
+
+def charge(time, current, start, end):
+    """Charge (C) through a current vector between two times, trapezoidal, with the end points interpolated."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"waveform: [{start:.4g}, {end:.4g}] s is outside the run")
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate(([start], time[inside], [end]))
+    values = numpy.interp(points, time, current)
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2)
+
+
+def settled(time, wave, low, high, after=0.0):
+    """First time after 'after' from which the wave stays inside [low, high] to the end of the run."""
+    outside = (wave < low) | (wave > high)
+    index = numpy.nonzero(outside & (time >= after))[0]
+    if len(index) == 0:
+        return max(after, time[0])
+    if index[-1] == len(time) - 1:
+        raise MeasureError(f"waveform: still outside [{low:.4g}, {high:.4g}] at the end of the run")
+    return float(time[index[-1] + 1])
