@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from carpetcap import bench, waves  # noqa: E402
+from carpetcap import bench, energy, waves  # noqa: E402
 from carpetcap.measure import MeasureError  # noqa: E402
 from carpetcap.primitives.shifters import VBN_WINDOW, vbp_nominal, vbp_window  # noqa: E402
 
@@ -22,6 +22,9 @@ STEP = 5e-12
 
 # VTF once a load has pulled VOUT to 0 V: the floor clamp's level
 FLOOR_DROP = 3.0
+
+# nets that no transition charges from VIN
+NOT_FROM_VIN = {"IN", "INB", "FORCE", "VIN", "VTF", "VBN", "VBP", "VDDL", "VSS"}
 
 
 def outer_nets(index):
@@ -132,6 +135,19 @@ def measure_all(found):
         for rail, (source, volts) in rails.items():
             drawn = -waves.charge(data["time"], data[f"i(vv{source}{index})"], start, end)
             figures[f"{prefix}{rail}_fj"] = drawn * volts / 2 * 1e15
+
+        # the same from VIN by hand, from each node's capacitance and its swing in that period
+        capacitance = energy.node_capacitance(netlist, dut.cell)
+        capacitance["OUT"] = capacitance.get("OUT", 0.0) + LOAD
+        inside = (data["time"] >= start) & (data["time"] <= end)
+        swings = {}
+        for net in capacitance:
+            if net not in NOT_FROM_VIN and net in dut.names:
+                wave = data[f"v({dut.names[net]})"][inside]
+                swings[net] = float(wave.max() - wave.min())
+        hand = energy.per_transition(capacitance, swings, vin)
+        figures[f"{prefix}vin_hand_fj"] = hand * 1e15
+        figures[f"{prefix}energy_ratio"] = energy.ratio(figures[f"{prefix}vin_fj"] * 1e-15, hand)
     return figures
 
 

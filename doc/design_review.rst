@@ -284,3 +284,85 @@ domain's low rail moves the overstress onto the switches. The same is true of
 the PMOS cascodes in the level shifter. We therefore treat VOUT in the off
 state as the node to protect, and the clamp's sizing stays open until it holds
 at ss, -40 C.
+
+Third round: the safe state and enable
+--------------------------------------
+
+The second review's cases changed the plan: the top domain got its own floor
+VTF with a clamp, the top shifter got hv NMOS cascodes on a bias VBN, units got
+a safe state, and the specification gained startup_peak, disabled_stress,
+unpowered_stress and disabled_current. One more reviewer read that plan
+against limits, errors and mode changes. The table keeps the five findings,
+the fix in the plan and what covers each one here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 7 26 24 22
+
+   * - Ref
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - T1
+     - A single S2 does not block in the safe state.
+     - major
+     - VIN 3.6 V, EN low, 1.5 kohm: with its gate on VTF = 0.6 V and VOUT
+       near 0 V, eight 30 um devices passed 45 uA (tt), 58 uA (ff, -40 C) and
+       102 uA (ff, 125 C). A gate low enough to stop them puts more than
+       3.3 V from gate to drain.
+     - S2 becomes a switching device and a blocking device in series, the
+       blocking gate on RUN (VIN running, VSS safe). Locked row
+       disabled_current (1 uA).
+     - Not built yet. cc_switch_top is redrawn with both devices in the
+       sizing issue, and disabled_current needs the disabled bench on
+       cc_tile8. Listed in signoff/pending.
+   * - T2
+     - Start-up from the safe state breaks startup_peak.
+     - critical
+     - VOUT at 0 V, every flying capacitor at VIN, EN rises: units that enter
+       phase 2 dump their capacitors on VOUT while S4's drain diode holds the
+       bottom plates near -0.6 V, about 0.68 VIN at tt and 3.6 V.
+     - Every unit leaves the safe state into phase 1 and reaches phase 2 at
+       its own CLK edge.
+     - Not built yet. The EN rows of cc_nonoverlap come with the next issue,
+       and startup_peak needs the startup bench on cc_tile8.
+   * - T3
+     - Losing VDDL freezes the phase-2 code.
+     - major
+     - Tile at 1 mA, VDDL and EN fall together at 3.6 V: the latches keep
+       their state and four units hold S2's gate on VIN while the load
+       empties VOUT.
+     - A run cell on VIN reads EN through an hv NMOS gate and forces the top
+       shifters, S2 open before S1 closes. The weak latch pulls go.
+     - The shifter's part is built: the force input of cc_level_shifter and
+       cc_level_shifter_safe_high, rows force_time, force_ramp_hold and
+       force_ramp_current. The run cell and its force order come with the
+       next issue, and unpowered_stress needs the disabled bench on cc_tile8.
+   * - T4
+     - The bottom shifter's lv devices see VOUT.
+     - major
+     - fast_cold, 3.6 V, 1 mA: VOUT is 1.72 V, over the 1.65 V of an sg13_lv
+       gate. Start-up allows 1.98 V.
+     - lv pull-downs under hv NMOS cascodes with their gates on VDDL, and
+       sg13_hv for every device that can see VOUT.
+     - cc_level_shifter_bottom, rows lsb_delay, lsb_skew, lsb_hv_stress and
+       lsb_lv_stress at VOUT = 0.45 x 3.0 V and 0.55 x 3.6 V. The tile's
+       lv_stress row needs the load bench on cc_tile8.
+   * - T5
+     - The startup bench never ends for a tile that does not start.
+     - major
+     - An ideal sink or a dead unit never holds the band, so a bench that
+       runs until it does times out and startup_bound gets no figure.
+     - The run lasts the periods of 10 us plus eight, and without a held band
+       t90 is the end of the run.
+     - Not built yet: the startup bench on cc_tile8 and a test of its t90
+       routine on a waveform that never settles.
+
+The same round ran a schematic start-up deck and found a hazard that no row
+holds: the first units to reach phase 2 pull their bottom plates to -2.3 to
+-2.8 V, and the substrate supplies up to 3.3 mA through S4. The unit's startup
+bench is to report the lowest bottom plate and the bulk current of S3 and S4.
+It is not built yet and stands in signoff/pending as
+carpetcap:review3:bottom_plate.

@@ -1,0 +1,111 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from carpetcap import SizeError, tech
+from carpetcap.draw import new_layout, region
+from carpetcap.primitives.rows import Device, row_cell
+from carpetcap.primitives.shifters import (VBN_WINDOW, level_shifter, level_shifter_bottom, vbn_bias, vbp_nominal,
+                                           vbp_window)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+CELLS = [
+    (lambda layout: level_shifter(layout), "cc_level_shifter"),
+    (lambda layout: level_shifter(layout, safe="high"), "cc_level_shifter_safe_high"),
+    (lambda layout: level_shifter_bottom(layout), "cc_level_shifter_bottom"),
+    (lambda layout: vbn_bias(layout), "cc_vbn_bias"),
+]
+
+
+def labels(cell, name):
+    index = cell.layout().layer(*tech.layer(name, "text"))
+    return [shape.text.string for shape in cell.shapes(index).each()]
+
+
+@pytest.mark.parametrize("draw, name", CELLS)
+def test_netlist(draw, name):
+    assert draw(new_layout()).subckt.text() == (CASES / f"{name}.spice").read_text()
+
+
+@pytest.mark.parametrize("draw, name", CELLS)
+def test_each_port_has_one_pin_on_metal4(draw, name):
+    layout = new_layout()
+    primitive = draw(layout)
+    assert primitive.name == name
+    pins = labels(primitive.cell, "Metal4")
+    every = pins + labels(primitive.cell, "Metal3")
+    assert all(pins.count(port) == every.count(port) == 1 for port in primitive.subckt.ports)
+
+
+@pytest.mark.parametrize("draw, name", CELLS)
+def test_thick_oxide_covers_exactly_the_hv_gates(draw, name):
+    layout = new_layout()
+    primitive = draw(layout)
+    gates = region(primitive.cell, "GatPoly") & region(primitive.cell, "Activ")
+    thick = gates & region(primitive.cell, "ThickGateOx")
+    lines = [line.split() for line in primitive.subckt.lines]
+    fingers = {model: sum(int(words[8][3:]) for words in lines if words[5] == model)
+               for model in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")}
+    assert thick.count() == fingers["sg13_hv_nmos"] + fingers["sg13_hv_pmos"]
+    assert (gates - thick).count() == fingers["sg13_lv_nmos"] + fingers["sg13_lv_pmos"]
+
+
+@pytest.mark.parametrize("safe", ["middle", "", None, "LOW", 1, "high "])
+def test_a_garbled_safe_side_is_refused(safe):
+    layout = new_layout()
+    with pytest.raises(SizeError, match="^safe:"):
+        level_shifter(layout, safe=safe)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("draw, sizes, problem", [
+    (level_shifter, {"latch": (0.2, 0.4, 1)}, r"^MP1\.width"),
+    (level_shifter, {"cascode_n": (6.0, 0.3, 2)}, r"^MC1\.length"),
+    (level_shifter, {"pull_down": (3.0, 0.13, 0)}, r"^MN1\.fingers"),
+    (level_shifter, {"keeper": (1.0, 0.45, 1)}, r"^sizes: no device group named 'keeper'"),
+    (level_shifter_bottom, {"out_p": (6.003, 0.4, 2)}, r"^MPO\.width"),
+    (vbn_bias, {"stack_count": 0}, r"^stack_count"),
+    (vbn_bias, {"per_row": 2.5}, r"^per_row"),
+])
+def test_a_bad_size_is_refused(draw, sizes, problem):
+    layout = new_layout()
+    with pytest.raises(SizeError, match=problem):
+        draw(layout, sizes=sizes)
+    assert layout.cells() == 0
+
+
+def rows_of(*devices):
+    return [list(devices)]
+
+
+@pytest.mark.parametrize("ports, rows, problem", [
+    (["A"], [], "no device"),
+    (["A"], rows_of(Device("M1", "sg13_hv_nmos", "A", "A", "VSS", "VSS", 1.0, 0.45),
+                    Device("M1", "sg13_hv_nmos", "A", "A", "VSS", "VSS", 1.0, 0.45)), "M1 is placed twice"),
+    (["A"], rows_of(Device("M1", "sg13_hv_nmos", "A", "A", "VSS", "VIN", 1.0, 0.45)), r"M1\.body"),
+    (["A", "B"], rows_of(Device("M1", "sg13_hv_nmos", "A", "A", "VSS", "VSS", 1.0, 0.45)), "ports: B reaches no device"),
+    (["A"], rows_of(Device("M1", "sg13_xx_nmos", "A", "A", "VSS", "VSS", 1.0, 0.45)), r"M1\.model"),
+])
+def test_row_cell_refusals(ports, rows, problem):
+    layout = new_layout()
+    with pytest.raises(SizeError, match=problem):
+        row_cell(layout, "cc_bad", ports, rows)
+
+
+def test_windows_agree_with_the_rows():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]}
+    assert (rows["vbn_low"]["min"], rows["vbn_high"]["max"]) == VBN_WINDOW
+    assert (rows["vbn_toggle_low"]["min"], rows["vbn_toggle_high"]["max"]) == VBN_WINDOW
+    # cc_vbn_bias makes VIN/2, which must sit inside the window over the whole VIN range
+    assert VBN_WINDOW[0] < 3.0 / 2 and 3.6 / 2 < VBN_WINDOW[1]
+
+
+@pytest.mark.parametrize("vin, low, high, nominal", [(3.0, 0.0, 0.2, 0.0), (3.3, 0.05, 0.5, 0.3), (3.6, 0.35, 0.8, 0.6)])
+def test_vbp_window(vin, low, high, nominal):
+    assert vbp_window(vin) == pytest.approx((low, high))
+    assert vbp_nominal(vin) == pytest.approx(nominal)
+    # the cascodes and the latch never hold more than 3.3 V with VBP anywhere in the window
+    assert vin - vbp_window(vin)[0] <= 3.3
