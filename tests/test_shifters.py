@@ -103,7 +103,7 @@ def test_windows_agree_with_the_rows():
     assert VBN_WINDOW[0] < 3.0 / 2 and 3.6 / 2 < VBN_WINDOW[1]
 
 
-@pytest.mark.parametrize("vin, low, high, nominal", [(3.0, 0.0, 0.2, 0.0), (3.3, 0.05, 0.5, 0.3), (3.6, 0.35, 0.8, 0.6)])
+@pytest.mark.parametrize("vin, low, high, nominal", [(3.0, 0.0, 0.2, 0.0), (3.3, 0.2, 0.5, 0.3), (3.6, 0.5, 0.8, 0.6)])
 def test_vbp_window(vin, low, high, nominal):
     assert vbp_window(vin) == pytest.approx((low, high))
     assert vbp_nominal(vin) == pytest.approx(nominal)
