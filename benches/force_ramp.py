@@ -28,7 +28,7 @@ FLOOR_DROP = 3.0
 
 def outer_nets(index):
     return {"IN": "0", "FORCE": "vin", "OUT": f"out{index}", "VIN": f"vin{index}", "VTF": "vtf", "VBN": "vbn",
-            "VDDL": "0", "VSS": "0"}
+            "VBP": "vbp", "VDDL": "0", "VSS": "0"}
 
 
 def measure_all(found):

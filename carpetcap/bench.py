@@ -11,7 +11,7 @@ SETTINGS = """\
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 """
 
 

@@ -36,8 +36,14 @@ def read(path, scale="time"):
     table = numpy.array(rows)
     if not numpy.all(numpy.isfinite(table)):
         raise MeasureError(f"waveform: {path} holds a value that is not finite")
-    if scale == "time" and numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"waveform: time in {path} does not increase")
+    if scale == "time":
+        steps = numpy.diff(table[:, 0])
+        if numpy.any(steps < 0):
+            raise MeasureError(f"waveform: time in {path} goes backwards")
+        # ngspice repeats a time point at some breakpoints; keep the last value written for it
+        table = table[numpy.concatenate((steps > 0, [True]))]
+        if len(table) < 2:
+            raise MeasureError(f"waveform: {path} holds too few points")
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 

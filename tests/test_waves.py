@@ -42,7 +42,8 @@ def test_read_gives_each_vector(tmp_path):
     ("v(a) time\n0 1\n1e-9 2\n", "header"),
     ("time v(a)\n0 1\n1e-9\n", "values for"),
     ("time v(a)\n0 1\n1e-9 nan\n", "not finite"),
-    ("time v(a)\n0 1\n0 2\n", "does not increase"),
+    ("time v(a)\n1e-9 1\n0 2\n", "goes backwards"),
+    ("time v(a)\n0 1\n0 2\n", "too few"),
     ("time v(a)\n0 1\n", "too few"),
     ("", "header"),
 ])
@@ -51,6 +52,12 @@ def test_read_refuses_a_garbled_file(tmp_path, text, problem):
     path.write_text(text)
     with pytest.raises(MeasureError, match=problem):
         waves.read(path)
+
+
+def test_read_keeps_the_last_of_a_repeated_time(tmp_path):
+    data = waves.read(write(tmp_path / "w.txt", "time v(a)", [(0, 1), (1e-9, 2), (1e-9, 3), (2e-9, 4)]))
+    assert data["time"].tolist() == [0, 1e-9, 2e-9]
+    assert data["v(a)"].tolist() == [1, 3, 4]
 
 
 def test_read_refuses_a_missing_file(tmp_path):

@@ -30,7 +30,7 @@ TOP = {
     "assist": (4.0, 0.4, 2), "enable": (4.0, 0.4, 2),
     "timing_n": (1.0, 0.45, 1), "timing_p": (1.0, 0.4, 1), "delay_n": (0.5, 0.45, 1), "delay_p": (0.5, 0.4, 1),
     "out_up": (6.0, 0.4, 2), "out_down_p": (8.0, 0.4, 2), "out_down_n": (1.0, 0.45, 1), "force_n": (1.0, 0.45, 1),
-    "mid_up": (3.0, 0.4, 1), "mid_down_p": (4.0, 0.4, 1), "mid_down_n": (0.5, 0.45, 1),
+    "keeper": (1.0, 0.45, 1), "mid_up": (3.0, 0.4, 1), "mid_down_p": (4.0, 0.4, 1), "mid_down_n": (0.5, 0.45, 1),
     "final_n": (3.0, 0.45, 2), "final_p": (6.0, 0.4, 2),
 }
 
@@ -41,7 +41,7 @@ BOTTOM = {
 }
 
 BIAS = {"stack": (0.355, 20.0, 1), "stack_count": 12, "decap_n": (10.0, 6.0, 4), "decap_p": (10.0, 6.0, 4),
-        "decaps": 2, "per_row": 6}
+        "decaps": 4, "per_row": 6}
 
 
 def sized(sizes, defaults, name):
@@ -114,6 +114,11 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
         node, up_gate, down_gate, down_enable, prefix = "OUT", "A1", "A2", "Y", "out"
     else:
         node, up_gate, down_gate, down_enable, prefix = "K", "A2", "A1", "W", "mid"
+
+    # FORCE also holds the latch on its safe side, because without VDDL neither pull-down runs and the low node
+    # would float to the middle and draw current through the inverters it drives. The keeper pulls to VTF, so it
+    # meets the pull-down only while VOUT is still above the floor, and that current discharges VOUT.
+    lower.append(device("MK", HV_N, down_gate, "FORCE", "VTF", "VSS", "keeper"))
     lower += [device("MON", HV_N, node, down_enable, "VTF", "VSS", f"{prefix}_down_n"),
               device("MOF", HV_N, node, "FORCE", "VTF", "VSS", "force_n")]
     top += [device("MOG", HV_P, "P", "FORCE", "VIN", "VIN", f"{prefix}_up"),

@@ -11,6 +11,7 @@ XMWN W A1 VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMXN X W VTF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMYN Y A2 VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMZN Z Y VTF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMK A2 FORCE VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMON OUT Y VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMOF OUT FORCE VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.25u ng=1

@@ -11,6 +11,7 @@ XMWN W A1 VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMXN X W VTF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMYN Y A2 VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMZN Z Y VTF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMK A1 FORCE VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMON K W VTF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMOF K FORCE VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMFN OUT K VTF VSS sg13_hv_nmos w=3u l=0.45u ng=2

@@ -1,0 +1,42 @@
+import pytest
+
+from carpetcap import bench
+from carpetcap.measure import MeasureError
+
+NETLIST = """\
+.subckt cc_inv A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+X1 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
+X2 Y M VDD VDD sg13_hv_pmos w=2u l=0.4u
+.ends
+"""
+
+ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": ".",
+               "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDL": "1.2", "SIGNOFF_TEMP": "27"}
+
+
+def test_setting_reads_the_corner():
+    found = bench.setting(ENVIRONMENT)
+    assert (found.vdd, found.vddl, found.temp) == (3.3, 1.2, 27.0)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_HEADER"])
+def test_setting_needs_signoff(missing):
+    with pytest.raises(MeasureError, match=missing):
+        bench.setting({key: value for key, value in ENVIRONMENT.items() if key != missing})
+
+
+def test_a_garbled_supply_fails():
+    with pytest.raises(MeasureError, match="SIGNOFF_VDDL"):
+        bench.setting(dict(ENVIRONMENT, SIGNOFF_VDDL="1.2V")).vddl
+
+
+def test_dut_names_every_net():
+    dut = bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VDD": "vin", "VSS": "0"})
+    assert dut.line() == "xdut in out vin 0 cc_inv"
+    assert dut.vectors() == ["v(in)", "v(out)", "v(vin)", "v(xdut.m)"]
+
+
+def test_dut_needs_every_port():
+    with pytest.raises(MeasureError, match="no net for port VDD"):
+        bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VSS": "0"})
