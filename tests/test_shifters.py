@@ -65,7 +65,7 @@ def test_a_garbled_safe_side_is_refused(safe):
     (level_shifter, {"latch": (0.2, 0.4, 1)}, r"^MP1\.width"),
     (level_shifter, {"cascode_n": (6.0, 0.3, 2)}, r"^MC1\.length"),
     (level_shifter, {"pull_down": (3.0, 0.13, 0)}, r"^MN1\.fingers"),
-    (level_shifter, {"keeper": (1.0, 0.45, 1)}, r"^sizes: no device group named 'keeper'"),
+    (level_shifter, {"clamp": (1.0, 0.45, 1)}, r"^sizes: no device group named 'clamp'"),
     (level_shifter_bottom, {"out_p": (6.003, 0.4, 2)}, r"^MPO\.width"),
     (vbn_bias, {"stack_count": 0}, r"^stack_count"),
     (vbn_bias, {"per_row": 2.5}, r"^per_row"),
