@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all gds netlist views signoff test check clean
+.PHONY: all gds netlist views signoff crossings test check clean
 
 all: gds netlist
 
@@ -18,6 +18,10 @@ views: netlist
 
 signoff: all
 	signoff run signoff/primitives.toml
+
+# once per design change, outside CI
+crossings: all
+	for bench in ls ls_bottom vbn force; do signoff sim signoff/crossings.toml $$bench --out build/crossings/$$bench || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q

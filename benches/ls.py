@@ -85,6 +85,13 @@ def measure_all(found):
     vin, vddl = found.vdd, found.vddl
     running, floor = vin / 2, max(0.0, vin - FLOOR_DROP)
     worst = {cell: {"delay": 0.0, "skew": 0.0, "static": 0.0, True: 0.0, False: 0.0, "swing": 1e9} for cell in CELLS}
+    each = {}
+
+    def keep(dut, data):
+        for device, gate_source, gate_drain in dut.device_stress(data):
+            key = (dut.cell, device.name)
+            previous = each.get(key, (device, 0.0, 0.0))
+            each[key] = (device, max(previous[1], gate_source), max(previous[2], gate_drain))
 
     for name, bias in bias_corners(vin):
         # running: delay, skew and stress
@@ -95,6 +102,7 @@ def measure_all(found):
             entry = worst[dut.cell]
             entry["delay"] = max(entry["delay"], rise, fall)
             entry["skew"] = max(entry["skew"], waves.skew(rise, fall))
+            keep(dut, data)
             for thick, (volts, _) in dut.stress(data).items():
                 entry[thick] = max(entry[thick], volts)
 
@@ -103,6 +111,7 @@ def measure_all(found):
         for index, dut in enumerate(duts):
             entry = worst[dut.cell]
             entry["swing"] = min(entry["swing"], swing_pct(data, index, vin, floor))
+            keep(dut, data)
             for thick, (volts, _) in dut.stress(data).items():
                 entry[thick] = max(entry[thick], volts)
 
@@ -115,6 +124,10 @@ def measure_all(found):
             if len(total) != 2:
                 raise MeasureError(f"ls_static_{name}: expected the input at 0 V and at VDDL, got {len(total)} points")
             worst[dut.cell]["static"] = max(worst[dut.cell]["static"], float(total.max()) * 1e9)
+
+    bench.write_stress(Path(found["DIR"]) / "ls_stress.csv",
+                       [(cell, device, gate_source, gate_drain) for (cell, _), (device, gate_source, gate_drain)
+                        in sorted(each.items())])
 
     # energy per transition with both biases at their nominal, over one whole period
     bias = nominal(vin)

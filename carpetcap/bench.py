@@ -105,6 +105,16 @@ class Dut:
     def stress(self, data):
         return waves.stress(self.parts, data, self.names)
 
+    def device_stress(self, data):
+        return waves.device_stress(self.parts, data, self.names)
+
+
+def write_stress(path, rows):
+    """Every device's largest |VGS| and |VGD| over the named runs, as CSV for the datasheet."""
+    lines = ["cell,device,model,vgs_v,vgd_v"]
+    lines += [f"{cell},{device.name},{device.model},{vgs:.4f},{vgd:.4f}" for cell, device, vgs, vgd in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
 
 def vectors(duts):
     return sorted({vector for dut in duts for vector in dut.vectors()})

@@ -136,11 +136,9 @@ def node_names(ports, outer, instance, nets):
     return {net: joined.get(net, f"{instance}.{net}").lower() for net in nets}
 
 
-def stress(parts, waves, names):
-    """Largest |VGS| and |VGD| over the run, thick and thin devices apart: {True: (volts, device), False: ...}.
-
-    names maps each net to its vector; ground ('0') reads as 0 V."""
-    worst = {}
+def device_stress(parts, waves, names):
+    """[(device, largest |VGS|, largest |VGD|)] over the run; names maps each net to its vector, '0' reads 0 V."""
+    found = []
     for device in parts:
         def volts(net):
             vector = names[net]
@@ -150,7 +148,16 @@ def stress(parts, waves, names):
                 return waves[f"v({vector})"]
             raise MeasureError(f"waveform: no vector for net {net} ({vector}) of {device.name}")
         gate = volts(device.gate)
-        value = float(max(numpy.max(numpy.abs(gate - volts(device.source))), numpy.max(numpy.abs(gate - volts(device.drain)))))
+        found.append((device, float(numpy.max(numpy.abs(gate - volts(device.source)))),
+                       float(numpy.max(numpy.abs(gate - volts(device.drain))))))
+    return found
+
+
+def stress(parts, waves, names):
+    """Largest |VGS| or |VGD| over the run, thick and thin devices apart: {True: (volts, device), False: ...}."""
+    worst = {}
+    for device, gate_source, gate_drain in device_stress(parts, waves, names):
+        value = max(gate_source, gate_drain)
         if value > worst.get(device.thick, (-1.0, None))[0]:
             worst[device.thick] = (value, device.name)
     return worst

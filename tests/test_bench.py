@@ -40,3 +40,9 @@ def test_dut_names_every_net():
 def test_dut_needs_every_port():
     with pytest.raises(MeasureError, match="no net for port VDD"):
         bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VSS": "0"})
+
+
+def test_write_stress(tmp_path):
+    dut = bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VDD": "vin", "VSS": "0"})
+    bench.write_stress(tmp_path / "s.csv", [("cc_inv", dut.parts[0], 1.25, 2.5)])
+    assert (tmp_path / "s.csv").read_text() == "cell,device,model,vgs_v,vgd_v\ncc_inv,0,sg13_hv_nmos,1.2500,2.5000\n"

@@ -174,3 +174,13 @@ def test_settled_finds_the_last_entry(time):
     assert waves.settled(time, numpy.ones_like(time), 0.9, 1.1, 5 * NS) == 5 * NS
     with pytest.raises(MeasureError, match="still outside"):
         waves.settled(time, wave, 1.5, 2.0)
+
+
+def test_device_stress_lists_every_device():
+    parts = waves.devices(NETLIST, "dut")[1]
+    names = {"IN": "in", "OUT": "out", "VIN": "vin", "VSS": "0"}
+    data = {"v(in)": numpy.array([0.0, 1.2]), "v(out)": numpy.array([1.0, 0.2]), "v(vin)": numpy.array([3.3, 3.3])}
+    found = {device.name: (gate_source, gate_drain) for device, gate_source, gate_drain in
+             waves.device_stress(parts, data, names)}
+    assert found["0"] == pytest.approx((1.2, 1.0))
+    assert found["1"] == pytest.approx((3.3, 1.0))

@@ -12,6 +12,10 @@ The primitives so far:
 | cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 um in an n-well on VOUT, S4 sg13_hv_nmos 20 um with substrate ties |
 | cc_ptap_ring | VSS | closed p+ substrate guard ring around a 20 um box |
 | cc_nwell_ring | VIN | closed n-well ring with n+ ties around a 20 um box |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 1.2 V logic to an output between VTF and VIN, FORCE puts the output low |
+| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | the same with FORCE putting the output high |
+| cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 1.2 V logic to an output between VSS and VOUT |
+| cc_vbn_bias | VIN VBN VSS | VBN = VIN/2 for the top shifters' NMOS cascodes, with its own decoupling |
 
 Each primitive is a Python function of its sizes (see `carpetcap/primitives/`). A size the kit cannot take is refused with a `SizeError` that names the parameter, and nothing is drawn.
 
@@ -27,7 +31,7 @@ Run the tests (build, sign-off, pytest):
 
     make check
 
-`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone.
+`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters' and the bias cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. The shifters and the bias are described in doc/level_shifters.md.
 
 ## Sign-off
 
