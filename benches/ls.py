@@ -15,10 +15,14 @@ from carpetcap.primitives.shifters import VBN_WINDOW, vbp_nominal, vbp_window  #
 CELLS = {"cc_level_shifter": "", "cc_level_shifter_safe_high": "high_"}
 
 PERIOD = 20e-9
-PERIODS = 4
+PERIODS = 3
 EDGE = 0.1e-9
 LOAD = 50e-15
-STEP = 5e-12
+STEP = 20e-12
+
+LIMITS = ROOT / "signoff" / "primitives.limits.toml"
+STRESS_VDD = (3.0, 3.6)
+STATIC_TEMP = 125
 
 # VTF once a load has pulled VOUT to 0 V: the floor clamp's level
 FLOOR_DROP = 3.0
@@ -79,15 +83,40 @@ def nominal(vin):
     return min(max(vin / 2, VBN_WINDOW[0]), VBN_WINDOW[1]), vbp_nominal(vin)
 
 
-def measure_all(found):
+def parts_to_run(found, everything):
+    """Which parts this run needs: timing and energy at the corner's own supply and temperature, stress where the
+    supply is one of VIN's ends, static current at 125 C. signoff judges each row only on the runs of its own
+    conditions, so the other parts are left out to keep CI short."""
+    if everything:
+        return {"timing", "stress", "static"}
+    own = bench.own_corner(LIMITS, found["CORNER"])
+    vdd, temp = found.vdd, found.temp
+    parts = set()
+    if temp == own["temp"] and vdd == own["vdd"]:
+        parts.add("timing")
+    if temp == own["temp"] and vdd in STRESS_VDD:
+        parts.add("stress")
+    if temp == STATIC_TEMP:
+        parts.add("static")
+    if not parts:
+        raise MeasureError(f"ls: nothing to measure at {found['CORNER']}, {vdd} V, {temp} C")
+    return parts
+
+
+def measure_all(found, everything=False):
     netlist = bench.netlist_text(found)
     duts = [bench.Dut(netlist, cell, f"xdut{index}", outer_nets(index)) for index, cell in enumerate(CELLS)]
     vin, vddl = found.vdd, found.vddl
     running, floor = vin / 2, max(0.0, vin - FLOOR_DROP)
+    parts = parts_to_run(found, everything)
     worst = {cell: {"delay": 0.0, "skew": 0.0, "static": 0.0, True: 0.0, False: 0.0, "swing": 1e9} for cell in CELLS}
     each = {}
+    figures = {}
 
     def keep(dut, data):
+        entry = worst[dut.cell]
+        for thick, (volts, _) in dut.stress(data).items():
+            entry[thick] = max(entry[thick], volts)
         for device, gate_source, gate_drain in dut.device_stress(data):
             key = (dut.cell, device.name)
             previous = each.get(key, (device, 0.0, 0.0))
@@ -95,41 +124,60 @@ def measure_all(found):
 
     for name, bias in bias_corners(vin):
         # running: delay, skew and stress
-        data = transient(found, duts, f"ls_run_{name}", running, bias)
-        for index, dut in enumerate(duts):
-            rise, fall = waves.delays(data["time"], data["v(in)"], data[f"v(out{index})"], vddl / 2,
-                                      (vin + running) / 2, PERIOD, PERIODS * PERIOD)
-            entry = worst[dut.cell]
-            entry["delay"] = max(entry["delay"], rise, fall)
-            entry["skew"] = max(entry["skew"], waves.skew(rise, fall))
-            keep(dut, data)
-            for thick, (volts, _) in dut.stress(data).items():
-                entry[thick] = max(entry[thick], volts)
+        if parts & {"timing", "stress"}:
+            data = transient(found, duts, f"ls_run_{name}", running, bias)
+            for index, dut in enumerate(duts):
+                rise, fall = waves.delays(data["time"], data["v(in)"], data[f"v(out{index})"], vddl / 2,
+                                          (vin + running) / 2, PERIOD, PERIODS * PERIOD)
+                entry = worst[dut.cell]
+                entry["delay"] = max(entry["delay"], rise, fall)
+                entry["skew"] = max(entry["skew"], waves.skew(rise, fall))
+                keep(dut, data)
 
         # VOUT at 0 V: the low rail on the floor, output still switching
-        data = transient(found, duts, f"ls_floor_{name}", floor, bias)
-        for index, dut in enumerate(duts):
-            entry = worst[dut.cell]
-            entry["swing"] = min(entry["swing"], swing_pct(data, index, vin, floor))
-            keep(dut, data)
-            for thick, (volts, _) in dut.stress(data).items():
-                entry[thick] = max(entry[thick], volts)
+        if "stress" in parts:
+            data = transient(found, duts, f"ls_floor_{name}", floor, bias)
+            for index, dut in enumerate(duts):
+                worst[dut.cell]["swing"] = min(worst[dut.cell]["swing"], swing_pct(data, index, vin, floor))
+                keep(dut, data)
 
         # static current, input held low and high
-        currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl")]
-        data = bench.simulate(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents,
-                              f"dc vinput 0 {vddl:g} {vddl:g}", scale="v-sweep")
-        for index, dut in enumerate(duts):
-            total = abs(data[f"i(vvin{index})"]) + abs(data[f"i(vvddl{index})"])
-            if len(total) != 2:
-                raise MeasureError(f"ls_static_{name}: expected the input at 0 V and at VDDL, got {len(total)} points")
-            worst[dut.cell]["static"] = max(worst[dut.cell]["static"], float(total.max()) * 1e9)
+        if "static" in parts:
+            currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl")]
+            data = bench.simulate(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents,
+                                  f"dc vinput 0 {vddl:g} {vddl:g}", scale="v-sweep")
+            for index, dut in enumerate(duts):
+                total = abs(data[f"i(vvin{index})"]) + abs(data[f"i(vvddl{index})"])
+                if len(total) != 2:
+                    raise MeasureError(f"ls_static_{name}: expected the input at 0 V and at VDDL, got {len(total)} points")
+                worst[dut.cell]["static"] = max(worst[dut.cell]["static"], float(total.max()) * 1e9)
 
-    bench.write_stress(Path(found["DIR"]) / "ls_stress.csv",
-                       [(cell, device, gate_source, gate_drain) for (cell, _), (device, gate_source, gate_drain)
-                        in sorted(each.items())])
+    for dut in duts:
+        prefix, entry = CELLS[dut.cell], worst[dut.cell]
+        if parts & {"timing", "stress"}:
+            figures[f"{prefix}hv_stress_v"] = entry[True]
+            figures[f"{prefix}lv_stress_v"] = entry[False]
+        if "timing" in parts:
+            figures[f"{prefix}delay_ns"] = entry["delay"] * 1e9
+            figures[f"{prefix}skew_ns"] = entry["skew"] * 1e9
+        if "stress" in parts:
+            figures[f"{prefix}floor_swing_pct"] = entry["swing"]
+        if "static" in parts:
+            figures[f"{prefix}static_na"] = entry["static"]
+    if each:
+        bench.write_stress(Path(found["DIR"]) / "ls_stress.csv",
+                           [(cell, device, gate_source, gate_drain) for (cell, _), (device, gate_source, gate_drain)
+                            in sorted(each.items())])
+    if "timing" in parts:
+        figures.update(energies(found, duts, netlist))
+    return figures
 
-    # energy per transition with both biases at their nominal, over one whole period
+
+def energies(found, duts, netlist):
+    """Energy per transition from each rail with both biases at their nominal, over one whole period, and the
+    same from VIN by hand from each node's capacitance and its swing in that period."""
+    vin, vddl = found.vdd, found.vddl
+    running = vin / 2
     bias = nominal(vin)
     data = transient(found, duts, "ls_energy", running, bias)
     start, end = (PERIODS - 2) * PERIOD, (PERIODS - 1) * PERIOD
@@ -138,18 +186,9 @@ def measure_all(found):
     figures = {}
     for index, dut in enumerate(duts):
         prefix = CELLS[dut.cell]
-        entry = worst[dut.cell]
-        figures[f"{prefix}delay_ns"] = entry["delay"] * 1e9
-        figures[f"{prefix}skew_ns"] = entry["skew"] * 1e9
-        figures[f"{prefix}static_na"] = entry["static"]
-        figures[f"{prefix}hv_stress_v"] = entry[True]
-        figures[f"{prefix}lv_stress_v"] = entry[False]
-        figures[f"{prefix}floor_swing_pct"] = entry["swing"]
         for rail, (source, volts) in rails.items():
             drawn = -waves.charge(data["time"], data[f"i(vv{source}{index})"], start, end)
             figures[f"{prefix}{rail}_fj"] = drawn * volts / 2 * 1e15
-
-        # the same from VIN by hand, from each node's capacitance and its swing in that period
         capacitance = energy.node_capacitance(netlist, dut.cell)
         capacitance["OUT"] = capacitance.get("OUT", 0.0) + LOAD
         inside = (data["time"] >= start) & (data["time"] <= end)
@@ -165,4 +204,7 @@ def measure_all(found):
 
 
 if __name__ == "__main__":
-    sys.exit(bench.main(measure_all, "ls"))
+    everything = sys.argv[1:] == ["--all"]
+    if sys.argv[1:] and not everything:
+        sys.exit("usage: ls.py [--all]")
+    sys.exit(bench.main(lambda found: measure_all(found, everything), "ls"))

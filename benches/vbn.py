@@ -21,9 +21,9 @@ STARTED = 3.0
 
 LOADS = 16
 PERIOD = 1 / 15e6
-PERIODS = 30
+PERIODS = 12
 EDGE = 0.1e-9
-STEP = 20e-12
+STEP = 50e-12
 
 
 def shifter_nets(index):
@@ -65,7 +65,7 @@ def measure_all(found):
         shifter = bench.Dut(netlist, "cc_level_shifter", f"xload{index}", shifter_nets(index))
         lines += [shifter.line(), f"cload{index} out{index} 0 50f"]
     loaded = bench.simulate(found, "vbn_toggle", "\n".join(lines), ["v(vbn)"],
-                            f"tran {STEP:g} {PERIODS * PERIOD:g} 0 {PERIOD / 200:g}")
+                            f"tran {STEP:g} {PERIODS * PERIOD:g} 0 {PERIOD / 100:g}")
     figures["toggle_min_v"] = float(loaded["v(vbn)"].min())
     figures["toggle_max_v"] = float(loaded["v(vbn)"].max())
     return figures

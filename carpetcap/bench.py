@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from . import measure, waves
@@ -43,6 +44,18 @@ def setting(environ=os.environ):
     if missing:
         raise MeasureError(f"SIGNOFF_{missing[0]} is not set; run the bench from signoff")
     return found
+
+
+def own_corner(limits, name):
+    """The corner of that name in a limits file, with its own vdd and temp."""
+    try:
+        corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"limits: can't read {limits}: {error}") from None
+    found = [corner for corner in corners if corner.get("name") == name]
+    if len(found) != 1 or "vdd" not in found[0] or "temp" not in found[0]:
+        raise MeasureError(f"limits: {limits} has no single corner {name!r} with vdd and temp")
+    return found[0]
 
 
 def netlist_text(found):

@@ -61,30 +61,31 @@ def crossing(time, wave, level, rising, after=0.0):
     raise MeasureError(f"waveform: no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g} s")
 
 
+def next_edge(time, wave, level, after):
+    """(time, rising) of the first crossing of level after 'after' in either sense, or (inf, None)."""
+    found = []
+    for rising in (True, False):
+        try:
+            found.append((crossing(time, wave, level, rising, after), rising))
+        except MeasureError:
+            pass
+    return min(found) if found else (math.inf, None)
+
+
 def delays(time, driven, response, driven_level, response_level, start, end):
     """Rise and fall delays (s) of a non-inverting stage: the worst of each over every input edge in [start, end).
 
     An edge of the input whose response does not come before the next input edge fails, so a stage that stops
     switching can't pass on stale edges."""
     rise, fall = [], []
-    when = start
-    while True:
-        try:
-            edge = min(crossing(time, driven, driven_level, True, when), crossing(time, driven, driven_level, False, when))
-        except MeasureError:
-            break
-        if edge >= end:
-            break
-        rising = driven[numpy.searchsorted(time, edge)] >= driven_level
+    edge, rising = next_edge(time, driven, driven_level, start)
+    while edge < end:
+        following, following_rising = next_edge(time, driven, driven_level, edge)
         answer = crossing(time, response, response_level, rising, edge)
-        try:
-            following = min(crossing(time, driven, driven_level, True, edge), crossing(time, driven, driven_level, False, edge))
-        except MeasureError:
-            following = math.inf
         if answer > following:
             raise MeasureError(f"waveform: the output did not follow the input edge at {edge:.4g} s")
         (rise if rising else fall).append(answer - edge)
-        when = edge
+        edge, rising = following, following_rising
     if not rise or not fall:
         raise MeasureError("waveform: the window holds no rising or no falling input edge")
     return max(rise), max(fall)

@@ -91,6 +91,16 @@ def test_delays_take_the_worst_edge(time):
     assert waves.delays(time, driven, response, 0.6, 2.475, 10 * NS, 90 * NS)[0] == pytest.approx(0.9 * NS, abs=2e-12)
 
 
+def test_delays_with_a_sample_exactly_on_the_input_level():
+    # a falling input edge with a time point right at its midpoint, as ngspice's breakpoints give
+    time = numpy.array([0, 10.0, 10.05, 10.1, 20.0, 20.05, 20.1, 30.0]) * NS
+    driven = numpy.array([0, 0, 0.6, 1.2, 1.2, 0.6, 0, 0])
+    response = numpy.array([1.65, 1.65, 1.65, 1.65, 3.3, 3.3, 3.3, 1.65])
+    rise, fall = waves.delays(time, driven, response, 0.6, 2.475, 0, 30 * NS)
+    assert rise == pytest.approx(10.1 * NS - 10.05 * NS + (2.475 - 1.65) / 1.65 * 9.9 * NS, rel=1e-6)
+    assert fall == pytest.approx(20.1 * NS - 20.05 * NS + (3.3 - 2.475) / 1.65 * 9.9 * NS, rel=1e-6)
+
+
 def test_delays_fail_on_an_output_that_stops(time):
     driven = square(time, 20 * NS, 1.2, start=10 * NS)
     response = stage(time, 20 * NS, 0.5 * NS, 0.5 * NS)
