@@ -25,13 +25,13 @@ SAFE_SIDES = ("low", "high")
 
 # (width, length, fingers) in um
 TOP = {
-    "inverter_n": (0.5, 0.13, 1), "inverter_p": (1.0, 0.25, 1), "pull_down": (2.0, 0.13, 1),
-    "cascode_n": (4.0, 0.45, 2), "cascode_p": (5.0, 0.4, 2), "latch": (0.5, 0.4, 1),
-    "assist": (4.0, 0.4, 2), "enable": (4.0, 0.4, 2),
-    "timing_n": (1.0, 0.45, 1), "timing_p": (1.0, 0.4, 1), "delay_n": (0.5, 0.45, 1), "delay_p": (0.5, 0.4, 1),
-    "out_up": (6.0, 0.4, 2), "out_down_p": (8.0, 0.4, 2), "out_down_n": (1.0, 0.45, 1), "force_n": (1.0, 0.45, 1),
-    "keeper": (1.0, 0.45, 1), "mid_up": (3.0, 0.4, 1), "mid_down_p": (4.0, 0.4, 1), "mid_down_n": (0.5, 0.45, 1),
-    "final_n": (3.0, 0.45, 2), "final_p": (6.0, 0.4, 2),
+    "inverter_n": (1.0, 0.13, 1), "inverter_p": (2.0, 0.25, 1), "pull_down": (4.0, 0.13, 2),
+    "cascode_n": (6.0, 0.45, 2), "cascode_p": (8.0, 0.4, 2), "latch": (0.5, 0.4, 1),
+    "assist": (10.0, 0.4, 2), "enable": (16.0, 0.4, 4),
+    "timing_n": (1.0, 0.45, 1), "timing_p": (1.0, 0.4, 1), "delay_n": (2.0, 0.45, 1), "delay_p": (2.0, 0.4, 1),
+    "out_up": (6.0, 0.4, 2), "out_down_p": (8.0, 0.4, 2), "out_down_n": (2.0, 0.45, 1), "force_n": (2.0, 0.45, 1),
+    "keeper": (1.0, 0.45, 1), "mid_up": (10.0, 0.4, 2), "mid_down_p": (12.0, 0.4, 4), "mid_down_n": (2.0, 0.45, 1),
+    "final_n": (14.0, 0.45, 4), "final_p": (16.0, 0.4, 4),
 }
 
 BOTTOM = {
@@ -74,7 +74,8 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
         width, length, fingers = size[group]
         return Device(label, model, drain, gate, source, body, width, length, fingers)
 
-    # input phases, pull-down stacks and NMOS cascodes
+    # input phases, and pull-downs stacked in pairs, because a single lv device leaks several nanoamperes per
+    # micrometre at ff and 125 C and a stack of two about a quarter of that
     lower = [
         device("MNI", LV_N, "INB", "IN", "VSS", "VSS", "inverter_n"),
         device("MNJ", LV_N, "INBB", "INB", "VSS", "VSS", "inverter_n"),
