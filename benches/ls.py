@@ -54,6 +54,9 @@ def circuit(found, duts, vtf, bias, level=None):
             f"vforce{index} force{index} vtf{index} 0",
             dut.line(),
             f"cload{index} out{index} 0 {LOAD:g}",
+            # the input starts low, so the second pull-down holds A2 low; the latch has no other pull and the
+            # operating point can fail to converge without a hint
+            f".nodeset v({dut.node('A1')})={found.vdd:g} v({dut.node('A2')})={bias[1] + 0.3:g}",
         ]
     return "\n".join(lines)
 
@@ -194,7 +197,7 @@ def energies(found, duts, netlist):
         inside = (data["time"] >= start) & (data["time"] <= end)
         swings = {}
         for net in capacitance:
-            if net not in NOT_FROM_VIN and net in dut.names:
+            if net.upper() not in NOT_FROM_VIN and net in dut.names:
                 wave = data[f"v({dut.names[net]})"][inside]
                 swings[net] = float(wave.max() - wave.min())
         hand = energy.per_transition(capacitance, swings, vin)

@@ -112,6 +112,13 @@ class Dut:
     def line(self):
         return f"{self.instance} {' '.join(self.outer)} {self.cell}"
 
+    def node(self, net):
+        """The vector of one net; extraction writes inner nets in lower case."""
+        for name in (net, net.lower()):
+            if name in self.names:
+                return self.names[name]
+        raise MeasureError(f"{self.cell}: no net {net}")
+
     def vectors(self):
         return sorted({f"v({name})" for name in self.names.values() if name != "0"})
 

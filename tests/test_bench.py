@@ -37,6 +37,13 @@ def test_dut_names_every_net():
     assert dut.vectors() == ["v(in)", "v(out)", "v(vin)", "v(xdut.m)"]
 
 
+def test_dut_finds_an_inner_net_in_either_case():
+    dut = bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VDD": "vin", "VSS": "0"})
+    assert dut.node("Y") == "out" and dut.node("M") == "xdut.m"
+    with pytest.raises(MeasureError, match="no net Q"):
+        dut.node("Q")
+
+
 def test_dut_needs_every_port():
     with pytest.raises(MeasureError, match="no net for port VDD"):
         bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VSS": "0"})

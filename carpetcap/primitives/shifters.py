@@ -41,7 +41,7 @@ BOTTOM = {
 }
 
 BIAS = {"stack": (0.355, 20.0, 1), "stack_count": 12, "decap_n": (10.0, 6.0, 4), "decap_p": (10.0, 6.0, 4),
-        "decaps": 4, "per_row": 6}
+        "decaps": 6, "per_row": 6}
 
 
 def sized(sizes, defaults, name):

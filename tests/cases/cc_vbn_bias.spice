@@ -3,6 +3,8 @@ XMCN1 VSS VBN VSS VSS sg13_hv_nmos w=10u l=6u ng=4
 XMCN2 VSS VBN VSS VSS sg13_hv_nmos w=10u l=6u ng=4
 XMCN3 VSS VBN VSS VSS sg13_hv_nmos w=10u l=6u ng=4
 XMCN4 VSS VBN VSS VSS sg13_hv_nmos w=10u l=6u ng=4
+XMCN5 VSS VBN VSS VSS sg13_hv_nmos w=10u l=6u ng=4
+XMCN6 VSS VBN VSS VSS sg13_hv_nmos w=10u l=6u ng=4
 XML1 L1 VSS VBN VBN sg13_hv_pmos w=0.355u l=20u ng=1
 XML2 L2 VSS L1 VBN sg13_hv_pmos w=0.355u l=20u ng=1
 XML3 L3 VSS L2 VBN sg13_hv_pmos w=0.355u l=20u ng=1
@@ -31,4 +33,6 @@ XMCP1 VIN VBN VIN VIN sg13_hv_pmos w=10u l=6u ng=4
 XMCP2 VIN VBN VIN VIN sg13_hv_pmos w=10u l=6u ng=4
 XMCP3 VIN VBN VIN VIN sg13_hv_pmos w=10u l=6u ng=4
 XMCP4 VIN VBN VIN VIN sg13_hv_pmos w=10u l=6u ng=4
+XMCP5 VIN VBN VIN VIN sg13_hv_pmos w=10u l=6u ng=4
+XMCP6 VIN VBN VIN VIN sg13_hv_pmos w=10u l=6u ng=4
 .ends cc_vbn_bias
