@@ -31,6 +31,18 @@ def shifter_nets(index):
             "VBP": "vbp", "VDDL": "vddl", "VSS": "0"}
 
 
+def hints(bias, vin):
+    """Node hints for the operating point: the two diodes share VIN evenly between their devices."""
+    count = sum(1 for part in bias.parts if part.gate.upper() == "VSS")
+    if count < 1:
+        raise MeasureError("vbn: cc_vbn_bias holds no lower diode")
+    nodes = [f"v({bias.node('VBN')})={vin / 2:g}"]
+    for index in range(1, count):
+        nodes.append(f"v({bias.node(f'U{index}')})={vin - vin / 2 * index / count:g}")
+        nodes.append(f"v({bias.node(f'L{index}')})={vin / 2 - vin / 2 * index / count:g}")
+    return ".nodeset " + " ".join(nodes)
+
+
 def measure_all(found):
     netlist = bench.netlist_text(found)
     bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", BIAS)
@@ -38,7 +50,8 @@ def measure_all(found):
     figures = {}
 
     # level and current at both ends of VIN
-    levels = bench.simulate(found, "vbn_dc", f"vvin vin 0 {VIN_ENDS[0]:g}\n{bias.line()}", ["v(vbn)", "i(vvin)"],
+    levels = bench.simulate(found, "vbn_dc", f"vvin vin 0 {VIN_ENDS[0]:g}\n{bias.line()}\n{hints(bias, VIN_ENDS[0])}",
+                            ["v(vbn)", "i(vvin)"],
                             f"dc vvin {VIN_ENDS[0]:g} {VIN_ENDS[1]:g} {VIN_ENDS[1] - VIN_ENDS[0]:g}", scale="v-sweep")
     if len(levels["v(vbn)"]) != 2:
         raise MeasureError(f"vbn_dc: expected VIN at {VIN_ENDS}, got {len(levels['v(vbn)'])} points")
@@ -60,7 +73,7 @@ def measure_all(found):
     lines = [f"vvin vin 0 {vin:g}", f"vvtf vtf 0 {vin / 2:g}", f"vvbp vbp 0 {vbp_nominal(vin):g}",
              f"vvddl vddl 0 {found.vddl:g}",
              f"vinput in 0 pulse(0 {found.vddl:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-             bias.line()]
+             bias.line(), hints(bias, vin)]
     for index in range(LOADS):
         shifter = bench.Dut(netlist, "cc_level_shifter", f"xload{index}", shifter_nets(index))
         lines += [shifter.line(), f"cload{index} out{index} 0 50f"]

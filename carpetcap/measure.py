@@ -10,8 +10,11 @@ from pathlib import Path
 from . import tech
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# A failed source stepping leaves ngspice with a transient "operating point" that need not be one: a slow
+# high-impedance node (a long diode stack at -40 C) is still charging its decoupling when it ends.
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
-                     r"could not find|unknown subckt|no such vector|singular matrix|is not a valid .* line", re.I | re.M)
+                     r"could not find|unknown subckt|no such vector|singular matrix|is not a valid .* line|"
+                     r"source stepping failed", re.I | re.M)
 
 
 class MeasureError(RuntimeError):
