@@ -112,7 +112,8 @@ def measure_all(found, everything=False):
     vin, vddl = found.vdd, found.vddl
     running, floor = vin / 2, max(0.0, vin - FLOOR_DROP)
     parts = parts_to_run(found, everything)
-    worst = {cell: {"delay": 0.0, "skew": 0.0, "static": 0.0, True: 0.0, False: 0.0, "swing": 1e9} for cell in CELLS}
+    worst = {cell: {"delay": 0.0, "skew": 0.0, "edge": 0.0, "static": 0.0, True: 0.0, False: 0.0, "swing": 1e9}
+             for cell in CELLS}
     each = {}
     figures = {}
 
@@ -135,6 +136,8 @@ def measure_all(found, everything=False):
                 entry = worst[dut.cell]
                 entry["delay"] = max(entry["delay"], rise, fall)
                 entry["skew"] = max(entry["skew"], waves.skew(rise, fall))
+                entry["edge"] = max(entry["edge"], waves.transition(data["time"], data[f"v(out{index})"], running, vin,
+                                                                    PERIOD, PERIODS * PERIOD))
                 keep(dut, data)
 
         # VOUT at 0 V: the low rail on the floor, output still switching
@@ -163,6 +166,7 @@ def measure_all(found, everything=False):
         if "timing" in parts:
             figures[f"{prefix}delay_ns"] = entry["delay"] * 1e9
             figures[f"{prefix}skew_ns"] = entry["skew"] * 1e9
+            figures[f"{prefix}edge_ns"] = entry["edge"] * 1e9
         if "stress" in parts:
             figures[f"{prefix}floor_swing_pct"] = entry["swing"]
         if "static" in parts:

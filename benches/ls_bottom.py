@@ -42,13 +42,14 @@ def transient(found, dut, name, vout):
 def measure_all(found):
     dut = bench.Dut(bench.netlist_text(found), CELL, "xdut", OUTER)
     vddl = found.vddl
-    delay = skew = static = 0.0
+    delay = skew = edge = static = 0.0
     stress = {True: 0.0, False: 0.0}
     for name, vout in (("low", VOUT_LOW), ("high", VOUT_HIGH)):
         data = transient(found, dut, f"lsb_{name}", vout)
         rise, fall = waves.delays(data["time"], data["v(in)"], data["v(out)"], vddl / 2, vout / 2, PERIOD,
                                   PERIODS * PERIOD)
         delay, skew = max(delay, rise, fall), max(skew, waves.skew(rise, fall))
+        edge = max(edge, waves.transition(data["time"], data["v(out)"], 0.0, vout, PERIOD, PERIODS * PERIOD))
         for thick, (volts, _) in dut.stress(data).items():
             stress[thick] = max(stress[thick], volts)
         held = bench.simulate(found, f"lsb_static_{name}", circuit(found, dut, vout, 0.0), ["i(vvout)", "i(vvddl)"],
@@ -62,7 +63,7 @@ def measure_all(found):
     vout = found.vdd / 2
     data = transient(found, dut, "lsb_energy", vout)
     start, end = (PERIODS - 2) * PERIOD, (PERIODS - 1) * PERIOD
-    figures = {"delay_ns": delay * 1e9, "skew_ns": skew * 1e9, "hv_stress_v": stress[True],
+    figures = {"delay_ns": delay * 1e9, "skew_ns": skew * 1e9, "edge_ns": edge * 1e9, "hv_stress_v": stress[True],
                "lv_stress_v": stress[False], "static_na": static}
     for rail, volts in (("vout", vout), ("vddl", vddl)):
         figures[f"{rail}_fj"] = -waves.charge(data["time"], data[f"i(v{rail})"], start, end) * volts / 2 * 1e15

@@ -91,6 +91,39 @@ def delays(time, driven, response, driven_level, response_level, start, end):
     return max(rise), max(fall)
 
 
+def transition(time, wave, low, high, start, end):
+    """Largest time (s) that the wave takes to pass from 20 % to 80 % of [low, high] or back, over edges in
+    [start, end). A wave with no full edge in the window fails."""
+    bottom, top = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    worst, when, edges = 0.0, start, 0
+    while True:
+        edge, rising = next_edge(time, wave, (low + high) / 2, when)
+        if edge >= end:
+            break
+        first = bottom if rising else top
+        last = top if rising else bottom
+        entered = previous_crossing(time, wave, first, rising, edge)
+        left = crossing(time, wave, last, rising, edge)
+        worst = max(worst, left - entered)
+        edges += 1
+        when = edge
+    if edges < 2:
+        raise MeasureError("waveform: the window holds fewer than two full edges")
+    return worst
+
+
+def previous_crossing(time, wave, level, rising, before):
+    """Last time before 'before' that the wave passes level in the given sense, interpolated."""
+    above = wave >= level
+    changes = numpy.nonzero(above[1:] != above[:-1])[0] + 1
+    for index in changes[::-1]:
+        if time[index - 1] >= before or above[index] != rising:
+            continue
+        low, high = wave[index - 1], wave[index]
+        return float(time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1]))
+    raise MeasureError(f"waveform: no {'rising' if rising else 'falling'} crossing of {level:.4g} before {before:.4g} s")
+
+
 def skew(rise, fall):
     return abs(rise - fall)
 

@@ -80,7 +80,9 @@ First review
      - The VIN domain has its own off state (VDDL-good detector or a weak
        pull on each latch).
      - Rows powerup_current and powerup_vout of the powerup bench. Not built
-       yet, and the off state comes with cc_level_shifter.
+       yet. The top shifters' part is built: FORCE holds them on their safe
+       side while VIN ramps without VDDL (rows force_ramp_hold and
+       force_ramp_current, 30 mismatch samples).
    * - R5
      - The coupling null test could never fail, and time-step noise is close
        to the limit.
@@ -130,8 +132,9 @@ First review
        and 8.3 points.
      - Tapered drivers with a fan-out near 4, and the level shifter's output
        edge held in its own bench.
-     - Row efficiency of the load bench and a level-shifter edge row of our
-       own with cc_level_shifter. Not built yet.
+     - Row efficiency of the load bench, not built yet. The shifters' own
+       delay and skew rows bound their output edges into 50 fF; an edge-rate
+       row of its own is not written yet.
    * - R10
      - The leakage stretch row cannot be met at 125 C.
      - minor
@@ -248,7 +251,13 @@ other than the deck's own were made with the ``sed`` line given in the table.
        ls bench reports \|VGS\| and \|VGD\| of every shifter device at 3.6 V,
        with VOUT at VIN/2 and at 0 V, and the delay rows are met with the
        cascodes in place.
-     - not built yet, listed as carpetcap:review4:ls_pulldown_stress
+     - built: cc_level_shifter has its lv pull-downs under hv NMOS cascodes on
+       VBN, and its PMOS cascodes on VBP rather than on VOUT. Rows ls_stress
+       and ls_lv_stress are met at every corner, at VIN 3.0 and 3.6 V, with
+       VTF at VIN/2 and at VIN - 3.0 V (worst 3.26 V and 1.48 V, safe-high
+       cell 3.29 V), so carpetcap:review4:ls_pulldown_stress and
+       carpetcap:review4:ls_cascode_off have left signoff/pending
+       (doc/level_shifters.md)
    * - Start-up stop rule. On enable, four units in each phase form a
        capacitive divider that takes VOUT past the stop level (0.425 VIN) in
        the first period, before the converter has started.

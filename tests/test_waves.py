@@ -194,3 +194,22 @@ def test_device_stress_lists_every_device():
              waves.device_stress(parts, data, names)}
     assert found["0"] == pytest.approx((1.2, 1.0))
     assert found["1"] == pytest.approx((3.3, 1.0))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3 * NS, 0.6 * NS), (0.6 * NS, 0.3 * NS)])
+def test_transition_takes_the_slower_edge(rise, fall):
+    time = numpy.linspace(0, 60 * NS, 60001)
+    wave = numpy.full_like(time, 1.5)
+    for start in (10 * NS, 30 * NS):
+        up = (time >= start) & (time < start + rise / 0.6)
+        wave[up] = 1.5 + 1.5 * (time[up] - start) / (rise / 0.6)
+        wave[(time >= start + rise / 0.6) & (time < start + 10 * NS)] = 3.0
+        down = (time >= start + 10 * NS) & (time < start + 10 * NS + fall / 0.6)
+        wave[down] = 3.0 - 1.5 * (time[down] - start - 10 * NS) / (fall / 0.6)
+    assert waves.transition(time, wave, 1.5, 3.0, 5 * NS, 55 * NS) == pytest.approx(max(rise, fall), rel=1e-3)
+
+
+def test_transition_needs_edges():
+    time = numpy.linspace(0, 60 * NS, 601)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        waves.transition(time, numpy.full_like(time, 3.0), 1.5, 3.0, 5 * NS, 55 * NS)

@@ -4,10 +4,10 @@ Every unit takes its two phases from the 1.2 V logic into two driver domains. Th
 
 | Cell | Ports | Output | Devices |
 |---|---|---|---|
-| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VTF | SAFE_LOW_DEVICES |
-| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VIN | SAFE_HIGH_DEVICES |
-| cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | VSS to VOUT | BOTTOM_DEVICES |
-| cc_vbn_bias | VIN VBN VSS | VBN = VIN/2 | BIAS_DEVICES |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VTF | 32: 8 sg13_lv, 24 sg13_hv |
+| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VIN | 34: 8 sg13_lv, 26 sg13_hv |
+| cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | VSS to VOUT | 12: 2 sg13_lv, 10 sg13_hv |
+| cc_vbn_bias | VIN VBN VSS | VBN = VIN/2 | 36 sg13_hv (24 in the two diodes, 12 as decoupling) |
 
 The two top cells are one function, `level_shifter(layout, safe="low" | "high")`. Which one a driver chain needs depends on its number of inversions: in the safe state S1 is closed and S2 open, so both switch gates sit on VTF, and a chain with an odd number of inverters needs the safe-high cell. Any other value of `safe` is refused with a SizeError.
 
@@ -42,16 +42,61 @@ Two equal long PMOS diodes in series, each in a well on its own source, set VBN 
 
 ## VBN and VBP windows
 
-VBN_WINDOW_TEXT
+Both top cells hold every row for any VBN from 1.4 to 1.9 V and any VBP from VIN - 3.1 V to VIN - 2.8 V (never below 0 V). The ls bench runs each case at all four corners of the two windows, and the windows are `VBN_WINDOW` and `vbp_window()` in carpetcap/primitives/shifters.py, which the rows vbn_low, vbn_high, vbn_toggle_low and vbn_toggle_high repeat.
+
+| Bound | Set by |
+|---|---|
+| VBN at least 1.4 V | the NMOS cascode's current, and with it the delay at slow_hot. cc_vbn_bias gives VIN/2, 1.5 V at 3.0 V, and 16 shifters switching together pull it down to 1.43 V at fs_hot |
+| VBN at most 1.9 V | the lv pull-downs' drains, which rise to VBN less a threshold when their stack is off: at most 1.48 V of the 1.65 V allowed at the top of the window |
+| VBP at least VIN - 3.1 V | VIN - VBP across the latch, the cascodes and every device gated by a latch node. Switching kicks the low latch node up to 0.2 V below VBP, and the worst device reaches 3.29 V |
+| VBP at most VIN - 2.8 V | in the floor state the low latch node settles at VBP, and the NMOS devices with their sources on VTF = VIN - 3.0 V must stay off |
+
+A hand check of the bias: two equal diodes in series put VBN at VIN/2, and the vbn bench reads 1.500 and 1.800 V at VIN 3.0 and 3.6 V at every corner.
 
 ## Results
 
-RESULTS_TEXT
+`signoff run signoff/primitives.toml` on commit 1b69b3e, Magic extraction with parasitics "c". Delay and skew are at each corner's own VIN with VTF at VIN/2, the worst of the four bias corners. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C.
+
+| Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| ls_delay (ns) | 2 | 1.48 | 1.90 | 1.09 | 1.37 | 1.67 |
+| ls_skew (ns) | 0.5 | 0.31 | 0.20 | 0.24 | 0.24 | 0.37 |
+| ls_static (nA) | 10 | 6.4 | 1.5 | **25.9** | 5.8 | **10.4** |
+| ls_stress (V) | 3.3 | 3.26 | 3.20 | 3.22 | 3.23 | 3.22 |
+| ls_lv_stress (V) | 1.65 | 1.47 | 1.48 | 1.46 | 1.42 | 1.47 |
+| ls_high_delay (ns) | 2 | 1.71 | **2.40** | 1.24 | 1.63 | 1.88 |
+| ls_high_skew (ns) | 0.5 | 0.19 | 0.37 | 0.13 | 0.25 | 0.19 |
+| ls_high_static (nA) | 10 | 7.2 | 1.7 | **28.6** | 7.2 | **10.9** |
+| ls_high_stress (V) | 3.3 | 3.29 | 3.23 | 3.22 | 3.23 | 3.25 |
+| force_time (ns) | 5 | 0.91 | 1.82 | 0.55 | 0.68 | 1.31 |
+| lsb_delay (ns) | 2 | 1.18 | 1.66 | 0.85 | 1.08 | 1.30 |
+| lsb_skew (ns) | 0.5 | 0.24 | 0.33 | 0.23 | 0.25 | 0.31 |
+| lsb_hv_stress (V) | 3.3 | 2.21 | 2.18 | 2.21 | 2.18 | 2.23 |
+| lsb_lv_stress (V) | 1.65 | 1.21 | 1.08 | 1.32 | 1.08 | 1.32 |
+| vbn_current (nA) | 50 | 30.5 | 22.0 | 42.1 | 39.5 | 23.4 |
+| vbn_toggle_low (V) | 1.4 | 1.58 | 1.45 | 1.71 | 1.73 | 1.43 |
+
+The output swings fully in the floor state at every corner (ls_floor_swing, at least 100.1 %). With VDDL at 0 V and FORCE on VIN, both top cells hold their safe side within 0.003 % of their swing while VIN ramps, and draw at most 0.6 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN is inside its window before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us).
+
+Three rows are missed and stand in signoff/pending. The static current at ff and 125 C is lv leakage: a single lv NMOS leaks about 6.7 nA/um there and an lv gate at 1.32 V about 3.3 nA/um2, and the lv input inverters and pull-down stacks that ls_delay needs at slow_hot leave about 26 nA. We tried three other ways and recorded each: the plan's own circuit (gates on VTF) drew 24.4 nA at ff and 125 C before layout and took 11 ns at slow_hot; stacked input inverters with narrower pull-downs drew 13.8 nA and took 2.57 ns; hv pull-downs drew 8.9 nA and took 2.93 ns. The safe-high cell is slower by its extra inverter, so a driver chain with an even number of inversions should take cc_level_shifter.
+
+The energy is large. Each top cell draws about 1.6 pJ from VIN per output transition at tt and returns about 0.4 pJ into VTF, which is VOUT in operation, so 16 shifters at 15 MHz cost about 0.6 mW against the 1.5 mW that a tile delivers at 1 mA. Most of it charges the latch nodes and the cascode nodes through their 3 V swing and the 185 fF of extracted wiring of the cell. This is the main open problem of the top shifter, and the sizing study has to count it.
 
 ## Crossings
 
-CROSSINGS_TEXT
+CROSSINGS_PLACEHOLDER
 
 ## Energy per transition
 
-ENERGY_TEXT
+Printed by the ls and ls_bottom benches over one whole period at the nominal biases, as half of the charge drawn from each rail times its voltage. A negative figure is charge returned into that rail.
+
+| Cell | Corner | VIN (fJ) | VTF (fJ) | VOUT (fJ) | VDDL (fJ) |
+|---|---|---|---|---|---|
+| cc_level_shifter | tt | 1638 | -375 | | 44.2 |
+| cc_level_shifter | fast_cold | 1897 | -445 | | 55.1 |
+| cc_level_shifter_safe_high | tt | 2063 | -558 | | 44.8 |
+| cc_level_shifter_safe_high | fast_cold | 2425 | -674 | | 55.9 |
+| cc_level_shifter_bottom | tt | | | 245 | 17.0 |
+| cc_level_shifter_bottom | fast_cold | | | 288 | 21.7 |
+
+VBN and VBP draw under 0.003 fJ. The hand check takes every node's capacitance (its extracted wiring, the gates on it from the oxide thickness of the process specification, and its junctions) times the node's measured swing, plus the 50 fF load, times VIN. The simulated VIN energy of cc_level_shifter is 0.95 to 0.96 of that figure at every corner (row ls_energy_check, held between 0.8 and 1.5), so neither figure is off by a factor of 2. The check leaves out the crowbar current, and the hand figure counts the coupling capacitance between two switching nodes on both of them, which is why the ratio falls just under 1.
