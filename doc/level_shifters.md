@@ -55,7 +55,7 @@ A hand check of the bias: two equal diodes in series put VBN at VIN/2, and the v
 
 ## Results
 
-`signoff run signoff/primitives.toml` on commit 1b69b3e, Magic extraction with parasitics "c". Delay and skew are at each corner's own VIN with VTF at VIN/2, the worst of the four bias corners. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C.
+`signoff run signoff/primitives.toml` on commit 1b69b3e, Magic extraction with parasitics "c" (the edge rows on commit a252828, with the same cells). Delay and skew are at each corner's own VIN with VTF at VIN/2, the worst of the four bias corners. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C.
 
 | Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -68,9 +68,12 @@ A hand check of the bias: two equal diodes in series put VBN at VIN/2, and the v
 | ls_high_skew (ns) | 0.5 | 0.19 | 0.37 | 0.13 | 0.25 | 0.19 |
 | ls_high_static (nA) | 10 | 7.2 | 1.7 | **28.6** | 7.2 | **10.9** |
 | ls_high_stress (V) | 3.3 | 3.29 | 3.23 | 3.22 | 3.23 | 3.25 |
+| ls_edge (ns) | 0.5 | **0.83** | **1.27** | 0.47 | **0.56** | **1.19** |
+| ls_high_edge (ns) | 0.5 | 0.24 | 0.42 | 0.15 | 0.17 | 0.35 |
 | force_time (ns) | 5 | 0.91 | 1.82 | 0.55 | 0.68 | 1.31 |
 | lsb_delay (ns) | 2 | 1.18 | 1.66 | 0.85 | 1.08 | 1.30 |
 | lsb_skew (ns) | 0.5 | 0.24 | 0.33 | 0.23 | 0.25 | 0.31 |
+| lsb_edge (ns) | 0.5 | 0.41 | **0.52** | 0.32 | 0.35 | 0.47 |
 | lsb_hv_stress (V) | 3.3 | 2.21 | 2.18 | 2.21 | 2.18 | 2.23 |
 | lsb_lv_stress (V) | 1.65 | 1.21 | 1.08 | 1.32 | 1.08 | 1.32 |
 | vbn_current (nA) | 50 | 30.5 | 22.0 | 42.1 | 39.5 | 23.4 |
@@ -78,13 +81,21 @@ A hand check of the bias: two equal diodes in series put VBN at VIN/2, and the v
 
 The output swings fully in the floor state at every corner (ls_floor_swing, at least 100.1 %). With VDDL at 0 V and FORCE on VIN, both top cells hold their safe side within 0.003 % of their swing while VIN ramps, and draw at most 0.6 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN is inside its window before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us).
 
-Three rows are missed and stand in signoff/pending. The static current at ff and 125 C is lv leakage: a single lv NMOS leaks about 6.7 nA/um there and an lv gate at 1.32 V about 3.3 nA/um2, and the lv input inverters and pull-down stacks that ls_delay needs at slow_hot leave about 26 nA. We tried three other ways and recorded each: the plan's own circuit (gates on VTF) drew 24.4 nA at ff and 125 C before layout and took 11 ns at slow_hot; stacked input inverters with narrower pull-downs drew 13.8 nA and took 2.57 ns; hv pull-downs drew 8.9 nA and took 2.93 ns. The safe-high cell is slower by its extra inverter, so a driver chain with an even number of inversions should take cc_level_shifter.
+Five rows are missed and stand in signoff/pending. The edges: cc_level_shifter's output stage lets its pull-up and its PMOS pull-down overlap until the rising latch node has turned the other off, which stretches the middle of the edge to 1.27 ns at slow_hot, while the safe-high cell's final inverter gives clean edges (0.42 ns) at the cost of its delay. The bottom shifter's output inverter misses by 0.02 ns at slow_hot with VOUT at 1.35 V. The static current at ff and 125 C is lv leakage: a single lv NMOS leaks about 6.7 nA/um there and an lv gate at 1.32 V about 3.3 nA/um2, and the lv input inverters and pull-down stacks that ls_delay needs at slow_hot leave about 26 nA. We tried three other ways and recorded each: the plan's own circuit (gates on VTF) drew 24.4 nA at ff and 125 C before layout and took 11 ns at slow_hot; stacked input inverters with narrower pull-downs drew 13.8 nA and took 2.57 ns; hv pull-downs drew 8.9 nA and took 2.93 ns. The safe-high cell is slower by its extra inverter, so a driver chain with an even number of inversions should take cc_level_shifter.
 
 The energy is large. Each top cell draws about 1.6 pJ from VIN per output transition at tt and returns about 0.4 pJ into VTF, which is VOUT in operation, so 16 shifters at 15 MHz cost about 0.6 mW against the 1.5 mW that a tile delivers at 1 mA. Most of it charges the latch nodes and the cascode nodes through their 3 V swing and the 185 fF of extracted wiring of the cell. This is the main open problem of the top shifter, and the sizing study has to count it.
 
 ## Crossings
 
-CROSSINGS_PLACEHOLDER
+`signoff/crossings.toml` holds the crossings that the lock's corners leave out, and `make crossings` runs the benches there. These figures are from single runs on 2026-12-25 (the ls bench with `--all`, so every part at the crossing's own supply and temperature), with the cells of commit 1b69b3e.
+
+| Crossing | ls_delay (ns) | ls_skew (ns) | high delay (ns) | static (nA) | hv stress (V) | force (ns) | lsb_delay (ns) | lsb_skew (ns) | VBN toggling (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V, VDDL 1.08 V | 1.94 | 0.49 | **2.22** | 0.03 | 3.13 | 1.21 | 1.48 | 0.28 | 1.437 to 1.502 |
+| ff, 125 C, 3.0 V, VDDL 1.32 V | 1.28 | 0.20 | 1.48 | **25.8** | 3.17 | 1.15 | 1.03 | 0.20 | 1.439 to 1.501 |
+| tt, VDDL 1.08 V, VIN 3.6 V | 1.52 | 0.27 | 1.80 | 0.25 | 3.28 | 0.77 | 1.23 | 0.24 | 1.722 to 1.803 |
+
+No cell stops working at a crossing. cc_level_shifter holds its delay and skew rows there, at ss and -40 C with 0.06 ns and 0.01 ns to spare, and the misses are the two of the lock's corners again: the safe-high cell's delay and the static current at ff and 125 C. The bottom shifter's edge was not yet measured in these runs.
 
 ## Energy per transition
 
