@@ -9,6 +9,7 @@ from ..spice import Primitive, Subckt
 from .. import tech
 from ..tech import RULES, SizeError, nm
 from .mos import ENCLOSURE, MODELS, VIA, check, mos, thick
+from .switches import KEEPOUT, WELL_KEEPOUT
 from .taps import tap
 
 # Every stub, track and trunk is one via wide with the end-cap enclosure on all sides.
@@ -21,9 +22,6 @@ CLEAR = nm(0.6)
 GAP = nm(1.0)
 GAP_WELL = nm(RULES["NW.b1"])
 TRUNK_EXTRA = nm(0.3)
-
-WELL_KEEPOUT = nm(RULES["NW.b1"]) // 2
-KEEPOUT = nm(RULES["TGO.e"]) // 2
 
 
 @dataclasses.dataclass

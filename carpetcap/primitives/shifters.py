@@ -44,6 +44,14 @@ BIAS = {"stack": (0.355, 20.0, 1), "stack_count": 12, "decap_n": (10.0, 6.0, 4),
         "decaps": 6, "per_row": 6}
 
 
+def maker(size):
+    """A device of one size group: device(label, model, drain, gate, source, body, group)."""
+    def device(label, model, drain, gate, source, body, group):
+        width, length, fingers = size[group]
+        return Device(label, model, drain, gate, source, body, width, length, fingers)
+    return device
+
+
 def sized(sizes, defaults, name):
     chosen = dict(defaults)
     for key, value in (sizes or {}).items():
@@ -69,10 +77,7 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
         raise SizeError(f"safe: {safe!r} is not one of {', '.join(SAFE_SIDES)}")
     size = sized(sizes, TOP, "sizes")
     name = name or ("cc_level_shifter" if safe == "low" else "cc_level_shifter_safe_high")
-
-    def device(label, model, drain, gate, source, body, group):
-        width, length, fingers = size[group]
-        return Device(label, model, drain, gate, source, body, width, length, fingers)
+    device = maker(size)
 
     # input phases, and pull-downs stacked in pairs, because a single lv device leaks several nanoamperes per
     # micrometre at ff and 125 C and a stack of two about a quarter of that
@@ -138,10 +143,7 @@ def level_shifter_bottom(layout, sizes=None, name="cc_level_shifter_bottom"):
     The first inverter after the latch is skewed towards its NMOS, so that it answers the slow rising latch node
     early, and a copy of it loads the other latch node."""
     size = sized(sizes, BOTTOM, "sizes")
-
-    def device(label, model, drain, gate, source, body, group):
-        width, length, fingers = size[group]
-        return Device(label, model, drain, gate, source, body, width, length, fingers)
+    device = maker(size)
 
     lower = [
         device("MNI", LV_N, "INB", "IN", "VSS", "VSS", "inverter_n"),
