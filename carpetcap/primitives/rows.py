@@ -52,7 +52,7 @@ def pad(canvas, metal, x, y):
 
 
 def draw_device(layout, device):
-    """One device in a cell of its own, with its pins as {net: [(x, y), ...]} where each Metal2 stub starts."""
+    """One device in a cell of its own, with its pins as [(net, x, y)], where each Metal2 stub starts."""
     canvas = Canvas(layout, f"device_{device.name}")
     placed = mos(canvas, device.model, device.width, device.length, device.fingers, prefix=f"{device.name}.")
     pins = []
@@ -116,7 +116,7 @@ def well_of(cell):
 
 
 def bridge(canvas, left, right):
-    """Fills the gap between two wells of one net, and their oxide where they are thick, over the height they share."""
+    """Fills the gap between two wells of one net over the height they share."""
     bottom, top = max(left.bottom, right.bottom), min(left.top, right.top)
     canvas.box("NWell", left.right - 1, bottom, right.left + 1, top)
 
@@ -143,7 +143,8 @@ def row_cell(layout, name, ports, rows):
     """Draws the devices row by row, bottom row first, and writes the same devices as a subcircuit.
 
     Every terminal drops on Metal2 into the channel under its row and lands on its net's Metal3 track there.
-    A net that is a port or spans two channels also gets a Metal4 trunk on the right, which carries its label."""
+    A net that is a port or spans two channels also gets a Metal4 trunk near the middle of its pins, which carries
+    its label. Tracks are packed left to right, so that nets that do not overlap share one."""
     check_netlist(ports, rows)
     canvas = Canvas(layout, name)
     children = []
