@@ -10,11 +10,14 @@ the plan answers it, and which test or run is meant to catch it.
 
 Most of the tile does not exist yet. What is built today is the MIM unit cell
 and array with dummy strips, the two hv switch pairs (cc_switch_top and
-cc_switch_bottom), the p+ and n-well guard rings, and two benches: the MIM
-capacitance against the process specification (row cmim_cap) and the on-state
-resistance of S1 to S4 at every corner (rows ron_s1 to ron_s4). Every other
-covering test below is named with the part that will bring it, and is marked
-"not built yet". signoff/pending lists the same parts.
+cc_switch_bottom), the p+ and n-well guard rings, the level shifters into both
+driver domains (cc_level_shifter, cc_level_shifter_safe_high and
+cc_level_shifter_bottom) and the VBN bias (cc_vbn_bias), with their benches:
+the MIM capacitance (row cmim_cap), the on-state resistance of S1 to S4 (rows
+ron_s1 to ron_s4), and the shifters' and the bias cell's rows listed in
+doc/level_shifters.md. Every other covering test below is named with the part
+that will bring it, and is marked "not built yet". signoff/pending lists the
+same parts.
 
 First review
 ------------
