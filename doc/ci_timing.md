@@ -1,13 +1,13 @@
 # CI stages
 
-`.ci/run` installs the package with its test extra and then runs `make check`, which prints the time of each stage. Two runs were made on 2026-12-25 on a clean clone of commit 3c21fc1 with an empty HOME, once on all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`, the size CI is planned for.
+`.ci/run` installs the package with its test extra and then runs `make check`, which prints the time of each stage. The table holds two runs on clean clones with an empty HOME, held to 2 cores with `taskset -c 0,1`, the size CI is planned for.
 
-| Stage | 8 cores (s) | 2 cores (s) |
+| Stage | commit 3c21fc1, 6 cells (s) | commit a7566a6, 10 cells (s) |
 |---|---|---|
-| install (`pip install -e '.[test]'`) | 8 | 7 |
-| build (`make all`, GDS and netlists of six cells) | 1 | 1 |
-| signoff (`signoff run signoff/primitives.toml`) | 10 | 14 |
-| pytest (104 tests) | 20 | 17 |
-| total | about 40 | about 40 |
+| install (`pip install -e '.[test]'`) | 7 | 5 |
+| build (`make all`) | 1 | 1 |
+| signoff (`signoff run signoff/primitives.toml`) | 14 | 649 |
+| pytest | 17 (104 tests) | 14 (197 tests) |
+| total | about 40 | 669 |
 
-The sign-off stage holds DRC, LVS and extraction of the six cells and the cmim, ron_top and ron_bottom benches at five corners. Most of the pytest time is the tests that run the benches through `signoff sim` on plain resistors and an ideal capacitor. The tile's benches are not built yet, and the plan expects them to take most of the 60 minutes.
+Nearly all of the sign-off stage is the shifters' benches: the ls bench runs 20 times (five corners, each at its own supply, at 125 C and at VIN 3.0 and 3.6 V), force_ramp 30 mismatch samples, and vbn five corners with 16 shifters switching for 12 periods. On all 8 cores of the machine the same sign-off takes about 3 minutes (20 CPU minutes). The tile's benches are not built yet, and the plan expects them to take most of the 60 minutes, so the shifters' share will have to shrink before they come.
