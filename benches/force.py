@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, waves  # noqa: E402
-from carpetcap.primitives.shifters import VBN_WINDOW, vbp_nominal  # noqa: E402
+from carpetcap.primitives.shifters import vbn_nominal, vbp_nominal  # noqa: E402
 
 # cell: (prefix of its figures, safe side)
 CELLS = {"cc_level_shifter": ("low_", "low"), "cc_level_shifter_safe_high": ("high_", "high")}
@@ -35,7 +35,7 @@ def measure_all(found):
     netlist = bench.netlist_text(found)
     vin, vddl = found.vdd, found.vddl
     vtf = vin / 2
-    lines = [f"vvin vin 0 {vin:g}", f"vvtf vtf 0 {vtf:g}", f"vvbn vbn 0 {min(max(vin / 2, VBN_WINDOW[0]), VBN_WINDOW[1]):g}",
+    lines = [f"vvin vin 0 {vin:g}", f"vvtf vtf 0 {vtf:g}", f"vvbn vbn 0 {vbn_nominal(vin):g}",
              f"vvbp vbp 0 {vbp_nominal(vin):g}"]
     duts = []
     for cell in CELLS:

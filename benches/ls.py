@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, energy, waves  # noqa: E402
 from carpetcap.measure import MeasureError  # noqa: E402
-from carpetcap.primitives.shifters import VBN_WINDOW, vbp_nominal, vbp_window  # noqa: E402
+from carpetcap.primitives.shifters import VBN_WINDOW, vbn_nominal, vbp_nominal, vbp_window  # noqa: E402
 
 # cell: prefix of its figures
 CELLS = {"cc_level_shifter": "", "cc_level_shifter_safe_high": "high_"}
@@ -40,7 +40,7 @@ def circuit(found, duts, vtf, bias, level=None):
     """Each cell on its own supplies and 50 fF, all from one input: a square wave, or a level for a sweep."""
     vddl = found.vddl
     if level is None:
-        source = f"pulse(0 {vddl:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
+        source = bench.square(vddl, PERIOD, EDGE)
     else:
         source = f"dc {level:g}"
     lines = [f"vinput in 0 {source}"]
@@ -83,7 +83,7 @@ def bias_corners(vin):
 
 def nominal(vin):
     """VBN as cc_vbn_bias makes it, and VBP at the floor reference."""
-    return min(max(vin / 2, VBN_WINDOW[0]), VBN_WINDOW[1]), vbp_nominal(vin)
+    return vbn_nominal(vin), vbp_nominal(vin)
 
 
 def parts_to_run(found, everything):
@@ -150,12 +150,9 @@ def measure_all(found, everything=False):
         # static current, input held low and high
         if "static" in parts:
             currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl")]
-            data = bench.simulate(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents,
-                                  f"dc vinput 0 {vddl:g} {vddl:g}", scale="v-sweep")
+            data = bench.held(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents, vddl)
             for index, dut in enumerate(duts):
                 total = abs(data[f"i(vvin{index})"]) + abs(data[f"i(vvddl{index})"])
-                if len(total) != 2:
-                    raise MeasureError(f"ls_static_{name}: expected the input at 0 V and at VDDL, got {len(total)} points")
                 worst[dut.cell]["static"] = max(worst[dut.cell]["static"], float(total.max()) * 1e9)
 
     for dut in duts:

@@ -8,7 +8,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, waves  # noqa: E402
-from carpetcap.measure import MeasureError  # noqa: E402
 
 CELL = "cc_level_shifter_bottom"
 OUTER = {"IN": "in", "OUT": "out", "VOUT": "vout", "VDDL": "vddl", "VSS": "0"}
@@ -27,7 +26,7 @@ STEP = 5e-12
 def circuit(found, dut, vout, level=None):
     vddl = found.vddl
     if level is None:
-        source = f"pulse(0 {vddl:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
+        source = bench.square(vddl, PERIOD, EDGE)
     else:
         source = f"dc {level:g}"
     return "\n".join([f"vinput in 0 {source}", f"vvout vout 0 {vout:g}", f"vvddl vddl 0 {vddl:g}", dut.line(),
@@ -52,11 +51,8 @@ def measure_all(found):
         edge = max(edge, waves.transition(data["time"], data["v(out)"], 0.0, vout, PERIOD, PERIODS * PERIOD))
         for thick, (volts, _) in dut.stress(data).items():
             stress[thick] = max(stress[thick], volts)
-        held = bench.simulate(found, f"lsb_static_{name}", circuit(found, dut, vout, 0.0), ["i(vvout)", "i(vvddl)"],
-                              f"dc vinput 0 {vddl:g} {vddl:g}", scale="v-sweep")
+        held = bench.held(found, f"lsb_static_{name}", circuit(found, dut, vout, 0.0), ["i(vvout)", "i(vvddl)"], vddl)
         total = abs(held["i(vvout)"]) + abs(held["i(vvddl)"])
-        if len(total) != 2:
-            raise MeasureError(f"lsb_static_{name}: expected the input at 0 V and at VDDL, got {len(total)} points")
         static = max(static, float(total.max()) * 1e9)
 
     # energy per transition with VOUT at half the corner's VIN, over one whole period

@@ -72,7 +72,7 @@ def measure_all(found):
     # 16 top shifters on the one bias, all switching together
     lines = [f"vvin vin 0 {vin:g}", f"vvtf vtf 0 {vin / 2:g}", f"vvbp vbp 0 {vbp_nominal(vin):g}",
              f"vvddl vddl 0 {found.vddl:g}",
-             f"vinput in 0 pulse(0 {found.vddl:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+             f"vinput in 0 {bench.square(found.vddl, PERIOD, EDGE)}",
              bias.line(), hints(bias, vin)]
     for index in range(LOADS):
         shifter = bench.Dut(netlist, "cc_level_shifter", f"xload{index}", shifter_nets(index))

@@ -80,6 +80,20 @@ def simulate(found, name, body, vectors, analysis, scale="time"):
     return waves.read(data, scale)
 
 
+def square(high, period, edge):
+    """An input that starts low and rises at half a period, as ngspice pulse text."""
+    return f"pulse(0 {high:g} {period / 2:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+
+
+def held(found, name, body, currents, high):
+    """The given currents with the source vinput held at 0 V and at high, each as a pair of values."""
+    data = simulate(found, name, body, currents, f"dc vinput 0 {high:g} {high:g}", scale="v-sweep")
+    for current in currents:
+        if len(data[current]) != 2:
+            raise MeasureError(f"{name}: expected the input at 0 V and at {high:g} V, got {len(data[current])} points")
+    return data
+
+
 def report(figures, out=sys.stdout):
     for name, number in figures.items():
         print(f"{name} = {number:.6g}", file=out)

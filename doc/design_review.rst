@@ -135,9 +135,11 @@ First review
        and 8.3 points.
      - Tapered drivers with a fan-out near 4, and the level shifter's output
        edge held in its own bench.
-     - Row efficiency of the load bench, not built yet. The shifters' own
-       delay and skew rows bound their output edges into 50 fF; an edge-rate
-       row of its own is not written yet.
+     - Rows ls_edge, ls_high_edge and lsb_edge bound each shifter's 20 % to
+       80 % output edge into 50 fF at 0.5 ns at every corner (ls bench and
+       ls_bottom bench). ls_high_edge is met (0.42 ns worst); ls_edge (1.27 ns)
+       and lsb_edge (0.52 ns) are missed at slow_hot and listed in
+       signoff/pending. Row efficiency of the load bench is not built yet.
    * - R10
      - The leakage stretch row cannot be met at 125 C.
      - minor

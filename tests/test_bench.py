@@ -53,3 +53,7 @@ def test_write_stress(tmp_path):
     dut = bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VDD": "vin", "VSS": "0"})
     bench.write_stress(tmp_path / "s.csv", [("cc_inv", dut.parts[0], 1.25, 2.5)])
     assert (tmp_path / "s.csv").read_text() == "cell,device,model,vgs_v,vgd_v\ncc_inv,0,sg13_hv_nmos,1.2500,2.5000\n"
+
+
+def test_square_starts_low_and_rises_at_half_a_period():
+    assert bench.square(1.2, 20e-9, 0.1e-9) == "pulse(0 1.2 1e-08 1e-10 1e-10 9.9e-09 2e-08)"

@@ -6,8 +6,8 @@ import pytest
 from carpetcap import SizeError, tech
 from carpetcap.draw import new_layout, region
 from carpetcap.primitives.rows import Device, row_cell
-from carpetcap.primitives.shifters import (VBN_WINDOW, level_shifter, level_shifter_bottom, vbn_bias, vbp_nominal,
-                                           vbp_window)
+from carpetcap.primitives.shifters import (VBN_WINDOW, level_shifter, level_shifter_bottom, vbn_bias, vbn_nominal,
+                                           vbp_nominal, vbp_window)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -100,7 +100,7 @@ def test_windows_agree_with_the_rows():
     assert (rows["vbn_low"]["min"], rows["vbn_high"]["max"]) == VBN_WINDOW
     assert (rows["vbn_toggle_low"]["min"], rows["vbn_toggle_high"]["max"]) == VBN_WINDOW
     # cc_vbn_bias makes VIN/2, which must sit inside the window over the whole VIN range
-    assert VBN_WINDOW[0] < 3.0 / 2 and 3.6 / 2 < VBN_WINDOW[1]
+    assert VBN_WINDOW[0] < vbn_nominal(3.0) and vbn_nominal(3.6) < VBN_WINDOW[1]
 
 
 @pytest.mark.parametrize("vin, low, high, nominal", [(3.0, 0.0, 0.2, 0.0), (3.3, 0.2, 0.5, 0.3), (3.6, 0.5, 0.8, 0.6)])

@@ -9,6 +9,11 @@ LV_N, LV_P, HV_N, HV_P = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_h
 VBN_WINDOW = (1.4, 1.9)
 
 
+def vbn_nominal(vin):
+    """VBN as cc_vbn_bias makes it."""
+    return vin / 2
+
+
 def vbp_window(vin):
     """VBP that the top shifters hold their rows over (V): the floor reference VIN - 3.0 V, -0.1 V to +0.2 V.
 
