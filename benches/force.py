@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, waves  # noqa: E402
-from carpetcap.primitives.shifters import vbn_nominal, vbp_nominal  # noqa: E402
+from carpetcap.primitives.shifters import FORCE_ABOVE_VBP, vbn_nominal, vbp_nominal  # noqa: E402
 
 # cell: (prefix of its figures, safe side)
 CELLS = {"cc_level_shifter": ("low_", "low"), "cc_level_shifter_safe_high": ("high_", "high")}
@@ -35,6 +35,7 @@ def measure_all(found):
     netlist = bench.netlist_text(found)
     vin, vddl = found.vdd, found.vddl
     vtf = vin / 2
+    released = vbp_nominal(vin) + FORCE_ABOVE_VBP
     lines = [f"vvin vin 0 {vin:g}", f"vvtf vtf 0 {vtf:g}", f"vvbn vbn 0 {vbn_nominal(vin):g}",
              f"vvbp vbp 0 {vbp_nominal(vin):g}"]
     duts = []
@@ -47,7 +48,7 @@ def measure_all(found):
             lines += [
                 f"vvddl{index} vddl{index} 0 {supply:g}",
                 f"vin{index} in{index} 0 {supply if high else 0.0:g}",
-                f"vforce{index} force{index} 0 pulse({vtf:g} {vin:g} {ASSERT:g} {EDGE:g} {EDGE:g} 1 2)",
+                f"vforce{index} force{index} 0 pulse({released:g} {vin:g} {ASSERT:g} {EDGE:g} {EDGE:g} 1 2)",
                 dut.line(),
                 f"cload{index} out{index} 0 {LOAD:g}",
             ]

@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, energy, waves  # noqa: E402
 from carpetcap.measure import MeasureError  # noqa: E402
-from carpetcap.primitives.shifters import VBN_WINDOW, vbn_nominal, vbp_nominal, vbp_window  # noqa: E402
+from carpetcap.primitives.shifters import (FORCE_ABOVE_VBP, VBN_WINDOW, idle_levels,  # noqa: E402
+                                           vbn_nominal, vbp_nominal, vbp_window)
 
 # cell: prefix of its figures
 CELLS = {"cc_level_shifter": "", "cc_level_shifter_safe_high": "high_"}
@@ -51,12 +52,12 @@ def circuit(found, duts, vtf, bias, level=None):
             f"vvbn{index} vbn{index} 0 {bias[0]:g}",
             f"vvbp{index} vbp{index} 0 {bias[1]:g}",
             f"vvddl{index} vddl{index} 0 {vddl:g}",
-            f"vforce{index} force{index} vtf{index} 0",
+            # FORCE released at the top of its window above VBP, where the keeper comes closest to conducting
+            f"vforce{index} force{index} vbp{index} {FORCE_ABOVE_VBP:g}",
             dut.line(),
             f"cload{index} out{index} 0 {LOAD:g}",
-            # the input starts low, so the second pull-down holds A2 low; the latch has no other pull and the
-            # operating point can fail to converge without a hint
-            f".nodeset v({dut.node('A1')})={found.vdd:g} v({dut.node('A2')})={bias[1] + 0.3:g}",
+            # the input starts low; the latch has no other pull and the operating point can fail without hints
+            dut.nodeset(idle_levels(found.vdd, vtf, bias[0], bias[1], vddl)),
         ]
     return "\n".join(lines)
 
@@ -112,15 +113,15 @@ def measure_all(found, everything=False):
     vin, vddl = found.vdd, found.vddl
     running, floor = vin / 2, max(0.0, vin - FLOOR_DROP)
     parts = parts_to_run(found, everything)
-    worst = {cell: {"delay": 0.0, "skew": 0.0, "edge": 0.0, "static": 0.0, True: 0.0, False: 0.0, "swing": 1e9}
-             for cell in CELLS}
+    worst = {cell: {"delay": 0.0, "skew": 0.0, "edge": 0.0, "static": 0.0, "vtf_static": 0.0, True: 0.0, False: None,
+                    "swing": 1e9} for cell in CELLS}
     each = {}
     figures = {}
 
     def keep(dut, data):
         entry = worst[dut.cell]
         for thick, (volts, _) in dut.stress(data).items():
-            entry[thick] = max(entry[thick], volts)
+            entry[thick] = max(entry[thick] or 0.0, volts)
         for device, gate_source, gate_drain in dut.device_stress(data):
             key = (dut.cell, device.name)
             previous = each.get(key, (device, 0.0, 0.0))
@@ -147,19 +148,23 @@ def measure_all(found, everything=False):
                 worst[dut.cell]["swing"] = min(worst[dut.cell]["swing"], swing_pct(data, index, vin, floor))
                 keep(dut, data)
 
-        # static current, input held low and high
+        # static current, input held low and high; VTF apart, because VTF is VOUT and no row of the lock counts it
         if "static" in parts:
-            currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl")]
+            currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl", "tf")]
             data = bench.held(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents, vddl)
             for index, dut in enumerate(duts):
                 total = abs(data[f"i(vvin{index})"]) + abs(data[f"i(vvddl{index})"])
-                worst[dut.cell]["static"] = max(worst[dut.cell]["static"], float(total.max()) * 1e9)
+                entry = worst[dut.cell]
+                entry["static"] = max(entry["static"], float(total.max()) * 1e9)
+                entry["vtf_static"] = max(entry["vtf_static"], float(abs(data[f"i(vvtf{index})"]).max()) * 1e9)
 
     for dut in duts:
         prefix, entry = CELLS[dut.cell], worst[dut.cell]
         if parts & {"timing", "stress"}:
             figures[f"{prefix}hv_stress_v"] = entry[True]
-            figures[f"{prefix}lv_stress_v"] = entry[False]
+            # the top cells hold no lv device now; a cell that has one prints its stress
+            if entry[False] is not None:
+                figures[f"{prefix}lv_stress_v"] = entry[False]
         if "timing" in parts:
             figures[f"{prefix}delay_ns"] = entry["delay"] * 1e9
             figures[f"{prefix}skew_ns"] = entry["skew"] * 1e9
@@ -168,6 +173,7 @@ def measure_all(found, everything=False):
             figures[f"{prefix}floor_swing_pct"] = entry["swing"]
         if "static" in parts:
             figures[f"{prefix}static_na"] = entry["static"]
+            figures[f"{prefix}vtf_static_na"] = entry["vtf_static"]
     if each:
         bench.write_stress(Path(found["DIR"]) / "ls_stress.csv",
                            [(cell, device, gate_source, gate_drain) for (cell, _), (device, gate_source, gate_drain)

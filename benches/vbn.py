@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, waves  # noqa: E402
 from carpetcap.measure import MeasureError  # noqa: E402
-from carpetcap.primitives.shifters import VBN_WINDOW, vbp_nominal  # noqa: E402
+from carpetcap.primitives.shifters import VBN_WINDOW, idle_levels, vbn_nominal, vbp_nominal  # noqa: E402
 
 BIAS = {"VIN": "vin", "VBN": "vbn", "VSS": "0"}
 VIN_ENDS = (3.0, 3.6)
@@ -27,19 +27,31 @@ STEP = 50e-12
 
 
 def shifter_nets(index):
-    return {"IN": "in", "FORCE": "vtf", "OUT": f"out{index}", "VIN": "vin", "VTF": "vtf", "VBN": "vbn",
+    return {"IN": "in", "FORCE": "vbp", "OUT": f"out{index}", "VIN": "vin", "VTF": "vtf", "VBN": "vbn",
             "VBP": "vbp", "VDDL": "vddl", "VSS": "0"}
 
 
+# the three diodes from VIN down, each with its top and bottom as a share of VIN
+DIODES = (("U", 1.0, 2 / 3), ("M", 2 / 3, 1 / 3), ("L", 1 / 3, 0.0))
+
+
 def hints(bias, vin):
-    """Node hints for the operating point: the two diodes share VIN evenly between their devices."""
+    """Node hints for the operating point: the three diodes share VIN evenly between their devices."""
     count = sum(1 for part in bias.parts if part.gate.upper() == "VSS")
     if count < 1:
         raise MeasureError("vbn: cc_vbn_bias holds no lower diode")
-    nodes = [f"v({bias.node('VBN')})={vin / 2:g}"]
-    for index in range(1, count):
-        nodes.append(f"v({bias.node(f'U{index}')})={vin - vin / 2 * index / count:g}")
-        nodes.append(f"v({bias.node(f'L{index}')})={vin / 2 - vin / 2 * index / count:g}")
+    wanted = {"VBN": vin * 2 / 3, "VBM": vin / 3}
+    for prefix, top, bottom in DIODES:
+        for index in range(1, count):
+            wanted[f"{prefix}{index}"] = vin * (top - (top - bottom) * index / count)
+    # extraction keeps the names of labelled nets only; a hint on a net it renamed is left out
+    nodes = []
+    for net, volts in wanted.items():
+        try:
+            nodes.append(f"v({bias.node(net)})={volts:g}")
+        except MeasureError:
+            if net == "VBN":
+                raise
     return ".nodeset " + " ".join(nodes)
 
 
@@ -76,7 +88,9 @@ def measure_all(found):
              bias.line(), hints(bias, vin)]
     for index in range(LOADS):
         shifter = bench.Dut(netlist, "cc_level_shifter", f"xload{index}", shifter_nets(index))
-        lines += [shifter.line(), f"cload{index} out{index} 0 50f"]
+        # the input starts low; the latches have no other pull and the operating point fails without hints
+        lines += [shifter.line(), f"cload{index} out{index} 0 50f",
+                  shifter.nodeset(idle_levels(vin, vin / 2, vbn_nominal(vin), vbp_nominal(vin), found.vddl))]
     loaded = bench.simulate(found, "vbn_toggle", "\n".join(lines), ["v(vbn)"],
                             f"tran {STEP:g} {PERIODS * PERIOD:g} 0 {PERIOD / 100:g}")
     figures["toggle_min_v"] = float(loaded["v(vbn)"].min())

@@ -44,6 +44,17 @@ def test_dut_finds_an_inner_net_in_either_case():
         dut.node("Q")
 
 
+def test_nodeset_hints_the_nets_the_cell_has():
+    dut = bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VDD": "vin", "VSS": "0"})
+    assert dut.nodeset({"M": 3.3, "K": 1.0, "Y": 0.5}) == ".nodeset v(xdut.m)=3.3 v(out)=0.5"
+
+
+def test_nodeset_with_no_net_of_the_cell_fails():
+    dut = bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VDD": "vin", "VSS": "0"})
+    with pytest.raises(MeasureError, match="none of the hinted nets"):
+        dut.nodeset({"K": 1.0})
+
+
 def test_dut_needs_every_port():
     with pytest.raises(MeasureError, match="no net for port VDD"):
         bench.Dut(NETLIST, "cc_inv", "xdut", {"A": "in", "Y": "out", "VSS": "0"})

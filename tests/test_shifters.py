@@ -5,7 +5,7 @@ import pytest
 
 from carpetcap import SizeError, tech
 from carpetcap.draw import new_layout, region
-from carpetcap.primitives.rows import Device, row_cell
+from carpetcap.primitives.rows import PITCH, Device, row_cell
 from carpetcap.primitives.shifters import (VBN_WINDOW, level_shifter, level_shifter_bottom, vbn_bias, vbn_nominal,
                                            vbp_nominal, vbp_window)
 
@@ -64,7 +64,7 @@ def test_a_garbled_safe_side_is_refused(safe):
 @pytest.mark.parametrize("draw, sizes, problem", [
     (level_shifter, {"latch": (0.2, 0.4, 1)}, r"^MP1\.width"),
     (level_shifter, {"cascode_n": (6.0, 0.3, 2)}, r"^MC1\.length"),
-    (level_shifter, {"pull_down": (3.0, 0.13, 0)}, r"^MN1\.fingers"),
+    (level_shifter, {"pull_down": (3.0, 0.45, 0)}, r"^MN1\.fingers"),
     (level_shifter, {"clamp": (1.0, 0.45, 1)}, r"^sizes: no device group named 'clamp'"),
     (level_shifter_bottom, {"out_p": (6.003, 0.4, 2)}, r"^MPO\.width"),
     (vbn_bias, {"stack_count": 0}, r"^stack_count"),
@@ -95,11 +95,36 @@ def test_row_cell_refusals(ports, rows, problem):
         row_cell(layout, "cc_bad", ports, rows)
 
 
+def trunks_and_tracks(apart):
+    """{net: (trunk x, [track y in each channel])} of two nets that span two rows with their pins side by side."""
+    rows = [[Device("M1", "sg13_hv_nmos", "P", "Q", "VSS", "VSS", 1.0, 0.45)],
+            [Device("M2", "sg13_hv_nmos", "Q", "P", "VSS", "VSS", 1.0, 0.45)]]
+    layout = new_layout()
+    cell = row_cell(layout, "cc_pair", ["P", "Q"], rows, apart=apart).cell
+    layer = layout.layer(*tech.layer("Metal4", "text"))
+    trunk = {shape.text.string: shape.text.x for shape in cell.shapes(layer).each()}
+    vias = [polygon.bbox().center() for polygon in region(cell, "Via3").each()]
+    return {net: (trunk[net], sorted(point.y for point in vias if point.x == trunk[net])) for net in ("P", "Q")}
+
+
+def test_nets_kept_apart_leave_a_pitch_between_them():
+    side_by_side = trunks_and_tracks([])
+    assert abs(side_by_side["P"][0] - side_by_side["Q"][0]) == PITCH
+    assert PITCH in [abs(p - q) for p, q in zip(side_by_side["P"][1], side_by_side["Q"][1])]
+
+    # one track shared end to end is allowed, because the packer shares a track only between spans that do not
+    # overlap
+    apart = trunks_and_tracks([("Q", "P")])
+    assert abs(apart["P"][0] - apart["Q"][0]) >= 2 * PITCH
+    assert len(apart["P"][1]) == len(apart["Q"][1]) == 2
+    assert all(p == q or abs(p - q) >= 2 * PITCH for p, q in zip(apart["P"][1], apart["Q"][1]))
+
+
 def test_windows_agree_with_the_rows():
     rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]}
     assert (rows["vbn_low"]["min"], rows["vbn_high"]["max"]) == VBN_WINDOW
     assert (rows["vbn_toggle_low"]["min"], rows["vbn_toggle_high"]["max"]) == VBN_WINDOW
-    # cc_vbn_bias makes VIN/2, which must sit inside the window over the whole VIN range
+    # cc_vbn_bias makes two thirds of VIN, which must sit inside the window over the whole VIN range
     assert VBN_WINDOW[0] < vbn_nominal(3.0) and vbn_nominal(3.6) < VBN_WINDOW[1]
 
 

@@ -139,13 +139,20 @@ def check_netlist(ports, rows):
         raise SizeError(f"ports: {missing[0]} reaches no device")
 
 
-def row_cell(layout, name, ports, rows):
+def row_cell(layout, name, ports, rows, apart=()):
     """Draws the devices row by row, bottom row first, and writes the same devices as a subcircuit.
 
     Every terminal drops on Metal2 into the channel under its row and lands on its net's Metal3 track there.
     A net that is a port or spans two channels also gets a Metal4 trunk near the middle of its pins, which carries
-    its label. Tracks are packed left to right, so that nets that do not overlap share one."""
+    its label. Tracks are packed left to right, so that nets that do not overlap share one.
+
+    apart lists pairs of nets that must not run side by side: their trunks and their overlapping tracks keep at
+    least one free pitch or another net between them, which cuts the coupling of two nets that swing opposite."""
     check_netlist(ports, rows)
+    partners = {}
+    for one, other in apart:
+        partners.setdefault(one, set()).add(other)
+        partners.setdefault(other, set()).add(one)
     canvas = Canvas(layout, name)
     children = []
 
@@ -182,8 +189,10 @@ def row_cell(layout, name, ports, rows):
             continue
         ends = [end for reach in spans if net in reach for end in reach[net]]
         goal = (min(ends) + max(ends)) // 2
-        slots = sorted(range(WIRE // 2, right + PITCH * (len(trunk_x) + 1), PITCH), key=lambda slot: abs(slot - goal))
-        trunk_x[net] = next(slot for slot in slots if all(abs(slot - taken) >= PITCH for taken in trunk_x.values()))
+        slots = sorted(range(WIRE // 2, right + PITCH * (len(trunk_x) + 2), PITCH), key=lambda slot: abs(slot - goal))
+        trunk_x[net] = next(slot for slot in slots
+                            if all(abs(slot - taken) >= (2 * PITCH if other in partners.get(net, ()) else PITCH)
+                                   for other, taken in trunk_x.items()))
     right = max([right] + [x + WIRE for x in trunk_x.values()])
 
     # tracks packed left to right, so nets that do not overlap share one
@@ -199,10 +208,16 @@ def row_cell(layout, name, ports, rows):
             intervals.append((low, high, net))
         ends, track_of = [], {}
         for low, high, net in sorted(intervals):
-            free = [index for index, end in enumerate(ends) if low - end >= WIRE + BESIDE]
-            index = free[0] if free else len(ends)
-            if not free:
-                ends.append(high)
+            banned = set()
+            for other in partners.get(net, ()):
+                if other in track_of and track_of[other][1] <= high and low <= track_of[other][2]:
+                    banned |= {track_of[other][0] - 1, track_of[other][0], track_of[other][0] + 1}
+            free = [index for index, end in enumerate(ends) if low - end >= WIRE + BESIDE and index not in banned]
+            while not free:
+                ends.append(-10 ** 12)
+                if len(ends) - 1 not in banned:
+                    free = [len(ends) - 1]
+            index = free[0]
             ends[index] = high
             track_of[net] = (index, low, high)
         channels.append((track_of, len(ends)))

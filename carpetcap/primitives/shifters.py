@@ -5,13 +5,13 @@ from .rows import Device, row_cell
 
 LV_N, LV_P, HV_N, HV_P = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
 
-# VBN that the top shifters hold their rows over (V); cc_vbn_bias makes VIN/2, 1.5 to 1.8 V
-VBN_WINDOW = (1.4, 1.9)
+# VBN that the top shifters hold their rows over (V); cc_vbn_bias makes two thirds of VIN, 2.0 to 2.4 V
+VBN_WINDOW = (1.85, 2.55)
 
 
 def vbn_nominal(vin):
     """VBN as cc_vbn_bias makes it."""
-    return vin / 2
+    return 2 * vin / 3
 
 
 def vbp_window(vin):
@@ -22,19 +22,31 @@ def vbp_window(vin):
     return max(0.0, vin - 3.1), vin - 2.8
 
 
+# FORCE released sits between VBP and this much above it; higher, the keeper conducts from VTF into the latch node
+# below it (VTF current at ff and 125 C: 1.4 nA with FORCE on VBP, 5 to 12 nA at 0.4 V above, 37 nA at 0.6 V)
+FORCE_ABOVE_VBP = 0.3
+
+
 def vbp_nominal(vin):
     return max(0.0, vin - 3.0)
+
+
+def idle_levels(vin, vtf, vbn, vbp, vddl):
+    """The nodes of a top shifter whose input has been low for long, as operating-point hints for benches: the
+    second pull-down holds A2 low, and the latch has no other pull that decides it."""
+    return {"INB": vddl, "N1": vbn - 0.6, "D1": vin, "A1": vin, "N2": 0.0, "D2": 0.0, "A2": vbp + 0.3, "W": vtf,
+            "X": vin, "Y": vin, "Z": vtf, "S1": vin, "S2": vin, "P": vin, "K": vin, "OUT": vtf}
 
 
 SAFE_SIDES = ("low", "high")
 
 # (width, length, fingers) in um
 TOP = {
-    "inverter_n": (1.0, 0.13, 1), "inverter_p": (2.0, 0.25, 1), "pull_down": (4.0, 0.13, 2),
-    "cascode_n": (6.0, 0.45, 2), "cascode_p": (8.0, 0.4, 2), "latch": (0.5, 0.4, 1),
-    "assist": (10.0, 0.4, 2), "enable": (16.0, 0.4, 4),
+    "inverter_n": (4.0, 0.45, 1), "inverter_p": (12.0, 0.4, 1), "pull_down": (20.0, 0.45, 8),
+    "cascode_n": (8.0, 0.45, 4), "cascode_p": (8.0, 0.4, 2), "latch": (0.5, 0.4, 1),
+    "assist": (14.0, 0.4, 2), "enable": (20.0, 0.4, 4),
     "timing_n": (1.0, 0.45, 1), "timing_p": (1.0, 0.4, 1), "delay_n": (2.0, 0.45, 1), "delay_p": (2.0, 0.4, 1),
-    "out_up": (6.0, 0.4, 2), "out_down_p": (8.0, 0.4, 2), "out_down_n": (2.0, 0.45, 1), "force_n": (2.0, 0.45, 1),
+    "out_up": (4.0, 0.4, 1), "out_down_p": (8.0, 0.4, 2), "out_down_n": (2.0, 0.45, 1), "force_n": (2.0, 0.45, 1),
     "keeper": (1.0, 0.45, 1), "mid_up": (10.0, 0.4, 2), "mid_down_p": (12.0, 0.4, 4), "mid_down_n": (2.0, 0.45, 1),
     "final_n": (14.0, 0.45, 4), "final_p": (16.0, 0.4, 4),
 }
@@ -42,11 +54,13 @@ TOP = {
 BOTTOM = {
     "inverter_n": (0.5, 0.13, 1), "inverter_p": (1.0, 0.25, 1),
     "pull_down": (8.0, 0.45, 4), "latch": (2.2, 0.4, 1),
-    "stage_n": (2.6, 0.45, 2), "stage_p": (2.6, 0.4, 2), "out_n": (3.0, 0.45, 2), "out_p": (5.0, 0.4, 2),
+    "stage_n": (3.4, 0.45, 2), "stage_p": (3.0, 0.4, 2), "out_n": (4.0, 0.45, 2), "out_p": (7.0, 0.4, 2),
 }
 
+# the decaps to VIN and to VSS stand in the ratio of VBN to VIN - VBN, so that a fast VIN step leaves VBN near
+# two thirds of VIN, as the diodes hold it
 BIAS = {"stack": (0.355, 20.0, 1), "stack_count": 12, "decap_n": (10.0, 6.0, 4), "decap_p": (10.0, 6.0, 4),
-        "decaps": 6, "per_row": 6}
+        "decaps_n": 5, "decaps_p": 14, "per_row": 6}
 
 
 def maker(size):
@@ -69,30 +83,31 @@ def sized(sizes, defaults, name):
 def level_shifter(layout, safe="low", sizes=None, name=None):
     """Top-domain shifter: IN at VDDL level to OUT between VTF and VIN; FORCE (at VIN) puts OUT on its safe side.
 
-    Each input phase pulls one latch node down through lv pull-downs, an hv NMOS cascode on VBN and an hv PMOS
+    FORCE is released at most FORCE_ABOVE_VBP above VBP, not at VTF. The keeper's source is VTF and the latch node
+    it holds goes below VTF, so a keeper gated from VTF would conduct from VTF into the pull-down in every low
+    half-period.
+
+    Each input phase pulls one latch node down through an hv pull-down, an hv NMOS cascode on VBN and an hv PMOS
     cascode on VBP, the floor reference (VIN - 3.0 V). With the PMOS cascodes on VTF, as first planned, the latch
     node stops a threshold above VTF and the latch no longer flips in time at 1.5 V of swing (doc/level_shifters.md).
 
     The cross-coupled latch is small, so that the pull-downs win easily. The node that has to rise is pulled up by
     a strong assist device, enabled only while that node's own delayed copy is still low, so that the assist never
     fights the next pull-down. The enable device sits next to the latch node, because the assist's gate swings
-    3 V and would otherwise kick the floating low node below VBP. The output stage is driven from both latch nodes, each through PMOS devices that
-    turn on as a latch node falls, and an NMOS completes the low level."""
+    3 V and would otherwise kick the floating low node below VBP. The output stage is driven from both latch nodes,
+    each through PMOS devices that turn on as a latch node falls, and an NMOS completes the low level."""
     if safe not in SAFE_SIDES:
         raise SizeError(f"safe: {safe!r} is not one of {', '.join(SAFE_SIDES)}")
     size = sized(sizes, TOP, "sizes")
     name = name or ("cc_level_shifter" if safe == "low" else "cc_level_shifter_safe_high")
     device = maker(size)
 
-    # input phases, and pull-downs stacked in pairs, because a single lv device leaks several nanoamperes per
-    # micrometre at ff and 125 C and a stack of two about a quarter of that
+    # every device is hv: an lv device leaks about 7 nA/um at ff and 125 C, an hv one under 0.3 nA/um, and the
+    # pull-downs take their gates straight from IN and from one inverter on VDDL
     lower = [
-        device("MNI", LV_N, "INB", "IN", "VSS", "VSS", "inverter_n"),
-        device("MNJ", LV_N, "INBB", "INB", "VSS", "VSS", "inverter_n"),
-        device("MN1", LV_N, "N1", "INBB", "M1", "VSS", "pull_down"),
-        device("MM1", LV_N, "M1", "INBB", "VSS", "VSS", "pull_down"),
-        device("MN2", LV_N, "N2", "INB", "M2", "VSS", "pull_down"),
-        device("MM2", LV_N, "M2", "INB", "VSS", "VSS", "pull_down"),
+        device("MNI", HV_N, "INB", "IN", "VSS", "VSS", "inverter_n"),
+        device("MN1", HV_N, "N1", "IN", "VSS", "VSS", "pull_down"),
+        device("MN2", HV_N, "N2", "INB", "VSS", "VSS", "pull_down"),
         device("MC1", HV_N, "D1", "VBN", "N1", "VSS", "cascode_n"),
         device("MC2", HV_N, "D2", "VBN", "N2", "VSS", "cascode_n"),
         device("MWN", HV_N, "W", "A1", "VTF", "VSS", "timing_n"),
@@ -101,8 +116,7 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
         device("MZN", HV_N, "Z", "Y", "VTF", "VSS", "delay_n"),
     ]
     upper = [
-        device("MPI", LV_P, "INB", "IN", "VDDL", "VDDL", "inverter_p"),
-        device("MPJ", LV_P, "INBB", "INB", "VDDL", "VDDL", "inverter_p"),
+        device("MPI", HV_P, "INB", "IN", "VDDL", "VDDL", "inverter_p"),
         device("MQ1", HV_P, "D1", "VBP", "A1", "A1", "cascode_p"),
         device("MQ2", HV_P, "D2", "VBP", "A2", "A2", "cascode_p"),
     ]
@@ -127,8 +141,8 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
         node, up_gate, down_gate, down_enable, prefix = "K", "A2", "A1", "W", "mid"
 
     # FORCE also holds the latch on its safe side, because without VDDL neither pull-down runs and the low node
-    # would float to the middle and draw current through the inverters it drives. The keeper pulls to VTF, so it
-    # meets the pull-down only while VOUT is still above the floor, and that current discharges VOUT.
+    # would float to the middle and draw current through the inverters it drives. The keeper pulls to VTF, so while
+    # FORCE is asserted with VDDL present it meets the pull-down until VOUT is down at the floor.
     lower.append(device("MK", HV_N, down_gate, "FORCE", "VTF", "VSS", "keeper"))
     lower += [device("MON", HV_N, node, down_enable, "VTF", "VSS", f"{prefix}_down_n"),
               device("MOF", HV_N, node, "FORCE", "VTF", "VSS", "force_n")]
@@ -139,7 +153,8 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
         lower.append(device("MFN", HV_N, "OUT", "K", "VTF", "VSS", "final_n"))
         top.append(device("MFP", HV_P, "OUT", "K", "VIN", "VIN", "final_p"))
     ports = ["IN", "FORCE", "OUT", "VIN", "VTF", "VBN", "VBP", "VDDL", "VSS"]
-    return row_cell(layout, name, ports, [lower, upper, top])
+    # the latch nodes swing opposite by 3 V; side by side they kick the floating low node below VBP
+    return row_cell(layout, name, ports, [lower, upper, top], apart=[("A1", "A2")])
 
 
 def level_shifter_bottom(layout, sizes=None, name="cc_level_shifter_bottom"):
@@ -170,27 +185,29 @@ def level_shifter_bottom(layout, sizes=None, name="cc_level_shifter_bottom"):
 
 
 def vbn_bias(layout, sizes=None, name="cc_vbn_bias"):
-    """VBN = VIN/2 from two equal long PMOS diodes in series, each in a well on its own source, with MOS decap to
-    both rails so that VBN follows VIN/2 on a ramp faster than the stack current alone could move it."""
+    """VBN = 2 VIN / 3 from three equal long PMOS diodes in series, each in a well on its own source, with MOS decap
+    to both rails so that VBN follows VIN on a ramp faster than the stack current alone could move it."""
     size = sized(sizes, BIAS, "sizes")
-    for key in ("stack_count", "decaps", "per_row"):
+    for key in ("stack_count", "decaps_n", "decaps_p", "per_row"):
         count = size[key]
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise SizeError(f"{key}: {count!r} is not a whole number of at least 1")
     count = size["stack_count"]
     width, length, fingers = size["stack"]
 
-    # upper diode: VIN down to VBN, gates on VBN; lower diode: VBN down to VSS, gates on VSS
-    upper_nodes = ["VIN"] + [f"U{index}" for index in range(1, count)] + ["VBN"]
-    lower_nodes = ["VBN"] + [f"L{index}" for index in range(1, count)] + ["VSS"]
-    upper = [Device(f"MU{index + 1}", HV_P, upper_nodes[index + 1], "VBN", upper_nodes[index], "VIN",
-                    width, length, fingers) for index in range(count)]
-    lower = [Device(f"ML{index + 1}", HV_P, lower_nodes[index + 1], "VSS", lower_nodes[index], "VBN",
-                    width, length, fingers) for index in range(count)]
+    # upper diode: VIN down to VBN, gates on VBN; middle diode: VBN down to VBM, gates on VBM; lower diode: VBM down
+    # to VSS, gates on VSS. Each diode's well is on its own source, so the three are alike and share VIN equally.
+    def diode(prefix, top, bottom):
+        nodes = [top] + [f"{prefix}{index}" for index in range(1, count)] + [bottom]
+        return [Device(f"M{prefix}{index + 1}", HV_P, nodes[index + 1], bottom, nodes[index], top, width, length,
+                       fingers) for index in range(count)]
+
+    upper, middle, lower = diode("U", "VIN", "VBN"), diode("M", "VBN", "VBM"), diode("L", "VBM", "VSS")
     decap_n = [Device(f"MCN{index + 1}", HV_N, "VSS", "VBN", "VSS", "VSS", *size["decap_n"])
-               for index in range(size["decaps"])]
+               for index in range(size["decaps_n"])]
     decap_p = [Device(f"MCP{index + 1}", HV_P, "VIN", "VBN", "VIN", "VIN", *size["decap_p"])
-               for index in range(size["decaps"])]
+               for index in range(size["decaps_p"])]
     step = size["per_row"]
-    rows = [decap_n] + [chain[start:start + step] for chain in (lower, upper) for start in range(0, count, step)]
-    return row_cell(layout, name, ["VIN", "VBN", "VSS"], rows + [decap_p])
+    rows = [chain[start:start + step] for chain in (decap_n, lower, middle, upper, decap_p)
+            for start in range(0, len(chain), step)]
+    return row_cell(layout, name, ["VIN", "VBN", "VSS"], rows)

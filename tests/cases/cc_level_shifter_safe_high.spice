@@ -1,12 +1,9 @@
 .subckt cc_level_shifter_safe_high IN FORCE OUT VIN VTF VBN VBP VDDL VSS
-XMNI INB IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMNJ INBB INB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMN1 N1 INBB M1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMM1 M1 INBB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMN2 N2 INB M2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMM2 M2 INB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMC1 D1 VBN N1 VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XMC2 D2 VBN N2 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XMNI INB IN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMN1 N1 IN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=8
+XMN2 N2 INB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=8
+XMC1 D1 VBN N1 VSS sg13_hv_nmos w=8u l=0.45u ng=4
+XMC2 D2 VBN N2 VSS sg13_hv_nmos w=8u l=0.45u ng=4
 XMWN W A1 VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMXN X W VTF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMYN Y A2 VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -15,16 +12,15 @@ XMK A1 FORCE VTF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMON K W VTF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMOF K FORCE VTF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMFN OUT K VTF VSS sg13_hv_nmos w=14u l=0.45u ng=4
-XMPI INB IN VDDL VDDL sg13_lv_pmos w=2u l=0.25u ng=1
-XMPJ INBB INB VDDL VDDL sg13_lv_pmos w=2u l=0.25u ng=1
+XMPI INB IN VDDL VDDL sg13_hv_pmos w=12u l=0.4u ng=1
 XMQ1 D1 VBP A1 A1 sg13_hv_pmos w=8u l=0.4u ng=2
 XMQ2 D2 VBP A2 A2 sg13_hv_pmos w=8u l=0.4u ng=2
 XMP1 A1 A2 VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMP2 A2 A1 VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMB1 S1 A2 VIN VIN sg13_hv_pmos w=10u l=0.4u ng=2
-XMS1 A1 X S1 VIN sg13_hv_pmos w=16u l=0.4u ng=4
-XMB2 S2 A1 VIN VIN sg13_hv_pmos w=10u l=0.4u ng=2
-XMS2 A2 Z S2 VIN sg13_hv_pmos w=16u l=0.4u ng=4
+XMB1 S1 A2 VIN VIN sg13_hv_pmos w=14u l=0.4u ng=2
+XMS1 A1 X S1 VIN sg13_hv_pmos w=20u l=0.4u ng=4
+XMB2 S2 A1 VIN VIN sg13_hv_pmos w=14u l=0.4u ng=2
+XMS2 A2 Z S2 VIN sg13_hv_pmos w=20u l=0.4u ng=4
 XMWP W A1 VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMXP X W VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMYP Y A2 VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
