@@ -256,11 +256,12 @@ other than the deck's own were made with the ``sed`` line given in the table.
        ls bench reports \|VGS\| and \|VGD\| of every shifter device at 3.6 V,
        with VOUT at VIN/2 and at 0 V, and the delay rows are met with the
        cascodes in place.
-     - built: cc_level_shifter has its lv pull-downs under hv NMOS cascodes on
-       VBN, and its PMOS cascodes on VBP rather than on VOUT. Rows ls_stress
-       and ls_lv_stress are met at every corner, at VIN 3.0 and 3.6 V, with
-       VTF at VIN/2 and at VIN - 3.0 V (worst 3.26 V and 1.48 V, safe-high
-       cell 3.29 V), so carpetcap:review4:ls_pulldown_stress and
+     - built: cc_level_shifter has hv pull-downs under hv NMOS cascodes on
+       VBN (two thirds of VIN), and its PMOS cascodes on VBP rather than on
+       VOUT. No lv device is left in the top cells. Row ls_stress is met at
+       every corner, at VIN 3.0 and 3.6 V, with VTF at VIN/2 and at
+       VIN - 3.0 V (worst 3.21 V, safe-high cell 3.24 V, commit 23fb51a), so
+       carpetcap:review4:ls_pulldown_stress and
        carpetcap:review4:ls_cascode_off have left signoff/pending
        (doc/level_shifters.md)
    * - Start-up stop rule. On enable, four units in each phase form a

@@ -23,7 +23,7 @@ def vbp_window(vin):
 
 
 # FORCE released sits between VBP and this much above it; higher, the keeper conducts from VTF into the latch node
-# below it (VTF current at ff and 125 C: 1.4 nA with FORCE on VBP, 5 to 12 nA at 0.4 V above, 37 nA at 0.6 V)
+# below it (VTF current at ff and 125 C: 1.4 nA with FORCE on VBP, up to 5 nA at 0.4 V above, 37 nA at 0.6 V)
 FORCE_ABOVE_VBP = 0.3
 
 

@@ -15,7 +15,7 @@ The primitives so far:
 | cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 1.2 V logic to an output between VTF and VIN, FORCE puts the output low |
 | cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | the same with FORCE putting the output high |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 1.2 V logic to an output between VSS and VOUT |
-| cc_vbn_bias | VIN VBN VSS | VBN = VIN/2 for the top shifters' NMOS cascodes, with its own decoupling |
+| cc_vbn_bias | VIN VBN VSS | VBN = 2 VIN / 3 for the top shifters' NMOS cascodes, with its own decoupling |
 
 Each primitive is a Python function of its sizes (see `carpetcap/primitives/`). A size the kit cannot take is refused with a `SizeError` that names the parameter, and nothing is drawn.
 

@@ -12,12 +12,12 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S4 sg13_hv_nmos 20 / 0.45 um in 8 fingers | 12.70 x 13.41 | 170.3 | 21.8 |
 | cc_ptap_ring | VSS | none (p+ ties, 1 um wide, around a 20 um box) | 22.2 x 22.2 | 492.8 | 0 |
 | cc_nwell_ring | VIN | none (n+ ties in an n-well, 1 um wide, around a 20 um box) | 22.48 x 22.48 | 505.4 | 5.9 |
-| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 8 sg13_lv, 24 sg13_hv | 58.25 x 34.78 | 2026 | 185.3 |
-| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 8 sg13_lv, 26 sg13_hv | 64.64 x 36.10 | 2334 | 215.4 |
-| cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 27.34 x 17.12 | 468.1 | 39.2 |
-| cc_vbn_bias | VIN VBN VSS | 36 sg13_hv | 169.16 x 45.88 | 7761 | 666.7 |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 28 sg13_hv | 61.96 x 46.76 | 2897 | 210.6 |
+| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 30 sg13_hv | 68.35 x 46.76 | 3196 | 229.8 |
+| cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 27.34 x 18.12 | 495.4 | 40.3 |
+| cc_vbn_bias | VIN VBN VSS | 55 sg13_hv | 169.16 x 76.19 | 12888 | 1027.8 |
 
-Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, and those of the last four of the same command on commit 1b69b3e (Magic extraction, parasitics "c"). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, and those of the last four of the same command on commit 23fb51a (Magic extraction, parasitics "c"). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -35,9 +35,9 @@ The on-resistance of the four switches at their split-rail operating points is i
 
 ## Small transistor cells
 
-The shifters and the bias are drawn by one generator, `carpetcap.primitives.rows.row_cell`, from a list of devices in rows. Each device is the multi-finger MOS of the switch pairs with its own body tie over its source bus, joined to the bus where body and source are one net. Every terminal drops on a Metal2 stub into a channel of Metal3 tracks under its row, tracks are packed so that nets that do not overlap share one, and a net that is a port or spans two channels gets a Metal4 trunk that carries its label. Neighbouring PMOS with one body net share a merged well; other neighbours keep the well spacing of NW.b1. The generator refuses a device placed twice, an NMOS whose body is not VSS and a port that reaches no device.
+The shifters and the bias are drawn by one generator, `carpetcap.primitives.rows.row_cell`, from a list of devices in rows. Each device is the multi-finger MOS of the switch pairs with its own body tie over its source bus, joined to the bus where body and source are one net. Every terminal drops on a Metal2 stub into a channel of Metal3 tracks under its row, tracks are packed so that nets that do not overlap share one, and a net that is a port or spans two channels gets a Metal4 trunk that carries its label. Neighbouring PMOS with one body net share a merged well; other neighbours keep the well spacing of NW.b1. Pairs of nets listed as `apart` (the top shifter's two latch nodes) keep a free pitch between their trunks and between their tracks where these overlap. The generator refuses a device placed twice, an NMOS whose body is not VSS and a port that reaches no device.
 
-The layouts are correct rather than small. The top shifter's area and its 185 fF of wiring come mostly from the channels, and a denser placement is left for the tile issue.
+The layouts are correct rather than small. The top shifter's area and its 211 fF of wiring come mostly from the channels, and a denser placement is left for the tile issue.
 
 ## Level shifters and VBN bias
 
@@ -45,14 +45,14 @@ The circuits, their windows and their figures are in doc/level_shifters.md. In s
 
 | Cell | Ports | Function |
 |---|---|---|
-| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | OUT follows IN between VTF and VIN; FORCE at VIN puts OUT on VTF |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | OUT follows IN between VTF and VIN; FORCE at VIN puts OUT on VTF, FORCE released sits between VBP and VBP + 0.3 V |
 | cc_level_shifter_safe_high | the same | the same, FORCE puts OUT on VIN |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | OUT follows IN between VSS and VOUT |
-| cc_vbn_bias | VIN VBN VSS | VBN = VIN/2 with 12 + 12 hv PMOS in two diodes and MOS decoupling to VIN and VSS |
+| cc_vbn_bias | VIN VBN VSS | VBN = 2 VIN / 3 with 3 x 12 hv PMOS in three diodes and MOS decoupling to VIN and VSS in the ratio 14 to 5 |
 
 | Window | Range |
 |---|---|
-| VBN | 1.4 to 1.9 V |
+| VBN | 1.85 to 2.55 V |
 | VBP | VIN - 3.1 V to VIN - 2.8 V, not below 0 V |
 
 ## Refused sizes
