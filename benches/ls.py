@@ -148,7 +148,7 @@ def measure_all(found, everything=False):
                 worst[dut.cell]["swing"] = min(worst[dut.cell]["swing"], swing_pct(data, index, vin, floor))
                 keep(dut, data)
 
-        # static current, input held low and high; VTF apart, because VTF is VOUT and no row of the lock counts it
+        # static current, input held low and high; VTF apart, because the lock's row counts VIN and VDDL only
         if "static" in parts:
             currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl", "tf")]
             data = bench.held(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents, vddl)

@@ -104,7 +104,7 @@ The lock's ls_static allows 10 nA at 125 C, and the fast_cold corner (ff, 3.6 V,
 | hv pull-downs and hv input inverter, VBN from 1.35 V at VIN 3.0 V, FORCE released at VBP | 5.4 nA | 1.97 ns, skew 0.77 ns | schematic with estimated wiring |
 | the same with VBN = 2 VIN / 3 (the present cell) | 6.5 nA | 1.78 ns, skew 0.40 ns | extracted, commit 23fb51a |
 
-The schematic runs with estimated wiring put 15 fF on each latch node, 5 fF between them and 4 to 8 fF on the other nodes. On the 4 um stacked-lv cell they gave 1.90 ns, 1.26 ns of edge and 26.1 nA against 1.90 ns, 1.27 ns and 25.9 nA after extraction.
+The schematic runs with estimated wiring put 15 fF on each latch node, 5 fF between them and 4 to 8 fF on the other nodes. On the 4 um stacked-lv cell they gave 1.90 ns, 1.26 ns of edge and 26.1 nA against 1.90 ns, 1.27 ns and 25.9 nA after extraction. On the present cell they give 6.51 nA from VIN and VDDL and 1.41 nA from VTF at ff and 125 C, against 6.50 nA and 1.41 nA after extraction (safe-high cell 8.03 and 3.88 nA against 8.01 and 3.87 nA), which serves as the second simulation of the static figures. These schematic runs were made with a script outside the repository.
 
 ## Crossings
 
