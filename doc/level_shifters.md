@@ -24,7 +24,7 @@ The two top cells are one function, `level_shifter(layout, safe="low" | "high")`
 
 ## Top shifter
 
-Every device of the top cells is thick-oxide. At ff and 125 C a 1 um lv NMOS leaks 7.1 nA with 1.32 V across it and an lv gate at 1.32 V draws 0.36 nA/um, while an hv NMOS leaks 0.09 nA/um (benches/device_leakage.sp). The static row allows 10 nA for the whole cell, and an earlier form of this cell with stacked lv pull-downs and lv input inverters drew 26 nA. The price is drive. With the gate at 1.08 V an hv NMOS gives 19 uA/um at ss and 125 C against 195 uA/um for an lv one (benches/device_drive.sp), so the pull-downs are 20 um wide and take their gates straight from IN and from one hv inverter on VDDL.
+Every device of the top cells is thick-oxide. At ff and 125 C a 1 um lv NMOS leaks 7.1 nA with 1.32 V across it and an lv gate at 1.32 V draws 0.36 nA/um, while an hv NMOS leaks 0.09 nA/um (benches/device_leakage.sp). The static row allows 10 nA for the whole cell, and an earlier form of this cell with stacked lv pull-downs and lv input inverters drew 26 nA. The price is drive. With the gate at 1.08 V an hv NMOS gives 19 uA/um at ss and 125 C against 195 uA/um for an lv one (benches/device_drive.sp), so the pull-downs are 20 um wide and take their gates straight from IN and from one hv inverter on VDDL. IN therefore carries about 103 fF of gate and junction (the hand estimate of carpetcap.energy from the process specification, wiring left out), against about 5 fF before, and the non-overlap cell has to drive it with edges as sharp as the benches' 0.1 ns.
 
 Each pull-down sits under an hv NMOS cascode with its gate on VBN and an hv PMOS cascode with its gate on VBP. No thin-oxide device is left under the NMOS cascode, so VBN no longer has to keep an lv drain under 1.65 V, and the bias makes two thirds of VIN instead of a half. The cascode then has 2.0 V of gate drive at VIN = 3.0 V instead of 1.5 V, and that is what brings the hv pull-down path back under the 2 ns of ls_delay.
 
@@ -89,7 +89,15 @@ A hand check of the bias: three equal diodes in series put VBN at 2 VIN / 3, and
 
 The output swings fully in the floor state at every corner (ls_floor_swing, at least 99.9 %). With VDDL at 0 V and FORCE on VIN, both top cells hold their safe side within 0.003 % of their swing while VIN ramps, and draw at most 0.25 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN is inside its window before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us).
 
-One row is missed and stands in signoff/pending. cc_level_shifter's output stage lets its pull-up and its PMOS pull-down overlap until the rising latch node has turned the other off, which stretches the middle of the edge to 1.19 ns at slow_hot, while the safe-high cell's final inverter gives clean edges (0.43 ns) at the cost of about 0.17 ns of delay. The rows with the least margin are ls_high_delay (1.95 ns against 2 ns at slow_hot), vbn_toggle_low (1.92 V against 1.85 V at fs_hot) and ls_skew (0.40 ns against 0.5 ns at slow_hot).
+One row is missed and stands in signoff/pending. cc_level_shifter's output stage lets its pull-up and its PMOS pull-down overlap until the rising latch node has turned the other off, which stretches the middle of the edge to 1.19 ns at slow_hot, while the safe-high cell's final inverter gives clean edges (0.43 ns) at the cost of about 0.17 ns of delay. Both edges of OUT are slow (1.16 ns rising and 1.04 ns falling at slow_hot, VBN 1.85 V and the low VBP, in a schematic run), because each waits for the rising latch node. Three other output stages were run at schematic level with estimated wiring, over the four bias corners, where the present stage gives 1.78 ns of delay and 1.25 ns of edge at slow_hot:
+
+| Output stage of cc_level_shifter | ls_edge at slow_hot | ls_delay at slow_hot |
+|---|---|---|
+| the safe-high cell's K stage, K forced high through the output inverter's FORCE devices | 0.38 ns | 1.88 ns |
+| a K stage set and reset by pulses from each latch node's fall to its delayed copy, held by a weak inverter from OUT | 0.55 to 1.03 ns | 1.88 to 2.03 ns |
+| the present stage with the NMOS on the inverted A2 at 0.5 to 1 um | 1.61 to 2.36 ns | 1.83 to 1.91 ns, with 0.67 to 0.91 ns of skew |
+
+The first meets ls_edge, but the same harness read 1.88 ns for the safe-high cell that measured 1.95 ns after extraction, so it would leave ls_delay, a row of the lock, with about 50 ps. We kept the present stage and list ls_edge. The rows with the least margin are ls_high_delay (1.95 ns against 2 ns at slow_hot), vbn_toggle_low (1.92 V against 1.85 V at fs_hot) and ls_skew (0.40 ns against 0.5 ns at slow_hot).
 
 ## How the static row was met
 
