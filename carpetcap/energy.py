@@ -5,7 +5,8 @@ it, from the figures of the SG13G2 process specification (sections 2.2 to 2.5)."
 
 import re
 
-from .measure import MeasureError
+from .measure import NUMBER, MeasureError
+from .waves import subckt
 
 EPSILON_OX = 3.45e-11  # F/m
 
@@ -15,7 +16,7 @@ MILLER = {"sg13_lv_nmos": 0.36, "sg13_lv_pmos": 0.35, "sg13_hv_nmos": 0.45, "sg1
 JUNCTION = {"sg13_lv_nmos": 0.95, "sg13_lv_pmos": 0.85, "sg13_hv_nmos": 0.80, "sg13_hv_pmos": 0.80}
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)$", re.I)
+VALUE = re.compile(rf"^({NUMBER})([fpnum]?)$", re.I)
 
 
 def number(text):
@@ -31,17 +32,7 @@ def gate_farad_per_um2(model):
 
 def node_capacitance(netlist, cell):
     """{net: farad} of one subcircuit: wiring capacitors, gate area and overlap, and drain and source junctions."""
-    lines, inside, found = [], False, False
-    for line in netlist.split("\n"):
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1 and words[1] == cell:
-            inside = found = True
-        elif words[:1] == [".ends"] and inside:
-            inside = False
-        elif inside and words:
-            lines.append(words)
-    if not found:
-        raise MeasureError(f"energy: no subcircuit {cell}")
+    lines = [line.split() for line in subckt(netlist, cell)[1]]
     total = {}
 
     def add(net, farad):

@@ -142,9 +142,9 @@ class MosDevice:
         return "_hv_" in self.model
 
 
-def devices(netlist, cell):
-    """The MOS devices of one subcircuit of a netlist, and its port list."""
-    body, ports, inside = [], None, False
+def subckt(netlist, cell):
+    """The port list of one subcircuit of a netlist and the lines between its .subckt and .ends."""
+    lines, ports, inside = [], None, False
     for line in netlist.split("\n"):
         words = line.split()
         if not words:
@@ -153,10 +153,17 @@ def devices(netlist, cell):
             ports, inside = words[2:], True
         elif words[0].lower() == ".ends" and inside:
             inside = False
-        elif inside and (match := DEVICE.match(line)):
-            body.append(MosDevice(*match.groups()))
+        elif inside:
+            lines.append(line)
     if ports is None:
         raise MeasureError(f"netlist: no subcircuit {cell}")
+    return ports, lines
+
+
+def devices(netlist, cell):
+    """The MOS devices of one subcircuit of a netlist, and its port list."""
+    ports, lines = subckt(netlist, cell)
+    body = [MosDevice(*match.groups()) for line in lines if (match := DEVICE.match(line))]
     if not body:
         raise MeasureError(f"netlist: {cell} holds no MOS device")
     return ports, body
