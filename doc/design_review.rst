@@ -137,9 +137,12 @@ First review
        edge held in its own bench.
      - Rows ls_edge, ls_high_edge and lsb_edge bound each shifter's 20 % to
        80 % output edge into 50 fF at 0.5 ns at every corner (ls bench and
-       ls_bottom bench). ls_high_edge is met (0.42 ns worst); ls_edge (1.27 ns)
-       and lsb_edge (0.52 ns) are missed at slow_hot and listed in
-       signoff/pending. Row efficiency of the load bench is not built yet.
+       ls_bottom bench). On commit 23fb51a ls_high_edge (0.43 ns worst) and
+       lsb_edge (0.39 ns worst, after the bottom output stage was widened)
+       are met; ls_edge (1.19 ns at slow_hot) is missed and listed in
+       signoff/pending, with three other output stages recorded in
+       doc/level_shifters.md. Row efficiency of the load bench is not built
+       yet.
    * - R10
      - The leakage stretch row cannot be met at 125 C.
      - minor
