@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, waves  # noqa: E402
 from carpetcap.measure import MeasureError  # noqa: E402
-from carpetcap.primitives.shifters import VBN_WINDOW, idle_levels, vbn_nominal, vbp_nominal  # noqa: E402
+from carpetcap.primitives.shifters import VBN_WINDOW, vbn_nominal, vbp_nominal  # noqa: E402
 
 BIAS = {"VIN": "vin", "VBN": "vbn", "VSS": "0"}
 VIN_ENDS = (3.0, 3.6)
@@ -24,6 +24,13 @@ PERIOD = 1 / 15e6
 PERIODS = 12
 EDGE = 0.1e-9
 STEP = 50e-12
+# The operating point of 16 shifters on the bias's few nanoamperes need not converge (at tt with the cells of the
+# commit that added this, ngspice failed or reached it only by a transient), so the toggle run starts from 0 V:
+# every supply rises in RISE periods with the input low, while 1 S holds VBN on the bias's own operating point
+# scaled with VIN; the hold is let go over one edge, one period later, and the input toggles from the period after
+RISE = 2
+LET_GO = RISE + 1
+TOGGLE = LET_GO + 1
 
 
 def shifter_nets(index):
@@ -81,20 +88,31 @@ def measure_all(found):
     inside = waves.settled(ramp["time"], ramp["v(vbn)"], low, high, reached)
     figures["settle_us"] = (inside - reached) * 1e6
 
+    # the bias alone at the corner's VIN, for the level at which the loaded run starts
+    alone = bench.simulate(found, "vbn_op", f"vvin vin 0 {vin:g}\n{bias.line()}\n{hints(bias, vin)}", ["v(vbn)"],
+                           f"dc vvin {vin:g} {vin:g} 1", scale="v-sweep")
+    start = float(alone["v(vbn)"][0])
+
     # 16 top shifters on the one bias, all switching together
-    lines = [f"vvin vin 0 {vin:g}", f"vvtf vtf 0 {vin / 2:g}", f"vvbp vbp 0 {vbp_nominal(vin):g}",
-             f"vvddl vddl 0 {found.vddl:g}",
-             f"vinput in 0 {bench.square(found.vddl, PERIOD, EDGE)}",
-             bias.line(), hints(bias, vin)]
+    rise, let_go, toggle = RISE * PERIOD, LET_GO * PERIOD, TOGGLE * PERIOD
+    up = lambda volts: f"pwl(0 0 {rise:g} {volts:g})"
+    lines = [f"vvin vin 0 {up(vin)}", f"vvtf vtf 0 {up(vin / 2)}", f"vvbp vbp 0 {up(vbp_nominal(vin))}",
+             f"vvddl vddl 0 {up(found.vddl)}",
+             f"vinput in 0 pulse(0 {found.vddl:g} {toggle + PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} "
+             f"{PERIOD:g})",
+             bias.line(),
+             f"vhold hold 0 {up(start)}", f"vlet let 0 pwl(0 1 {let_go:g} 1 {let_go + EDGE:g} 0)",
+             "bhold vbn hold i = (v(vbn) - v(hold)) * v(let)"]
     for index in range(LOADS):
         shifter = bench.Dut(netlist, "cc_level_shifter", f"xload{index}", shifter_nets(index))
-        # the input starts low; the latches have no other pull and the operating point fails without hints
-        lines += [shifter.line(), f"cload{index} out{index} 0 50f",
-                  shifter.nodeset(idle_levels(vin, vin / 2, vbn_nominal(vin), vbp_nominal(vin), found.vddl))]
+        lines += [shifter.line(), f"cload{index} out{index} 0 50f"]
     loaded = bench.simulate(found, "vbn_toggle", "\n".join(lines), ["v(vbn)"],
-                            f"tran {STEP:g} {PERIODS * PERIOD:g} 0 {PERIOD / 100:g}")
-    figures["toggle_min_v"] = float(loaded["v(vbn)"].min())
-    figures["toggle_max_v"] = float(loaded["v(vbn)"].max())
+                            f"tran {STEP:g} {toggle + PERIODS * PERIOD:g} 0 {PERIOD / 100:g}")
+    free = loaded["time"] >= let_go + EDGE
+    if not free.any():
+        raise MeasureError("vbn_toggle: the run ends before VBN is let go")
+    figures["toggle_min_v"] = float(loaded["v(vbn)"][free].min())
+    figures["toggle_max_v"] = float(loaded["v(vbn)"][free].max())
     return figures
 
 

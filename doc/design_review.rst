@@ -137,12 +137,11 @@ First review
        edge held in its own bench.
      - Rows ls_edge, ls_high_edge and lsb_edge bound each shifter's 20 % to
        80 % output edge into 50 fF at 0.5 ns at every corner (ls bench and
-       ls_bottom bench). On commit 23fb51a ls_high_edge (0.43 ns worst) and
-       lsb_edge (0.39 ns worst, after the bottom output stage was widened)
-       are met; ls_edge (1.19 ns at slow_hot) is missed and listed in
-       signoff/pending, with three other output stages recorded in
-       doc/level_shifters.md. Row efficiency of the load bench is not built
-       yet.
+       ls_bottom bench). All three are met since cc_level_shifter ends in a K
+       stage and a final inverter, as the safe-high cell does: 0.39, 0.36 and
+       0.39 ns at slow_hot (doc/level_shifters.md, "How ls_edge was met").
+       The price is about 0.8 pJ more from VIN per transition of
+       cc_level_shifter. Row efficiency of the load bench is not built yet.
    * - R10
      - The leakage stretch row cannot be met at 125 C.
      - minor

@@ -42,13 +42,17 @@ SAFE_SIDES = ("low", "high")
 
 # (width, length, fingers) in um
 TOP = {
-    "inverter_n": (4.0, 0.45, 1), "inverter_p": (12.0, 0.4, 1), "pull_down": (20.0, 0.45, 8),
+    "inverter_n": (8.0, 0.45, 2), "inverter_p": (24.0, 0.4, 2), "pull_down": (20.0, 0.45, 8),
     "cascode_n": (8.0, 0.45, 4), "cascode_p": (8.0, 0.4, 2), "latch": (0.5, 0.4, 1),
     "assist": (14.0, 0.4, 2), "enable": (20.0, 0.4, 4),
     "timing_n": (1.0, 0.45, 1), "timing_p": (1.0, 0.4, 1), "delay_n": (2.0, 0.45, 1), "delay_p": (2.0, 0.4, 1),
-    "out_up": (4.0, 0.4, 1), "out_down_p": (8.0, 0.4, 2), "out_down_n": (2.0, 0.45, 1), "force_n": (2.0, 0.45, 1),
-    "keeper": (1.0, 0.45, 1), "mid_up": (10.0, 0.4, 2), "mid_down_p": (12.0, 0.4, 4), "mid_down_n": (2.0, 0.45, 1),
+    "force_n": (2.0, 0.45, 1), "keeper": (1.0, 0.45, 1),
+    # safe-high cell: K stage with FORCE in its pull-up, final inverter
+    "mid_up": (10.0, 0.4, 2), "mid_down_p": (12.0, 0.4, 4), "mid_down_n": (2.0, 0.45, 1),
     "final_n": (14.0, 0.45, 4), "final_p": (16.0, 0.4, 4),
+    # safe-low cell: K stage, final inverter with FORCE in its pull-up
+    "k_up": (10.0, 0.4, 2), "k_down_p": (12.0, 0.4, 4), "k_down_n": (4.0, 0.45, 1),
+    "out_n": (14.0, 0.45, 4), "out_p": (20.0, 0.4, 5), "out_force_p": (20.0, 0.4, 5),
 }
 
 BOTTOM = {
@@ -94,8 +98,9 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
     The cross-coupled latch is small, so that the pull-downs win easily. The node that has to rise is pulled up by
     a strong assist device, enabled only while that node's own delayed copy is still low, so that the assist never
     fights the next pull-down. The enable device sits next to the latch node, because the assist's gate swings
-    3 V and would otherwise kick the floating low node below VBP. The output stage is driven from both latch nodes,
-    each through PMOS devices that turn on as a latch node falls, and an NMOS completes the low level."""
+    3 V and would otherwise kick the floating low node below VBP. The K stage is driven from both latch nodes, each
+    through a PMOS that turns on as a latch node falls, and an NMOS completes the low level; a final inverter from
+    K drives OUT."""
     if safe not in SAFE_SIDES:
         raise SizeError(f"safe: {safe!r} is not one of {', '.join(SAFE_SIDES)}")
     size = sized(sizes, TOP, "sizes")
@@ -133,25 +138,27 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
         device("MZP", HV_P, "Z", "Y", "VIN", "VIN", "delay_p"),
     ]
 
-    # output stage: K follows IN for the safe-low cell and is OUT itself; the safe-high cell drives K the other
-    # way round and inverts it once more
+    # output stage: a K stage driven from both latch nodes, each through a PMOS that turns on as its latch node
+    # falls, and an NMOS that completes the low level, then a final inverter. The K stage's edge stretches while
+    # both latch nodes are low; the final inverter gives OUT a clean edge. The safe-high cell forces K low; the
+    # safe-low cell forces OUT low at the final inverter
+    lower.append(device("MON", HV_N, "K", "W", "VTF", "VSS", "mid_down_n" if safe == "high" else "k_down_n"))
     if safe == "low":
-        node, up_gate, down_gate, down_enable, prefix = "OUT", "A1", "A2", "Y", "out"
+        lower += [device("MK", HV_N, "A2", "FORCE", "VTF", "VSS", "keeper"),
+                  device("MFN", HV_N, "OUT", "K", "VTF", "VSS", "out_n"),
+                  device("MOF", HV_N, "OUT", "FORCE", "VTF", "VSS", "force_n")]
+        top += [device("MOU", HV_P, "K", "A2", "VIN", "VIN", "k_up"),
+                device("MOD", HV_P, "VTF", "A1", "K", "VIN", "k_down_p"),
+                device("MFG", HV_P, "P", "FORCE", "VIN", "VIN", "out_force_p"),
+                device("MFP", HV_P, "OUT", "K", "P", "VIN", "out_p")]
     else:
-        node, up_gate, down_gate, down_enable, prefix = "K", "A2", "A1", "W", "mid"
-
-    # FORCE also holds the latch on its safe side, because without VDDL neither pull-down runs and the low node
-    # would float to the middle and draw current through the inverters it drives. The keeper pulls to VTF, so while
-    # FORCE is asserted with VDDL present it meets the pull-down until VOUT is down at the floor.
-    lower.append(device("MK", HV_N, down_gate, "FORCE", "VTF", "VSS", "keeper"))
-    lower += [device("MON", HV_N, node, down_enable, "VTF", "VSS", f"{prefix}_down_n"),
-              device("MOF", HV_N, node, "FORCE", "VTF", "VSS", "force_n")]
-    top += [device("MOG", HV_P, "P", "FORCE", "VIN", "VIN", f"{prefix}_up"),
-            device("MOU", HV_P, node, up_gate, "P", "VIN", f"{prefix}_up"),
-            device("MOD", HV_P, "VTF", down_gate, node, "VIN", f"{prefix}_down_p")]
-    if safe == "high":
-        lower.append(device("MFN", HV_N, "OUT", "K", "VTF", "VSS", "final_n"))
-        top.append(device("MFP", HV_P, "OUT", "K", "VIN", "VIN", "final_p"))
+        lower += [device("MK", HV_N, "A1", "FORCE", "VTF", "VSS", "keeper"),
+                  device("MOF", HV_N, "K", "FORCE", "VTF", "VSS", "force_n"),
+                  device("MFN", HV_N, "OUT", "K", "VTF", "VSS", "final_n")]
+        top += [device("MOG", HV_P, "P", "FORCE", "VIN", "VIN", "mid_up"),
+                device("MOU", HV_P, "K", "A2", "P", "VIN", "mid_up"),
+                device("MOD", HV_P, "VTF", "A1", "K", "VIN", "mid_down_p"),
+                device("MFP", HV_P, "OUT", "K", "VIN", "VIN", "final_p")]
     ports = ["IN", "FORCE", "OUT", "VIN", "VTF", "VBN", "VBP", "VDDL", "VSS"]
     # the latch nodes swing opposite by 3 V; side by side they kick the floating low node below VBP
     return row_cell(layout, name, ports, [lower, upper, top], apart=[("A1", "A2")])

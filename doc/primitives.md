@@ -12,12 +12,12 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S4 sg13_hv_nmos 20 / 0.45 um in 8 fingers | 12.70 x 13.41 | 170.3 | 21.8 |
 | cc_ptap_ring | VSS | none (p+ ties, 1 um wide, around a 20 um box) | 22.2 x 22.2 | 492.8 | 0 |
 | cc_nwell_ring | VIN | none (n+ ties in an n-well, 1 um wide, around a 20 um box) | 22.48 x 22.48 | 505.4 | 5.9 |
-| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 28 sg13_hv | 61.96 x 46.76 | 2897 | 210.6 |
-| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 30 sg13_hv | 68.35 x 46.76 | 3196 | 229.8 |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 30 sg13_hv | 69.18 x 45.78 | 3167 | 227.3 |
+| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 30 sg13_hv | 69.18 x 46.16 | 3193 | 222.7 |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 27.34 x 18.12 | 495.4 | 40.3 |
 | cc_vbn_bias | VIN VBN VSS | 55 sg13_hv | 169.16 x 76.19 | 12888 | 1027.8 |
 
-Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, and those of the last four of the same command on commit 23fb51a (Magic extraction, parasitics "c"). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on the commit that gave cc_level_shifter its K stage (the one after 05d56ec), and those of the bottom shifter and the bias on commit 23fb51a (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -37,7 +37,7 @@ The on-resistance of the four switches at their split-rail operating points is i
 
 The shifters and the bias are drawn by one generator, `carpetcap.primitives.rows.row_cell`, from a list of devices in rows. Each device is the multi-finger MOS of the switch pairs with its own body tie over its source bus, joined to the bus where body and source are one net. Every terminal drops on a Metal2 stub into a channel of Metal3 tracks under its row, tracks are packed so that nets that do not overlap share one, and a net that is a port or spans two channels gets a Metal4 trunk that carries its label. Neighbouring PMOS with one body net share a merged well; other neighbours keep the well spacing of NW.b1. Pairs of nets listed as `apart` (the top shifter's two latch nodes) keep a free pitch between their trunks and between their tracks where these overlap. The generator refuses a device placed twice, an NMOS whose body is not VSS and a port that reaches no device.
 
-The layouts are correct rather than small. The top shifter's area and its 211 fF of wiring come mostly from the channels, and a denser placement is left for the tile issue.
+The layouts are correct rather than small. The top shifter's area and its 227 fF of wiring come mostly from the channels, and a denser placement is left for the tile issue.
 
 ## Level shifters and VBN bias
 
