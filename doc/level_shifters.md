@@ -63,7 +63,7 @@ A hand check of the bias: three equal diodes in series put VBN at 2 VIN / 3, and
 
 ## Results
 
-`signoff run signoff/primitives.toml` on the commit that brought the K stage into cc_level_shifter (the one after 05d56ec; see git log), Magic extraction with parasitics "c". Delay, skew and edge are at each corner's own VIN with VTF at VIN/2, the worst of the four bias corners. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C, the worst of VIN 3.0 and 3.6 V.
+`signoff run signoff/primitives.toml` on commit d910787, Magic extraction with parasitics "c". Delay, skew and edge are at each corner's own VIN with VTF at VIN/2, the worst of the four bias corners. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C, the worst of VIN 3.0 and 3.6 V.
 
 | Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|

@@ -17,7 +17,7 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 27.34 x 18.12 | 495.4 | 40.3 |
 | cc_vbn_bias | VIN VBN VSS | 55 sg13_hv | 169.16 x 76.19 | 12888 | 1027.8 |
 
-Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on the commit that gave cc_level_shifter its K stage (the one after 05d56ec), and those of the bottom shifter and the bias on commit 23fb51a (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on commit d910787, and those of the bottom shifter and the bias on commit 23fb51a (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
