@@ -124,6 +124,25 @@ def previous_crossing(time, wave, level, rising, before):
     raise MeasureError(f"waveform: no {'rising' if rising else 'falling'} crossing of {level:.4g} before {before:.4g} s")
 
 
+def gap(time, leaving, entering, level, after, before):
+    """Time (s) from the last of the leaving waves falling through level to the first of the entering waves rising
+    through it, both in (after, before); negative where they overlap. A wave that makes no such edge in the window
+    fails."""
+    falls = [crossing(time, wave, level, False, after) for wave in leaving]
+    rises = [crossing(time, wave, level, True, after) for wave in entering]
+    if not falls or not rises:
+        raise MeasureError("waveform: a gap needs a leaving and an entering wave")
+    late = max(falls + rises)
+    if late >= before:
+        raise MeasureError(f"waveform: an edge of the change after {after:.4g} s comes only at {late:.4g} s")
+    return min(rises) - max(falls)
+
+
+def first_change(time, waves, level, after):
+    """First time after 'after' that any of the waves passes level in either sense, or inf."""
+    return min(next_edge(time, wave, level, after)[0] for wave in waves)
+
+
 def skew(rise, fall):
     return abs(rise - fall)
 

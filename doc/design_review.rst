@@ -343,8 +343,14 @@ the fix in the plan and what covers each one here.
        bottom plates near -0.6 V, about 0.68 VIN at tt and 3.6 V.
      - Every unit leaves the safe state into phase 1 and reaches phase 2 at
        its own CLK edge.
-     - Not built yet. The EN rows of cc_nonoverlap come with the next issue,
-       and startup_peak needs the startup bench on cc_tile8.
+     - The cell's part is built: cc_nonoverlap takes EN through a flip-flop
+       clocked by PHASE rising, so EN rising takes effect only as PHASE
+       enters phase 1. Rows noc_wait (no output moves before that, after EN
+       rose in phase 2 and in phase 1), noc_enter_gap and noc_leave_gap (the
+       gaps on every change into and out of the safe code) cover it
+       (doc/timing.md). The rest stays open: startup_peak needs the startup
+       bench on cc_tile8, with the phase generator reaching phase 2 unit by
+       unit.
    * - T3
      - Losing VDDL freezes the phase-2 code.
      - major
@@ -353,10 +359,14 @@ the fix in the plan and what covers each one here.
        empties VOUT.
      - A run cell on VIN reads EN through an hv NMOS gate and forces the top
        shifters, S2 open before S1 closes. The weak latch pulls go.
-     - The shifter's part is built: the force input of cc_level_shifter and
-       cc_level_shifter_safe_high, rows force_time, force_ramp_hold and
-       force_ramp_current. The run cell and its force order come with the
-       next issue, and unpowered_stress needs the disabled bench on cc_tile8.
+     - The cell-level parts are built: the force input of cc_level_shifter
+       and cc_level_shifter_safe_high (rows force_time, force_ramp_hold and
+       force_ramp_current), and cc_run, which reads EN through one hv NMOS
+       gate (rows run_off and run_order for EN falling in 1 ns and with VDDL
+       over 1 us, run_on, run_ramp_low, run_ramp_force, the currents and
+       run_stress; doc/timing.md). run_ramp_force is missed below about
+       1.2 V of VIN and listed in signoff/pending. The rest stays open:
+       unpowered_stress needs the disabled bench on cc_tile8.
    * - T4
      - The bottom shifter's lv devices see VOUT.
      - major

@@ -4,6 +4,7 @@ from .mim import cmim_array, cmim_unit
 from .shifters import level_shifter, level_shifter_bottom, vbn_bias
 from .switches import switch_bottom, switch_top
 from .taps import nwell_ring, ptap_ring
+from .timing import nonoverlap, run_cell
 
 # The signed-off instance of each primitive, by cell name
 SIGNED_OFF = {
@@ -17,4 +18,6 @@ SIGNED_OFF = {
     "cc_level_shifter_safe_high": lambda layout: level_shifter(layout, safe="high"),
     "cc_level_shifter_bottom": lambda layout: level_shifter_bottom(layout),
     "cc_vbn_bias": lambda layout: vbn_bias(layout),
+    "cc_nonoverlap": lambda layout: nonoverlap(layout),
+    "cc_run": lambda layout: run_cell(layout),
 }

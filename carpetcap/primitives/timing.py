@@ -1,0 +1,175 @@
+"""The unit's non-overlapping clock on VDDL and the tile's run cell on VIN."""
+
+from ..tech import SizeError
+from .rows import row_cell
+from .shifters import HV_N, HV_P, LV_N, LV_P, maker, sized
+
+# (width, length, fingers) in um
+NONOVERLAP = {
+    "logic_n": (0.5, 0.13, 1), "logic_p": (1.0, 0.13, 1),
+    # the delay that sets the gap: inverters of long devices
+    "delay_n": (0.5, 0.9, 1), "delay_p": (0.5, 0.7, 1),
+    "buffer_n": (1.0, 0.13, 1), "buffer_p": (2.0, 0.13, 1),
+    # the top phases drive a top shifter's IN (157 fF extracted), the bottom phases a bottom shifter's (34 fF);
+    # the two are sized for about the same delay, so that the gaps between the pairs stay near those within them
+    "top_n": (6.0, 0.13, 4), "top_p": (12.0, 0.13, 6),
+    "bottom_n": (0.7, 0.13, 1), "bottom_p": (1.4, 0.13, 1),
+    "delay_stages": 2,
+}
+
+RUN = {
+    "enable": (6.0, 0.45, 2), "cascode_n": (2.0, 0.45, 1), "cascode_p": (2.0, 0.4, 1),
+    # the weak pull-up that decides the cell while EN is low or absent, and the keeper that completes it; both
+    # must lose to the enable path at sf_cold
+    "pull_up": (0.5, 35.0, 1), "keeper": (0.5, 40.0, 1),
+    # MPR holds Y high while running and must lose to MNW when EN falls; MNY, which only finishes Y's low level,
+    # must lose to MPR
+    "sense_p": (1.0, 0.4, 1), "pull_down": (6.0, 0.45, 2), "hold_n": (0.5, 20.0, 1),
+    "force_n": (4.0, 0.45, 1), "force_p": (12.0, 0.4, 2),
+    "order_n": (0.5, 3.0, 1), "order_p": (0.5, 3.0, 1),
+    "run_p": (12.0, 0.4, 2), "run_n": (6.0, 0.45, 1),
+    # Y's pull to VBP with its gate on VIN: the one device with its full gate drive while VIN ramps through a
+    # threshold, so the cell comes up disabled; weak, so MPR wins while running
+    "default_n": (0.5, 80.0, 1),
+    # RUN's PMOS cascode has its gate on VBN, not VBP, so that it stays off while VIN is below about three
+    # thresholds and the force is not yet up; it then has only VIN / 3 of gate drive and is wide
+    "run_c": (24.0, 0.4, 4),
+}
+
+
+def _stages(sizes, defaults, name):
+    chosen = sized(sizes, defaults, name)
+    count = chosen["delay_stages"]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+        raise SizeError(f"{name}: delay_stages {count!r} is not an even whole number of at least 2")
+    return chosen
+
+
+def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
+    """PHASE and EN at VDDL level to four phases: T1 and T2 for the top pair (S1, S2), B1 and B2 for the bottom
+    pair (S3, S4), each high while its switch is to be closed.
+
+    A flip-flop clocked by PHASE rising takes EN, and EN low clears it at once, so the unit leaves the safe code
+    only as PHASE enters phase 1. Its output Q gates the phases: the top pair asks for T2 = PHASE low and Q, the
+    bottom pair for B1 = PHASE high and Q, so that with Q low S1 and S4 are closed and S2 and S3 open. Each pair has
+    its own cross-coupled NOR whose feedback is taken from the other output after its buffer and a delay, so the
+    gap holds on every change of the pair, into and out of the safe code, whatever the loads."""
+    size = _stages(sizes, NONOVERLAP, "sizes")
+    device = maker(size)
+    lower, upper = [], []
+
+    def inverter(label, out, gate, group="logic"):
+        lower.append(device(f"MN{label}", LV_N, out, gate, "VSS", "VSS", f"{group}_n"))
+        upper.append(device(f"MP{label}", LV_P, out, gate, "VDDL", "VDDL", f"{group}_p"))
+
+    def nor2(label, out, a, b):
+        lower.extend([device(f"MN{label}A", LV_N, out, a, "VSS", "VSS", "logic_n"),
+                      device(f"MN{label}B", LV_N, out, b, "VSS", "VSS", "logic_n")])
+        upper.extend([device(f"MP{label}A", LV_P, f"{label}_M", a, "VDDL", "VDDL", "logic_p"),
+                       device(f"MP{label}B", LV_P, out, b, f"{label}_M", "VDDL", "logic_p")])
+
+    def nand2(label, out, a, b):
+        lower.extend([device(f"MN{label}A", LV_N, f"{label}_M", a, "VSS", "VSS", "logic_n"),
+                      device(f"MN{label}B", LV_N, out, b, f"{label}_M", "VSS", "logic_n")])
+        upper.extend([device(f"MP{label}A", LV_P, out, a, "VDDL", "VDDL", "logic_p"),
+                       device(f"MP{label}B", LV_P, out, b, "VDDL", "VDDL", "logic_p")])
+
+    inverter("PB", "PB", "PHASE")
+    # master, transparent while PHASE is low: M = EN (PB + M)
+    lower.extend([device("MNME", LV_N, "MX", "EN", "VSS", "VSS", "logic_n"),
+                  device("MNMP", LV_N, "MB", "PB", "MX", "VSS", "logic_n"),
+                  device("MNMM", LV_N, "MB", "M", "MX", "VSS", "logic_n")])
+    upper.extend([device("MPME", LV_P, "MB", "EN", "VDDL", "VDDL", "logic_p"),
+                  device("MPMP", LV_P, "MY", "PB", "VDDL", "VDDL", "logic_p"),
+                  device("MPMM", LV_P, "MB", "M", "MY", "VDDL", "logic_p")])
+    inverter("M", "M", "MB")
+    # slave, transparent while PHASE is high: Q = EN (M (PHASE + Q) + PB Q); the term M Q holds Q through the
+    # moment when PHASE has fallen and PB has not yet risen
+    lower.extend([device("MNQE", LV_N, "QX", "EN", "VSS", "VSS", "logic_n"),
+                  device("MNQM", LV_N, "QZ", "M", "QX", "VSS", "logic_n"),
+                  device("MNQP", LV_N, "QB", "PHASE", "QZ", "VSS", "logic_n"),
+                  device("MNQQ", LV_N, "QB", "Q", "QZ", "VSS", "logic_n"),
+                  device("MNQB", LV_N, "QW", "PB", "QX", "VSS", "logic_n"),
+                  device("MNQH", LV_N, "QB", "Q", "QW", "VSS", "logic_n")])
+    upper.extend([device("MPQE", LV_P, "QB", "EN", "VDDL", "VDDL", "logic_p"),
+                  device("MPQM", LV_P, "QU", "M", "VDDL", "VDDL", "logic_p"),
+                  device("MPQP", LV_P, "QV", "PHASE", "VDDL", "VDDL", "logic_p"),
+                  device("MPQQ", LV_P, "QU", "Q", "QV", "VDDL", "logic_p"),
+                  device("MPQB", LV_P, "QB", "PB", "QU", "VDDL", "logic_p"),
+                  device("MPQH", LV_P, "QB", "Q", "QU", "VDDL", "logic_p")])
+    inverter("Q", "Q", "QB")
+
+    # what each pair asks for; PHASE enters both gates directly, so Q rising after PHASE cannot glitch them
+    nor2("GT", "AT", "PHASE", "QB")       # T2 asked for: PHASE low and Q
+    inverter("TA", "ATB", "AT")           # T1 asked for
+    nand2("GB", "ABB", "PHASE", "Q")      # B2 asked for: not (PHASE high and Q)
+    inverter("BA", "AB", "ABB")           # B1 asked for
+
+    # one cross-coupled NOR per pair: an output rises only after the other output, through its buffer and the
+    # delay, has fallen. Each pair has its own two rows, which keeps the wiring short
+    rows = [lower, upper]
+    for pair, group in (("T", "top"), ("B", "bottom")):
+        lower, upper = [], []
+        rows += [lower, upper]
+        one, two = (("ATB", "AT") if pair == "T" else ("AB", "ABB"))
+        for side, ask, other in ((1, one, 2), (2, two, 1)):
+            out, back = f"{pair}{side}", f"{pair}{other}D"
+            inverter(f"{pair}{side}I", f"{pair}{side}I", ask)
+            nor2(f"{pair}{side}N", f"{pair}{side}N", f"{pair}{side}I", back)
+            inverter(f"{pair}{side}F", f"{pair}{side}F", f"{pair}{side}N", "buffer")
+            inverter(f"{pair}{side}O", out, f"{pair}{side}F", group)
+            node = out
+            for stage in range(size["delay_stages"]):
+                after = f"{pair}{side}D" if stage == size["delay_stages"] - 1 else f"{pair}{side}D{stage}"
+                inverter(f"{pair}{side}D{stage}", after, node, "delay")
+                node = after
+    ports = ["PHASE", "EN", "T1", "T2", "B1", "B2", "VDDL", "VSS"]
+    return row_cell(layout, name, ports, rows)
+
+
+def run_cell(layout, sizes=None, name="cc_run"):
+    """EN at VDDL level to RUN (VSS while disabled, VIN while running) and FORCE_S2 and FORCE_S1 (VIN while
+    disabled, VBP while running), all from VIN.
+
+    EN reaches the cell only through the gate of MNE, so the cell is disabled whenever EN is low, with or without
+    VDDL. A weak pull-up holds X on VIN unless MNE pulls it down through two cascodes; NX, under the cascodes, then
+    sits at VSS, and while disabled near VBN less a threshold. While running, X low turns on a weak MPR that holds Y
+    on VIN, and nothing else pulls on Y, so the cell draws only the pull-up's current. When EN falls, NX rises
+    first and turns on MNW, which pulls Y down through two cascodes against the weak MPR; Y low forces FORCE_S2
+    through an inverter between VIN and VBP and turns on a keeper that takes X to VIN. FORCE_S1 follows FORCE_S2
+    through two slow inverters, so that on disabling S2 is forced open before S1 is forced closed. No device has
+    more than VIN - VBP across its gate: X and Y stop a PMOS threshold above VBP, and MNY, gated by FORCE_S2, takes
+    Y down to VBP once the force is on. RUN is driven by a cascoded stage: a PMOS pair gated by FORCE_S2 and VBN,
+    and an NMOS pair gated by VBN and by NX.
+
+    While VIN ramps with EN and VDDL at 0 V, MNZ (gate on VIN) pulls Y towards VBP, MQX's well is on VIN so that it
+    does not hold X near VSS, and RUN's PMOS cascode on VBN stays off until VIN is about three thresholds."""
+    size = sized(sizes, RUN, "sizes")
+    device = maker(size)
+    lower = [
+        device("MNE", HV_N, "NX", "EN", "VSS", "VSS", "enable"),
+        device("MNC", HV_N, "DX", "VBN", "NX", "VSS", "cascode_n"),
+        device("MNW", HV_N, "DW", "NX", "VSS", "VSS", "pull_down"),
+        device("MNV", HV_N, "DY", "VBN", "DW", "VSS", "cascode_n"),
+        device("MNY", HV_N, "Y", "FORCE_S2", "VBP", "VSS", "hold_n"),
+        device("MNZ", HV_N, "Y", "VIN", "VBP", "VSS", "default_n"),
+        device("MNF", HV_N, "FORCE_S2", "Y", "VBP", "VSS", "force_n"),
+        device("MNO", HV_N, "FB", "FORCE_S2", "VBP", "VSS", "order_n"),
+        device("MNS", HV_N, "FORCE_S1", "FB", "VBP", "VSS", "force_n"),
+        device("MRD", HV_N, "R2", "NX", "VSS", "VSS", "run_n"),
+        device("MRN", HV_N, "RUN", "VBN", "R2", "VSS", "run_n"),
+    ]
+    upper = [
+        device("MPW", HV_P, "X", "VBP", "VIN", "VIN", "pull_up"),
+        device("MPK", HV_P, "X", "Y", "VIN", "VIN", "keeper"),
+        device("MQX", HV_P, "DX", "VBP", "X", "VIN", "cascode_p"),
+        device("MPR", HV_P, "Y", "X", "VIN", "VIN", "sense_p"),
+        device("MQY", HV_P, "DY", "VBP", "Y", "Y", "cascode_p"),
+        device("MPF", HV_P, "FORCE_S2", "Y", "VIN", "VIN", "force_p"),
+        device("MPO", HV_P, "FB", "FORCE_S2", "VIN", "VIN", "order_p"),
+        device("MPS", HV_P, "FORCE_S1", "FB", "VIN", "VIN", "force_p"),
+        device("MRU", HV_P, "R1", "FORCE_S2", "VIN", "VIN", "run_p"),
+        device("MRC", HV_P, "RUN", "VBN", "R1", "VIN", "run_c"),
+    ]
+    ports = ["EN", "RUN", "FORCE_S1", "FORCE_S2", "VIN", "VBN", "VBP", "VSS"]
+    return row_cell(layout, name, ports, [lower, upper])

@@ -16,8 +16,10 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 30 sg13_hv | 69.18 x 46.16 | 3193 | 222.7 |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 27.34 x 18.12 | 495.4 | 40.3 |
 | cc_vbn_bias | VIN VBN VSS | 55 sg13_hv | 169.16 x 76.19 | 12888 | 1027.8 |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 92 sg13_lv | 58.87 x 54.59 | 3214 | 399.3 |
+| cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBN VBP VSS | 21 sg13_hv | 144.77 x 31.06 | 4497 | 325.2 |
 
-Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on commit d910787, and those of the bottom shifter and the bias on commit 23fb51a (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all six cells, and LVS passes for the four that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on commit d910787, those of the bottom shifter and the bias on commit 23fb51a, and those of cc_nonoverlap and cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -55,6 +57,17 @@ The circuits, their windows and their figures are in doc/level_shifters.md. In s
 | VBN | 1.85 to 2.55 V |
 | VBP | VIN - 3.1 V to VIN - 2.8 V, not below 0 V |
 
+## Non-overlapping clock and run cell
+
+The circuits and their figures are in doc/timing.md. In short:
+
+| Cell | Ports | Function |
+|---|---|---|
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | T1 and B1 high in phase 1 (PHASE high), T2 and B2 in phase 2, with a gap on every change; EN low gives the safe code (T1 and B2 high) at once, and EN rising takes effect as PHASE next enters phase 1 |
+| cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBN VBP VSS | RUN on VIN and both forces on VBP while EN is high; EN low or absent puts RUN on VSS and the forces on VIN, FORCE_S2 first |
+
+cc_run has devices up to 80 um long in one row, which makes it long and thin; the tile issue places it.
+
 ## Refused sizes
 
 Every refusal is a `carpetcap.SizeError` whose message begins with the parameter's name, and nothing is drawn.
@@ -67,4 +80,5 @@ Every refusal is a `carpetcap.SizeError` whose message begins with the parameter
 | rings | a box or ring width off the grid, a ring too narrow for a contact, and a box under 1 um |
 | level_shifter | a safe side other than "low" or "high", an unknown size group, and any device size that the switch pairs refuse, named by the device (MP1.width) |
 | level_shifter_bottom, vbn_bias | an unknown size group, device sizes as above, and a device count that is not a whole number of at least 1 |
+| nonoverlap, run_cell | an unknown size group, device sizes as above, and for nonoverlap a delay_stages that is not an even whole number of at least 2 |
 | build | a kit other than ihp-sg13g2, and an unknown cell name |
