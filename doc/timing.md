@@ -36,7 +36,7 @@ Three devices are there for the VIN ramp with EN and VDDL at 0 V. MNZ pulls Y to
 
 ## Results
 
-`signoff run signoff/primitives.toml` on the commit that adds these cells (its message names them; see git log), Magic extraction with parasitics "c". The noc bench loads each output with the extracted input of the shifter it drives (157 fF on T1 and T2, 34 fF on B1 and B2). The run bench loads each force line with eight top shifters' FORCE (the larger of the two cells) and RUN with eight S2 gates of cc_switch_top, which stands in for the blocking device until cc_switch_top is redrawn; its VBN comes from a source at two thirds of VIN, and from cc_vbn_bias in the ramp. Stress is the worst of VIN 3.0 and 3.6 V over every run of the bench.
+`signoff run signoff/primitives.toml` on the cells of commit e6ba418 (run before its energy check row was added; the noc_energy_check figures come from `signoff sim` of the noc bench on the same cells), Magic extraction with parasitics "c". The noc bench loads each output with the extracted input of the shifter it drives (157 fF on T1 and T2, 34 fF on B1 and B2). The run bench loads each force line with eight top shifters' FORCE (the larger of the two cells) and RUN with eight S2 gates of cc_switch_top, which stands in for the blocking device until cc_switch_top is redrawn; its VBN comes from a source at two thirds of VIN, and from cc_vbn_bias in the ramp. Stress is the worst of VIN 3.0 and 3.6 V over every run of the bench.
 
 | Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -59,6 +59,18 @@ Two weaknesses stand open.
 - In single runs at the hot corners RUN reaches 0.34 V (slow_hot, 3.0 V), 0.51 V (slow_hot, 3.6 V) and 0.41 V (fs_hot, 3.6 V) in the ramp, over the 0.3 V that run_ramp_low holds at tt. The row runs its 30 samples at tt only, so this stands in signoff/pending under its own key, carpetcap:corners:run_ramp_low.
 
 run_off has 18 ns of margin at fs_hot, and run_stress 0.05 V at fast_cold.
+
+## Crossings
+
+`signoff sim signoff/crossings.toml noc run --samples 0` on the cells of commit e6ba418, outside CI, single runs on 2026-12-25:
+
+| Crossing | noc gap (ns) | enter gap (ns) | leave gap (ns) | wait (ns) | run_off (ns) | order (ns) | run_on (ns) | running (uA) | stress (V) | RUN in the ramp (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V, VDDL 1.08 V | 1.50 | 1.64 | 1.89 | 2.29 | 109 | 4.5 | 54 | 3.01 | 3.23 | 0.035 |
+| ff, 125 C, 3.0 V, VDDL 1.32 V | 1.13 | 1.14 | 1.32 | 0.99 | 160 | 5.8 | 25 | 2.15 | 3.22 | **1.07** |
+| tt, VDDL 1.08 V, VIN 3.6 V | 1.48 | 1.53 | 1.76 | 1.74 | 121 | 5.2 | 27 | 2.42 | 3.23 | 0.039 |
+
+Both cells work at every crossing and every row holds there but the ramp: at ff and 125 C RUN reaches 1.07 V while VIN ramps, the worst of the hot cases listed under carpetcap:corners:run_ramp_low (which path lifts RUN there has not been traced yet), and the forces come up late as everywhere (run_ramp_force).
 
 ## Energy and static current
 
