@@ -303,3 +303,43 @@ def charge_share(time, volts, farad, boundaries):
         raise AnalysisError("charge_share: a boundary lies outside the waveform")
     at = numpy.interp(boundaries, time, volts)
     return [float(farad * (later - earlier)) for earlier, later in zip(at, at[1:])]
+
+
+# Efficiency prediction: the conduction loss from R_out and every other loss as an energy per period of one unit
+
+def gate_loss(charge, low, high):
+    """Energy (J) per period lost in driving a gate between two rails: the charge is drawn from the high rail as the
+    gate rises and handed to the low rail as it falls, so the loss is the charge times the swing."""
+    if charge < 0 or high < low:
+        raise AnalysisError(f"gate_loss: charge {charge} C between {low} V and {high} V")
+    return charge * (high - low)
+
+
+def plate_loss(farad, swing):
+    """Energy (J) per period lost in a plate's parasitic capacitance that swings by 'swing' once up and once down:
+    C swing^2, the charge drawn from the upper rail less what its lower rail takes back."""
+    if farad < 0:
+        raise AnalysisError(f"plate_loss: {farad} F is negative")
+    return farad * swing * swing
+
+
+def transition_loss(energies, transitions=2):
+    """Energy (J) per period from a cell's energies per transition by rail {rail: J}, 'transitions' a period. Energy
+    returned into VOUT (negative on VTF, which is VOUT in operation) is delivered, not lost, so it counts negative."""
+    return transitions * sum(energies.values())
+
+
+def efficiency(converter, units, vin, current, frequency, per_period):
+    """Predicted efficiency at a load current: VOUT is the unloaded ratio times VIN less the current through R_out,
+    the conduction loss is current^2 R_out, and per_period {name: J} holds every other loss of one unit per period.
+    Returns (efficiency, vout, {name: watts} of every loss)."""
+    if current <= 0 or frequency <= 0:
+        raise AnalysisError(f"efficiency: current {current} A and frequency {frequency} Hz must be positive")
+    r_out = converter.r_out(frequency, units)
+    vout = converter.ratio() * vin - current * r_out
+    if vout <= 0:
+        raise AnalysisError(f"efficiency: {current} A through {r_out:.4g} ohm leaves no output")
+    losses = {"conduction": current * current * r_out}
+    losses.update({name: joules * frequency * units for name, joules in per_period.items()})
+    out = vout * current
+    return out / (out + sum(losses.values())), vout, losses

@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from carpetcap.analysis import (AnalysisError, Capacitor, Converter, Switch, charge_share, series_parallel_2to1,
-                                series_parallel_3to2)
+from carpetcap.analysis import (AnalysisError, Capacitor, Converter, Switch, charge_share, efficiency, gate_loss,
+                                plate_loss, series_parallel_2to1, series_parallel_3to2, transition_loss)
 
 C, F, N = 22.3e-12, 15e6, 8
 
@@ -158,3 +158,35 @@ def test_charge_share_of_known_steps_rising_and_falling(levels):
 def test_charge_share_refuses_bad_boundaries(boundaries, message):
     with pytest.raises(AnalysisError, match=message):
         charge_share(TIME, steps((1.0, 2.0), (10e-9,)), 1e-12, boundaries)
+
+
+# Efficiency prediction
+
+
+def test_losses_by_hand():
+    assert gate_loss(100e-15, 1.65, 3.3) == pytest.approx(165e-15)
+    assert plate_loss(44e-15, 1.65) == pytest.approx(44e-15 * 1.65 ** 2)
+    # a top shifter: 2477 fJ from VIN and 737 fJ back into VTF (VOUT) per transition, 47.6 fJ from VDDL
+    assert transition_loss({"VIN": 2477e-15, "VTF": -737e-15, "VDDL": 47.6e-15}) == pytest.approx(2 * 1787.6e-15)
+
+
+@pytest.mark.parametrize("call", [lambda: gate_loss(-1e-15, 0, 1), lambda: gate_loss(1e-15, 2, 1),
+                                  lambda: plate_loss(-1e-15, 1)])
+def test_bad_loss_inputs_are_refused(call):
+    with pytest.raises(AnalysisError):
+        call()
+
+
+def test_efficiency_by_hand():
+    unit = series_parallel_2to1(C, (50, 60, 70, 80))
+    r_out = unit.r_out(F, units=N)
+    eta, vout, losses = efficiency(unit, N, 3.3, 1e-3, F, {"gates": 1e-12})
+    assert vout == pytest.approx(1.65 - 1e-3 * r_out)
+    assert losses == pytest.approx({"conduction": 1e-6 * r_out, "gates": 1e-12 * F * N})
+    assert eta == pytest.approx(vout * 1e-3 / (vout * 1e-3 + 1e-6 * r_out + 1e-12 * F * N))
+
+
+@pytest.mark.parametrize("current, frequency", [(0.0, F), (-1e-3, F), (1e-3, 0.0), (1.0, F)])
+def test_efficiency_refuses_a_load_it_cannot_take(current, frequency):
+    with pytest.raises(AnalysisError):
+        efficiency(series_parallel_2to1(C, (50, 60, 70, 80)), N, 3.3, current, frequency, {})

@@ -17,7 +17,7 @@ A converter whose description cannot be solved is refused with an `AnalysisError
 2. Against ngspice (tests/test_analysis_ngspice.py): one 2:1 unit with the signed-off schematics of cc_switch_top and cc_switch_bottom at tt, an ideal 22.3 pF capacitor, ideal split-rail gate drive with 1 % dead time, and VOUT held 50 mV under VIN/2; R_out is the 50 mV over the mean current into VOUT over the last 10 of 40 periods. The prediction uses the on-resistances of doc/switch_ron.md at tt. Each point must be within 30 % of the prediction; a factor of 2 or a swapped limit fails.
 3. The charge-share measurement `charge_share` against synthetic waveforms with known steps, rising and falling, in both orders (tests/test_analysis.py).
 
-A run of the sweep on 2026-12-25 (the test's `simulated_rout`, the code of the commit that adds this page):
+A run of the sweep on 2026-12-25 (the test's `simulated_rout`, code of commit 4c17057):
 
 | f (MHz) | R_SSL (ohm) | R_FSL (ohm) | predicted R_out (ohm) | simulated (ohm) | simulated / predicted |
 |---|---|---|---|---|---|
@@ -27,4 +27,6 @@ A run of the sweep on 2026-12-25 (the test's `simulated_rout`, the code of the c
 | 150 | 74.7 | 273.5 | 283.5 | 276.1 | 0.974 |
 | 600 | 18.7 | 273.5 | 274.1 | 270.3 | 0.986 |
 
-The root-sum-square R_out is 8 % high near the corner frequency, where the two limits are equal, as expected of that approximation. Not built yet: the efficiency prediction (gate charge of switches and drivers, the measured energies of the shifters, non-overlap cells and phase generator, and the plate parasitics) and its comparison with a simulation within 5 points at the sizing point; both stand in signoff/pending under carpetcap:analysis:bookkeeping.
+The root-sum-square R_out is 8 % high near the corner frequency, where the two limits are equal, as expected of that approximation. ## Efficiency prediction
+
+`efficiency(converter, units, vin, current, frequency, per_period)` takes VOUT as the unloaded ratio times VIN less the current through R_out, the conduction loss as current^2 R_out, and every other loss as an energy per period of one unit: `gate_loss` (a gate's charge times its swing between its two rails, since the charge drawn from the upper rail is handed to the lower one), `plate_loss` (a parasitic plate capacitance times its swing squared) and `transition_loss` (a cell's measured energies per transition by rail, twice a period, with the energy returned into VTF, which is VOUT in operation, counting as delivered). Tests check each against a hand figure. Not built yet: the gate charges of the switches and driver stages from short runs of single devices, the bottom plate's capacitance to the substrate from extraction, and the comparison of the prediction with a simulation within 5 points at the sizing point; they stand in signoff/pending under carpetcap:analysis:bookkeeping.
