@@ -18,8 +18,12 @@ so each of these resistances falls by N."""
 
 import dataclasses
 import math
+import re
+from pathlib import Path
 
 import numpy
+
+from . import measure, tech
 
 SOURCES = ("VIN", "VOUT", "VSS")
 
@@ -343,3 +347,39 @@ def efficiency(converter, units, vin, current, frequency, per_period):
     losses.update({name: joules * frequency * units for name, joules in per_period.items()})
     out = vout * current
     return out / (out + sum(losses.values())), vout, losses
+
+
+GATE_DECK = """\
+* gate charge of one {model}, gate from {off:g} V to {on:g} V
+.lib "{models}/cornerMOS{family}.lib" mos_{process}
+.temp {temp:g}
+vgate g 0 pwl(0 {off:g} 1n {off:g} 2n {on:g})
+vdrain d 0 {drain:g}
+vsource s 0 {source:g}
+vbody b 0 {body:g}
+xdut d g s b {model} w={width:g}u l={length:g}u ng={fingers}
+.control
+set num_threads=1
+tran 1p 4n 0 1p
+meas tran charge integ i(vgate) from=0.5n to=4n
+.endc
+.end
+"""
+
+
+def gate_charge(folder, model, size, off, on, drain, source, body, process="tt", temp=27.0):
+    """Charge (C) a gate takes from 'off' to 'on' with its other terminals held, from a short ngspice run of the
+    kit's device: the integral of the gate source's current."""
+    width, length, fingers = size
+    family = "hv" if "_hv_" in model else "lv"
+    deck = Path(folder) / f"gate_{model}.sp"
+    deck.write_text(GATE_DECK.format(model=model, off=off, on=on, models=tech.kit_root() / "libs.tech" / "ngspice" /
+                                     "models", family=family, process=process, temp=temp, drain=drain, source=source,
+                                     body=body, width=width, length=length, fingers=fingers))
+    text = measure.run_ngspice(deck, deck.with_suffix(".log"))
+    # ngspice prints the integral with its limits after it: "charge = -5.7e-14 from= ... to= ..."
+    found = re.findall(rf"^\s*charge\s*=\s*({measure.NUMBER})\s+from=", text, re.M)
+    if len(found) != 1:
+        raise AnalysisError(f"gate_charge: expected one charge figure in {deck.with_suffix('.log')}, found {len(found)}")
+    # the source's current flows into its plus terminal, so the charge it gives the gate is the negative integral
+    return -float(found[0])

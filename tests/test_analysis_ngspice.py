@@ -93,3 +93,30 @@ FREQUENCIES = (1e6, 8e6, 40e6, 150e6, 600e6)
 def test_rout_against_ngspice(tmp_path, freq):
     simulated, predicted = simulated_rout(tmp_path, freq), predicted_rout(freq)
     assert within(simulated, predicted), f"{freq:g} Hz: simulated {simulated:.1f} ohm, predicted {predicted:.1f} ohm"
+
+
+# Gate charge of single devices at their terminal voltages, against a hand figure: the channel's charge above
+# threshold (oxide of the process specification) and both overlaps over the whole swing
+
+from carpetcap.analysis import gate_charge  # noqa: E402
+from carpetcap.energy import MILLER, gate_farad_per_um2  # noqa: E402
+
+# switch: model, size, off, on, drain, source, body, threshold of the process specification (V)
+GATES = {
+    "S4": ("sg13_hv_nmos", (20.0, 0.45, 8), 0.0, 1.65, 0.0, 0.0, 0.0, 0.70),
+    "S1": ("sg13_hv_pmos", (60.0, 0.4, 12), 3.3, 1.65, 3.3, 3.3, 3.3, 0.65),
+}
+
+
+def hand_gate_charge(model, size, off, on, threshold):
+    width, length, _ = size
+    channel = gate_farad_per_um2(model) * width * length * max(0.0, abs(on - off) - threshold)
+    overlap = 2 * MILLER[model] * width * 1e-15 * abs(on - off)
+    return channel + overlap
+
+
+@pytest.mark.parametrize("switch", GATES)
+def test_gate_charge_against_hand(tmp_path, switch):
+    model, size, off, on, drain, source, body, threshold = GATES[switch]
+    simulated = abs(gate_charge(tmp_path, model, size, off, on, drain, source, body))
+    assert 0.6 <= simulated / hand_gate_charge(model, size, off, on, threshold) <= 1.4
