@@ -24,6 +24,8 @@ from pathlib import Path
 import numpy
 
 from . import measure, tech
+from .energy import number
+from .waves import subckt
 
 SOURCES = ("VIN", "VOUT", "VSS")
 
@@ -383,3 +385,26 @@ def gate_charge(folder, model, size, off, on, drain, source, body, process="tt",
         raise AnalysisError(f"gate_charge: expected one charge figure in {deck.with_suffix('.log')}, found {len(found)}")
     # the source's current flows into its plus terminal, so the charge it gives the gate is the negative integral
     return -float(found[0])
+
+
+SUBSTRATE = ("untied_substrate", "0", "VSS", "VSUBS")
+
+
+def plate_capacitance(netlist, cell, plate):
+    """Capacitance (F) from one net of an extracted subcircuit to the substrate (Magic's untied_substrate, or
+    ground): the plate parasitic that plate_loss takes."""
+    ports, lines = subckt(netlist, cell)
+    total, found = 0.0, False
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() != "c" or len(words) < 4:
+            continue
+        ends = {words[1], words[2]}
+        if plate in ends and ends - {plate} and (ends - {plate}).pop() in SUBSTRATE:
+            total += number(words[3])
+            found = True
+    if plate not in ports and not any(plate in line.split()[1:3] for line in lines):
+        raise AnalysisError(f"plate_capacitance: {cell} has no net {plate}")
+    if not found:
+        raise AnalysisError(f"plate_capacitance: {cell} holds no capacitor from {plate} to the substrate")
+    return total

@@ -2,7 +2,8 @@ import numpy
 import pytest
 
 from carpetcap.analysis import (AnalysisError, Capacitor, Converter, Switch, charge_share, efficiency, gate_loss,
-                                plate_loss, series_parallel_2to1, series_parallel_3to2, transition_loss)
+                                plate_capacitance, plate_loss, series_parallel_2to1, series_parallel_3to2,
+                                transition_loss)
 
 C, F, N = 22.3e-12, 15e6, 8
 
@@ -190,3 +191,24 @@ def test_efficiency_by_hand():
 def test_efficiency_refuses_a_load_it_cannot_take(current, frequency):
     with pytest.raises(AnalysisError):
         efficiency(series_parallel_2to1(C, (50, 60, 70, 80)), N, 3.3, current, frequency, {})
+
+
+EXTRACTED = """\
+.subckt cc_cmim_unit TOP BOT
+X0 TOP BOT cap_cmim l=70u w=70u
+Cw0 BOT TOP 5.02195e-15
+Cw1 BOT untied_substrate 4.40152e-14
+Cw2 TOP untied_substrate 9.9599e-15
+Cw3 untied_substrate BOT 1f
+Rsubstrate untied_substrate 0 1m
+.ends cc_cmim_unit
+"""
+
+
+def test_plate_capacitance_from_an_extracted_cell():
+    assert plate_capacitance(EXTRACTED, "cc_cmim_unit", "BOT") == pytest.approx(45.0152e-15)
+    assert plate_capacitance(EXTRACTED, "cc_cmim_unit", "TOP") == pytest.approx(9.9599e-15)
+    with pytest.raises(AnalysisError, match="no net"):
+        plate_capacitance(EXTRACTED, "cc_cmim_unit", "MID")
+    with pytest.raises(AnalysisError, match="no capacitor"):
+        plate_capacitance(EXTRACTED.replace("untied_substrate", "elsewhere"), "cc_cmim_unit", "TOP")
