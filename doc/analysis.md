@@ -29,4 +29,4 @@ A run of the sweep on 2026-12-25 (the test's `simulated_rout`, code of commit 4c
 
 The root-sum-square R_out is 8 % high near the corner frequency, where the two limits are equal, as expected of that approximation. ## Efficiency prediction
 
-`efficiency(converter, units, vin, current, frequency, per_period)` takes VOUT as the unloaded ratio times VIN less the current through R_out, the conduction loss as current^2 R_out, and every other loss as an energy per period of one unit: `gate_loss` (a gate's charge times its swing between its two rails, since the charge drawn from the upper rail is handed to the lower one), `plate_loss` (a parasitic plate capacitance times its swing squared) and `transition_loss` (a cell's measured energies per transition by rail, twice a period, with the energy returned into VTF, which is VOUT in operation, counting as delivered). Tests check each against a hand figure. `gate_charge` runs one kit device in ngspice with its gate stepped between two levels and its other terminals held, and integrates the gate source's current: at tt S4 (20 um, 0 to 1.65 V) takes 57.7 fC and S1 (60 um, 3.3 to 1.65 V) 151.6 fC, 0.82 and 0.84 of the hand figure of the channel above threshold and both overlaps (tests/test_analysis_ngspice.py, held between 0.6 and 1.4). `plate_capacitance` reads a net's capacitance to the substrate from an extracted subcircuit: the extracted cc_cmim_unit of the sign-off runs of this session holds 44.0 fF from BOT and 10.0 fF from TOP to the substrate, the 44 fF the architecture expects from the kit's RF MIM model. Not built yet: the gate charges of the driver stages, which are not drawn, and the comparison of the prediction with a simulation within 5 points at the sizing point; they stand in signoff/pending under carpetcap:analysis:bookkeeping.
+`efficiency(converter, units, vin, current, frequency, per_period)` takes VOUT as the unloaded ratio times VIN less the current through R_out, the conduction loss as current^2 R_out, and every other loss as an energy per period of one unit: `gate_loss` (a gate's charge times its swing between its two rails, since the charge drawn from the upper rail is handed to the lower one), `plate_loss` (a parasitic plate capacitance times its swing squared) and `transition_loss` (a cell's measured energies per transition by rail, twice a period, with the energy returned into VTF, which is VOUT in operation, counting as delivered). Tests check each against a hand figure. `gate_charge` runs one kit device in ngspice with its gate stepped between two levels and its other terminals held, and integrates the gate source's current: at tt S4 (20 um, 0 to 1.65 V) takes 57.7 fC and S1 (60 um, 3.3 to 1.65 V) 151.6 fC, 0.82 and 0.84 of the hand figure of the channel above threshold and both overlaps (tests/test_analysis_ngspice.py, held between 0.6 and 1.4). `plate_capacitance` reads a net's capacitance to the substrate from an extracted subcircuit: the extracted cc_cmim_unit of `signoff run signoff/primitives.toml` on the cells of commit e6ba418 (tt) holds 44.0 fF from BOT and 10.0 fF from TOP to the substrate, the 44 fF the architecture expects from the kit's RF MIM model. Not built yet: the gate charges of the driver stages, which are not drawn, and the comparison of the prediction with a simulation within 5 points at the sizing point; they stand in signoff/pending under carpetcap:analysis:bookkeeping.
