@@ -217,3 +217,17 @@ def test_hand_energy_counts_switching_nodes_and_loads(monkeypatch):
     monkeypatch.setattr(noc, "loads", lambda netlist: {"t1": 100e-15})
     # PHASE's gate and Q's wiring do not switch while running; t1n's 10 fF and the 100 fF load do, VSS never
     assert noc.hand_energy(netlist, 1.2) == pytest.approx((10e-15 + 100e-15) * 1.44 / 2)
+
+
+@pytest.mark.parametrize("lead", [0.99e-9, 1.01e-9])
+def test_force_order_just_either_side_of_its_row(lead):
+    _, order = run.disabling(disabling_case(200e-9, 200e-9 + lead, 150e-9), 3.3, 0.3)
+    assert order == pytest.approx(lead, abs=2e-12)
+
+
+@pytest.mark.parametrize("off", [199.5e-9, 200.5e-9])
+def test_disabling_time_just_either_side_of_its_row(off):
+    # EN passes 0.3 V at FALL + 0.75 ns; the last force is on for good half an edge after its middle
+    last = run.FALL + 0.75e-9 + off - 0.5e-9
+    measured, _ = run.disabling(disabling_case(last - 2e-9, last, last - 1e-9), 3.3, 0.3)
+    assert measured == pytest.approx(off, abs=0.2e-9)
