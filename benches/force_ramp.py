@@ -10,20 +10,11 @@ sys.path.insert(0, str(ROOT))
 import numpy  # noqa: E402
 
 from carpetcap import bench, waves  # noqa: E402
-from carpetcap.measure import MeasureError  # noqa: E402
 
 CELLS = {"cc_level_shifter": ("low_", "low"), "cc_level_shifter_safe_high": ("high_", "high")}
 
-RAMP = 10e-6
-HOLD = 5e-6
+# the current is taken over the end of the hold
 LAST = 1e-6
-STEP = 10e-9
-
-# below this VIN no device conducts and the output is not driven at all
-JUDGED_FROM = 1.0
-
-# the floor clamp's level once VOUT is gone
-FLOOR_DROP = 3.0
 
 
 def outer_nets(index):
@@ -36,8 +27,7 @@ def measure_all(found):
     vin = found.vdd
     bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VSS": "0"})
     # VTF and VBP stand for the floor clamp and its reference, which are not built yet
-    lines = [f"vvin vin 0 pwl(0 0 {RAMP:g} {vin:g})", f"bvtf vtf 0 v = max(0, v(vin) - {FLOOR_DROP:g})",
-             f"bvbp vbp 0 v = max(0, v(vin) - {FLOOR_DROP:g})", bias.line()]
+    lines = [bench.vin_ramp(vin), bench.floor("vtf"), bench.floor("vbp"), bias.line()]
     duts = []
     for index, cell in enumerate(CELLS):
         dut = bench.Dut(netlist, cell, f"xdut{index}", outer_nets(index))
@@ -45,13 +35,10 @@ def measure_all(found):
         lines += [f"vsense{index} vin vin{index} 0", dut.line(), f"cload{index} out{index} 0 50f"]
     vectors = ["v(vin)", "v(vtf)"] + [f"v(out{index})" for index in range(len(duts))]
     vectors += [f"i(vsense{index})" for index in range(len(duts))]
-    data = bench.simulate(found, "force_ramp", "\n".join(lines), vectors,
-                          f"tran {STEP:g} {RAMP + HOLD:g} 0 {STEP:g}")
+    data = bench.simulate(found, "force_ramp", "\n".join(lines), vectors, bench.ramp_analysis())
 
     time, supply, floor = data["time"], data["v(vin)"], data["v(vtf)"]
-    judged = supply >= JUDGED_FROM
-    if not judged.any():
-        raise MeasureError(f"force_ramp: VIN never reached {JUDGED_FROM} V")
+    judged = bench.judged("force_ramp", supply)
     figures = {}
     for index, cell in enumerate(CELLS):
         prefix, safe = CELLS[cell]

@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 import numpy  # noqa: E402
 
 from carpetcap import bench, energy, waves  # noqa: E402
-from carpetcap.measure import MeasureError  # noqa: E402
 from carpetcap.primitives.shifters import vbn_nominal, vbp_nominal  # noqa: E402
 
 CELL = "cc_run"
@@ -36,11 +35,6 @@ ON_MARGIN = 0.1
 # a force is applied once within this share of its swing of VIN
 APPLIED = 0.1
 
-RAMP = 10e-6
-HOLD = 5e-6
-RAMP_STEP = 10e-9
-JUDGED_FROM = 1.0
-FLOOR_DROP = 3.0
 
 
 def loads(netlist):
@@ -130,13 +124,10 @@ def measure_all(found):
 
     # VIN ramps from 0 with EN and VDDL at 0 V; VBN from the bias cell, VBP from a source in place of the floor clamp
     bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VSS": "0"})
-    lines = [f"vvin vin 0 pwl(0 0 {RAMP:g} {vin:g})", f"bvbp vbp 0 v = max(0, v(vin) - {FLOOR_DROP:g})",
-             "ven en 0 0", bias.line(), dut.line()] + load_lines
+    lines = [bench.vin_ramp(vin), bench.floor("vbp"), "ven en 0 0", bias.line(), dut.line()] + load_lines
     ramp = bench.simulate(found, "run_ramp", "\n".join(lines), sorted(set(vectors) | {"v(vin)", "v(vbp)"}),
-                          f"tran {RAMP_STEP:g} {RAMP + HOLD:g} 0 {RAMP_STEP:g}")
-    judged = ramp["v(vin)"] >= JUDGED_FROM
-    if not judged.any():
-        raise MeasureError(f"run_ramp: VIN never reached {JUDGED_FROM} V")
+                          bench.ramp_analysis())
+    judged = bench.judged("run_ramp", ramp["v(vin)"])
     figures["ramp_run_v"] = float(ramp["v(run)"][judged].max())
     swing = (ramp["v(vin)"] - ramp["v(vbp)"])[judged]
     figures["ramp_force_pct"] = max(float(numpy.max((ramp["v(vin)"] - ramp[f"v({net})"])[judged] / swing)) * 100

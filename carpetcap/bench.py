@@ -80,6 +80,38 @@ def simulate(found, name, body, vectors, analysis, scale="time"):
     return waves.read(data, scale)
 
 
+# The power-up ramp of the benches that hold a cell's safe state with VDDL at 0 V: VIN rises from 0 in RAMP and is
+# held for HOLD. Below JUDGED_FROM no device conducts and nothing is judged. VTF and VBP stand for the floor clamp,
+# which is not built yet: FLOOR_DROP under VIN and never below 0 V.
+RAMP = 10e-6
+HOLD = 5e-6
+RAMP_STEP = 10e-9
+JUDGED_FROM = 1.0
+FLOOR_DROP = 3.0
+
+
+def vin_ramp(vin):
+    """VIN's source: from 0 to the corner's VIN in RAMP, then held."""
+    return f"vvin vin 0 pwl(0 0 {RAMP:g} {vin:g})"
+
+
+def floor(net):
+    """A source for VTF or VBP that follows the ramp as the floor clamp would."""
+    return f"b{net} {net} 0 v = max(0, v(vin) - {FLOOR_DROP:g})"
+
+
+def ramp_analysis():
+    return f"tran {RAMP_STEP:g} {RAMP + HOLD:g} 0 {RAMP_STEP:g}"
+
+
+def judged(name, supply):
+    """Where a ramp is judged: VIN at JUDGED_FROM or above. A ramp that never gets there fails."""
+    inside = supply >= JUDGED_FROM
+    if not inside.any():
+        raise MeasureError(f"{name}: VIN never reached {JUDGED_FROM} V")
+    return inside
+
+
 def square(high, period, edge):
     """An input that starts low and rises at half a period, as ngspice pulse text."""
     return f"pulse(0 {high:g} {period / 2:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"

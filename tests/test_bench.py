@@ -68,3 +68,13 @@ def test_write_stress(tmp_path):
 
 def test_square_starts_low_and_rises_at_half_a_period():
     assert bench.square(1.2, 20e-9, 0.1e-9) == "pulse(0 1.2 1e-08 1e-10 1e-10 9.9e-09 2e-08)"
+
+
+def test_a_ramp_is_judged_from_its_level_and_fails_when_it_never_gets_there():
+    import numpy
+    supply = numpy.array([0.0, 0.5, 1.0, 2.0])
+    assert list(bench.judged("ramp", supply)) == [False, False, True, True]
+    with pytest.raises(MeasureError, match="never reached 1.0 V"):
+        bench.judged("ramp", supply * 0.4)
+    assert bench.floor("vbp") == "bvbp vbp 0 v = max(0, v(vin) - 3)"
+    assert bench.vin_ramp(3.3) == "vvin vin 0 pwl(0 0 1e-05 3.3)"
