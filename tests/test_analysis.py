@@ -212,3 +212,11 @@ def test_plate_capacitance_from_an_extracted_cell():
         plate_capacitance(EXTRACTED, "cc_cmim_unit", "MID")
     with pytest.raises(AnalysisError, match="no capacitor"):
         plate_capacitance(EXTRACTED.replace("untied_substrate", "elsewhere"), "cc_cmim_unit", "TOP")
+
+
+def test_two_capacitors_in_series_on_a_node_no_switch_touches_are_refused():
+    # node M keeps whatever charge it started with, so its voltage has no steady state
+    caps = {"C1": Capacitor("TOP", "M", 2 * C), "C2": Capacitor("M", "BOT", 2 * C)}
+    _, switches = good_parts()
+    with pytest.raises(AnalysisError, match="left floating at M"):
+        Converter(caps, switches, [{"S1", "S3"}, {"S2", "S4"}])
