@@ -139,7 +139,8 @@ First review
        80 % output edge into 50 fF at 0.5 ns at every corner (ls bench and
        ls_bottom bench). All three are met since cc_level_shifter ends in a K
        stage and a final inverter, as the safe-high cell does: 0.39, 0.36 and
-       0.39 ns at slow_hot (doc/level_shifters.md, "How ls_edge was met").
+       0.39 ns at slow_hot in ``signoff run signoff/primitives.toml`` on
+       commit d910787 (doc/level_shifters.md, "How ls_edge was met").
        The price is about 0.8 pJ more from VIN per transition of
        cc_level_shifter. Row efficiency of the load bench is not built yet.
    * - R10
@@ -347,8 +348,10 @@ the fix in the plan and what covers each one here.
        clocked by PHASE rising, so EN rising takes effect only as PHASE
        enters phase 1. Rows noc_wait (no output moves before that, after EN
        rose in phase 2 and in phase 1), noc_enter_gap and noc_leave_gap (the
-       gaps on every change into and out of the safe code) cover it
-       (doc/timing.md). The rest stays open: startup_peak needs the startup
+       gaps on every change into and out of the safe code) cover it, met in
+       ``signoff run signoff/primitives.toml`` on the cells of commit e6ba418
+       (doc/timing.md); their measurements are tested in
+       tests/test_timing_benches.py. The rest stays open: startup_peak needs the startup
        bench on cc_tile8, with the phase generator reaching phase 2 unit by
        unit.
    * - T3
@@ -364,8 +367,11 @@ the fix in the plan and what covers each one here.
        force_ramp_current), and cc_run, which reads EN through one hv NMOS
        gate (rows run_off and run_order for EN falling in 1 ns and with VDDL
        over 1 us, run_on, run_ramp_low, run_ramp_force, the currents and
-       run_stress; doc/timing.md). run_ramp_force is missed below about
-       1.2 V of VIN and listed in signoff/pending. The rest stays open:
+       run_stress), met in ``signoff run signoff/primitives.toml`` on the
+       cells of commit e6ba418 (doc/timing.md), with the measurements tested
+       in tests/test_timing_benches.py. run_ramp_force is missed below about
+       1.2 V of VIN, and RUN rises over 0.3 V in the ramp at the hot corners;
+       both are listed in signoff/pending. The rest stays open:
        unpowered_stress needs the disabled bench on cc_tile8.
    * - T4
      - The bottom shifter's lv devices see VOUT.
