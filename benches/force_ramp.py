@@ -25,7 +25,7 @@ def outer_nets(index):
 def measure_all(found):
     netlist = bench.netlist_text(found)
     vin = found.vdd
-    bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VSS": "0"})
+    bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VBR": "vbr", "VSS": "0"})
     # VTF and VBP stand for the floor clamp and its reference, which are not built yet
     lines = [bench.vin_ramp(vin), bench.floor("vtf"), bench.floor("vbp"), bias.line()]
     duts = []

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, energy, waves  # noqa: E402
 from carpetcap.measure import MeasureError  # noqa: E402
-from carpetcap.primitives.shifters import (FORCE_ABOVE_VBP, VBN_WINDOW, idle_levels,  # noqa: E402
+from carpetcap.primitives.shifters import (FORCE_ABOVE_VBP, VBN_WINDOW, VDDL_NETS, idle_levels,  # noqa: E402
                                            vbn_nominal, vbp_nominal, vbp_window)
 
 # cell: prefix of its figures
@@ -28,8 +28,11 @@ STATIC_TEMP = 125
 # VTF once a load has pulled VOUT to 0 V: the floor clamp's level
 FLOOR_DROP = 3.0
 
-# nets that no transition charges from VIN
-NOT_FROM_VIN = {"IN", "INB", "FORCE", "VIN", "VTF", "VBN", "VBP", "VDDL", "VSS"}
+# nets that no transition charges from VIN: the ports and the edge detector on VDDL
+NOT_FROM_VIN = {"IN", "FORCE", "VIN", "VTF", "VBN", "VBP", "VDDL", "VSS", *VDDL_NETS}
+
+# the rails whose energy the lock's ls_energy row adds up; the VTF figure is negative where charge returns into it
+COUNTED_RAILS = ("vin", "vtf", "vddl")
 
 
 def outer_nets(index):
@@ -197,8 +200,9 @@ def energies(found, duts, netlist):
     for index, dut in enumerate(duts):
         prefix = CELLS[dut.cell]
         for rail, (source, volts) in rails.items():
-            drawn = -waves.charge(data["time"], data[f"i(vv{source}{index})"], start, end)
-            figures[f"{prefix}{rail}_fj"] = drawn * volts / 2 * 1e15
+            figures[f"{prefix}{rail}_fj"] = energy.rail(data["time"], data[f"i(vv{source}{index})"], start, end,
+                                                        volts) * 1e15
+        figures[f"{prefix}energy_fj"] = energy.total(figures, prefix, COUNTED_RAILS)
         capacitance = energy.node_capacitance(netlist, dut.cell)
         capacitance["OUT"] = capacitance.get("OUT", 0.0) + LOAD
         inside = (data["time"] >= start) & (data["time"] <= end)

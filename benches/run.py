@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Run cell: RUN and both forces after EN falls (in 1 ns, and with VDDL over 1 us), their order, RUN after EN
-rises, the hold while VIN ramps with VDDL at 0 V, the current from VIN in each state, and device stress."""
+"""Run cell: RUN and both forces after EN falls (in 1 ns, and with VDDL over 1 us), their order, RUN and the
+forces' release after EN rises, the hold while VIN ramps with VDDL at 0 V, the current from VIN in each state, and
+device stress."""
 
 import sys
 from pathlib import Path
@@ -11,10 +12,10 @@ sys.path.insert(0, str(ROOT))
 import numpy  # noqa: E402
 
 from carpetcap import bench, energy, waves  # noqa: E402
-from carpetcap.primitives.shifters import vbn_nominal, vbp_nominal  # noqa: E402
+from carpetcap.primitives.shifters import vbp_nominal, vbr_nominal  # noqa: E402
 
 CELL = "cc_run"
-OUTER = {"EN": "en", "RUN": "run", "FORCE_S1": "fs1", "FORCE_S2": "fs2", "VIN": "vin", "VBN": "vbn", "VBP": "vbp",
+OUTER = {"EN": "en", "RUN": "run", "FORCE_S1": "fs1", "FORCE_S2": "fs2", "VIN": "vin", "VBR": "vbr", "VBP": "vbp",
          "VSS": "0"}
 TOP_SHIFTERS = ("cc_level_shifter", "cc_level_shifter_safe_high")
 # RUN drives the gate of every unit's blocking device, which is not drawn yet: S2's own gate stands in for it
@@ -32,8 +33,9 @@ STEP = 0.1e-9
 OFF = 0.3
 # RUN on: within this of VIN
 ON_MARGIN = 0.1
-# a force is applied once within this share of its swing of VIN
+# a force is applied once within this share of its swing of VIN, and released once within it of VBP
 APPLIED = 0.1
+RELEASED = 0.1
 
 
 
@@ -45,7 +47,7 @@ def loads(netlist):
 
 
 def supplies(vin):
-    return [f"vvin vin 0 {vin:g}", f"vvbn vbn 0 {vbn_nominal(vin):g}", f"vvbp vbp 0 {vbp_nominal(vin):g}"]
+    return [f"vvin vin 0 {vin:g}", f"vvbr vbr 0 {vbr_nominal(vin):g}", f"vvbp vbp 0 {vbp_nominal(vin):g}"]
 
 
 def step_en(vddl, slow):
@@ -87,6 +89,16 @@ def enabling(data, vin, after):
     return waves.settled(time, data["v(run)"], vin - ON_MARGIN, vin + 1.0, back) - back
 
 
+def releasing(data, vin, vbp, after):
+    """From EN crossing OFF upward after 'after' until both forces are within RELEASED of their swing of VBP for
+    good. A set pulse that reaches a top shifter while its FORCE is still asserted is lost, so the release must be
+    quick."""
+    time = data["time"]
+    back = waves.crossing(time, data["v(en)"], OFF, True, after)
+    high = vbp + RELEASED * (vin - vbp)
+    return max(waves.settled(time, data[f"v({net})"], vbp - 1.0, high, back) for net in ("fs1", "fs2")) - back
+
+
 def measure_all(found):
     netlist = bench.netlist_text(found)
     dut = bench.Dut(netlist, CELL, "xdut", OUTER)
@@ -109,10 +121,12 @@ def measure_all(found):
         figures[f"{name}_off_ns"] = off * 1e9
         figures[f"{name}_order_ns"] = order * 1e9
         figures[f"{name}_on_ns"] = enabling(data, vin, FALL + fall) * 1e9
+        figures[f"{name}_release_ns"] = releasing(data, vin, vbp, FALL + fall) * 1e9
         keep(data)
     figures["off_ns"] = max(figures["step_off_ns"], figures["slow_off_ns"])
     figures["order_ns"] = min(figures["step_order_ns"], figures["slow_order_ns"])
     figures["on_ns"] = max(figures["step_on_ns"], figures["slow_on_ns"])
+    figures["release_ns"] = max(figures["step_release_ns"], figures["slow_release_ns"])
 
     # current from VIN with EN held low and high; the cell has no VDDL pin, so EN low is the same circuit with
     # VDDL present or absent
@@ -122,8 +136,8 @@ def measure_all(found):
     figures["running_ua"] = abs(float(held["i(vvin)"][1])) * 1e6
     keep(held)
 
-    # VIN ramps from 0 with EN and VDDL at 0 V; VBN from the bias cell, VBP from a source in place of the floor clamp
-    bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VSS": "0"})
+    # VIN ramps from 0 with EN and VDDL at 0 V; VBR from the bias cell, VBP from a source in place of the floor clamp
+    bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VBR": "vbr", "VSS": "0"})
     lines = [bench.vin_ramp(vin), bench.floor("vbp"), "ven en 0 0", bias.line(), dut.line()] + load_lines
     ramp = bench.simulate(found, "run_ramp", "\n".join(lines), sorted(set(vectors) | {"v(vin)", "v(vbp)"}),
                           bench.ramp_analysis())

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""VBN bias: its level and current at both ends of VIN, its start on a VIN ramp, and its hold under 16 shifters."""
+"""VBN bias: its levels and current at both ends of VIN, VBN's start on a VIN ramp, and its hold under 16 shifters."""
 
 import sys
 from pathlib import Path
@@ -9,9 +9,9 @@ sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, waves  # noqa: E402
 from carpetcap.measure import MeasureError  # noqa: E402
-from carpetcap.primitives.shifters import VBN_WINDOW, vbn_nominal, vbp_nominal  # noqa: E402
+from carpetcap.primitives.shifters import VBN_WINDOW, vbp_nominal  # noqa: E402
 
-BIAS = {"VIN": "vin", "VBN": "vbn", "VSS": "0"}
+BIAS = {"VIN": "vin", "VBN": "vbn", "VBR": "vbr", "VSS": "0"}
 VIN_ENDS = (3.0, 3.6)
 
 RAMP = 10e-6
@@ -38,17 +38,22 @@ def shifter_nets(index):
             "VBP": "vbp", "VDDL": "vddl", "VSS": "0"}
 
 
-# the three diodes from VIN down, each with its top and bottom as a share of VIN
-DIODES = (("U", 1.0, 2 / 3), ("M", 2 / 3, 1 / 3), ("L", 1 / 3, 0.0))
+# the diodes of each stack from VIN down: prefix, top and bottom as a share of VIN, and the gate net that tells
+# how many devices a diode has
+DIODES = (("U", 1.0, 2 / 3, "VBR"), ("M", 2 / 3, 1 / 3, "VBR"), ("L", 1 / 3, 0.0, "VBR"),
+          ("H", 1.0, 1 / 2, "VBN"), ("G", 1 / 2, 0.0, "VBN"))
+TAPS = {"VBR": 2 / 3, "VBM": 1 / 3, "VBN": 1 / 2}
 
 
 def hints(bias, vin):
-    """Node hints for the operating point: the three diodes share VIN evenly between their devices."""
-    count = sum(1 for part in bias.parts if part.gate.upper() == "VSS")
-    if count < 1:
-        raise MeasureError("vbn: cc_vbn_bias holds no lower diode")
-    wanted = {"VBN": vin * 2 / 3, "VBM": vin / 3}
-    for prefix, top, bottom in DIODES:
+    """Node hints for the operating point: the diodes of each stack share VIN evenly between their devices."""
+    wanted = {net: vin * share for net, share in TAPS.items()}
+    for prefix, top, bottom, gate in DIODES:
+        # the top diode of the stack has its gates on the tap; extraction renames devices, not labelled nets
+        count = sum(1 for part in bias.parts
+                    if part.model == "sg13_hv_pmos" and part.gate.upper() == gate and part.drain != part.source)
+        if count < 1:
+            raise MeasureError(f"vbn: cc_vbn_bias holds no diode with its gates on {gate}")
         for index in range(1, count):
             wanted[f"{prefix}{index}"] = vin * (top - (top - bottom) * index / count)
     # extraction keeps the names of labelled nets only; a hint on a net it renamed is left out
@@ -57,7 +62,7 @@ def hints(bias, vin):
         try:
             nodes.append(f"v({bias.node(net)})={volts:g}")
         except MeasureError:
-            if net == "VBN":
+            if net in ("VBN", "VBR"):
                 raise
     return ".nodeset " + " ".join(nodes)
 
@@ -70,12 +75,14 @@ def measure_all(found):
 
     # level and current at both ends of VIN
     levels = bench.simulate(found, "vbn_dc", f"vvin vin 0 {VIN_ENDS[0]:g}\n{bias.line()}\n{hints(bias, VIN_ENDS[0])}",
-                            ["v(vbn)", "i(vvin)"],
+                            ["v(vbn)", "v(vbr)", "i(vvin)"],
                             f"dc vvin {VIN_ENDS[0]:g} {VIN_ENDS[1]:g} {VIN_ENDS[1] - VIN_ENDS[0]:g}", scale="v-sweep")
     if len(levels["v(vbn)"]) != 2:
         raise MeasureError(f"vbn_dc: expected VIN at {VIN_ENDS}, got {len(levels['v(vbn)'])} points")
     figures["vbn_min_v"] = float(levels["v(vbn)"].min())
     figures["vbn_max_v"] = float(levels["v(vbn)"].max())
+    figures["vbr_min_v"] = float(levels["v(vbr)"].min())
+    figures["vbr_max_v"] = float(levels["v(vbr)"].max())
     figures["vin_current_na"] = float(abs(levels["i(vvin)"]).max()) * 1e9
 
     # VIN ramp from 0 to the corner's VIN

@@ -6,7 +6,7 @@ it, from the figures of the SG13G2 process specification (sections 2.2 to 2.5)."
 import re
 
 from .measure import NUMBER, MeasureError
-from .waves import subckt
+from .waves import charge, subckt
 
 EPSILON_OX = 3.45e-11  # F/m
 
@@ -82,3 +82,27 @@ def ratio(simulated, hand):
     if not hand > 0:
         raise MeasureError(f"energy: a hand figure of {hand} J can't be compared")
     return simulated / hand
+
+
+def total(figures, prefix, rails):
+    """The sum of the energy figures PREFIXRAIL_fj of the given rails, each signed as printed. A missing or
+    non-finite rail figure fails."""
+    values = []
+    for rail in rails:
+        key = f"{prefix}{rail}_fj"
+        if key not in figures:
+            raise MeasureError(f"energy: no figure {key}")
+        value = figures[key]
+        if not isinstance(value, (int, float)) or value != value or value in (float("inf"), float("-inf")):
+            raise MeasureError(f"energy: {key} = {value!r} is not a number")
+        values.append(float(value))
+    if not values:
+        raise MeasureError("energy: no rail to add up")
+    return sum(values)
+
+
+def rail(time, current, start, end, volts):
+    """Energy (J) per transition drawn from a supply over one whole period [start, end): the charge that leaves the
+    source (ngspice's current into its plus terminal, so negative while it delivers) times its voltage, over the
+    period's two transitions. Negative where the rail takes charge back."""
+    return -charge(time, current, start, end) * volts / 2

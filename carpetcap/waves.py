@@ -242,3 +242,78 @@ def settled(time, wave, low, high, after=0.0):
     if index[-1] == len(time) - 1:
         raise MeasureError(f"waveform: still outside [{low:.4g}, {high:.4g}] at the end of the run")
     return float(time[index[-1] + 1])
+
+
+def aligned(time, *waves):
+    """The time and the waves as float arrays of one length with every value finite; a number is a flat wave."""
+    time = numpy.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("waveform: a time vector needs two points or more")
+    if not numpy.all(numpy.isfinite(time)) or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("waveform: time is not finite and rising")
+    found = []
+    for wave in waves:
+        wave = numpy.asarray(wave, dtype=float)
+        if wave.ndim == 0:
+            wave = numpy.full_like(time, wave)
+        if wave.shape != time.shape:
+            raise MeasureError(f"waveform: a wave of {wave.size} points against {len(time)} times")
+        if not numpy.all(numpy.isfinite(wave)):
+            raise MeasureError("waveform: a wave holds a value that is not finite")
+        found.append(wave)
+    return time, found
+
+
+def level_edges(time, wave, level):
+    """(times, rising) of every crossing of level by the wave, interpolated, as arrays."""
+    above = wave >= level
+    index = numpy.nonzero(above[1:] != above[:-1])[0] + 1
+    before, after = wave[index - 1], wave[index]
+    times = time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+    return times, above[index]
+
+
+def swing_edges(time, response, low, high):
+    """(times, rising) of every crossing of half the swing from low to high, which may be numbers or waves."""
+    time, (response, low, high) = aligned(time, response, low, high)
+    if numpy.any(high <= low):
+        raise MeasureError("waveform: the high rail is not above the low rail throughout")
+    return level_edges(time, (response - low) / (high - low), 0.5)
+
+
+def swing_crossings(time, response, low, high, start, end):
+    """How many times the response crosses half its swing, in either sense, in [start, end)."""
+    if not (math.isfinite(start) and math.isfinite(end)) or start >= end:
+        raise MeasureError(f"waveform: [{start:.4g}, {end:.4g}) s is not a window")
+    times, _ = swing_edges(time, response, low, high)
+    return int(numpy.count_nonzero((times >= start) & (times < end)))
+
+
+def edge_errors(time, driven, response, driven_level, low, high, start, end, within, need_input=True):
+    """(missed, extra) edges of a non-inverting stage over the window [start, end).
+
+    An input edge (a crossing of driven_level) in the window is missed unless the response crosses half its swing
+    from low to high in the same sense within 'within' and before the next input edge. Only the first such crossing
+    follows the edge, and every other crossing in the window is extra, wherever the input edge it answers lies. A
+    window without an input edge fails unless need_input is false."""
+    if not all(math.isfinite(value) for value in (driven_level, start, end, within)) or start >= end or within <= 0:
+        raise MeasureError(f"waveform: [{start:.4g}, {end:.4g}) s within {within:.4g} s is not a window")
+    time, (driven,) = aligned(time, driven)
+    inputs, input_rising = level_edges(time, driven, driven_level)
+    outputs, output_rising = swing_edges(time, response, low, high)
+    judged = (inputs >= start) & (inputs < end)
+    if need_input and not judged.any():
+        raise MeasureError(f"waveform: no input edge in [{start:.4g}, {end:.4g}) s")
+
+    followed = numpy.zeros(len(outputs), dtype=bool)
+    missed = 0
+    for number, (edge, rising) in enumerate(zip(inputs, input_rising)):
+        following = inputs[number + 1] if number + 1 < len(inputs) else math.inf
+        answers = numpy.nonzero((outputs > edge) & (outputs <= edge + within) & (outputs < following)
+                                & (output_rising == rising))[0]
+        if len(answers):
+            followed[answers[0]] = True
+        elif judged[number]:
+            missed += 1
+    inside = (outputs >= start) & (outputs < end)
+    return missed, int(numpy.count_nonzero(inside & ~followed))

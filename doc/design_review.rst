@@ -12,12 +12,14 @@ Most of the tile does not exist yet. What is built today is the MIM unit cell
 and array with dummy strips, the two hv switch pairs (cc_switch_top and
 cc_switch_bottom), the p+ and n-well guard rings, the level shifters into both
 driver domains (cc_level_shifter, cc_level_shifter_safe_high and
-cc_level_shifter_bottom) and the VBN bias (cc_vbn_bias), with their benches:
-the MIM capacitance (row cmim_cap), the on-state resistance of S1 to S4 (rows
-ron_s1 to ron_s4), and the shifters' and the bias cell's rows listed in
-doc/level_shifters.md. Every other covering test below is named with the part
-that will bring it, and is marked "not built yet". signoff/pending lists the
-same parts.
+cc_level_shifter_bottom), the VBN bias (cc_vbn_bias), the non-overlap cell
+cc_nonoverlap and the run cell cc_run. The two top shifters are pulse-triggered
+set/reset cells. Their benches hold the MIM capacitance (row cmim_cap), the
+on-state resistance of S1 to S4 (rows ron_s1 to ron_s4), the shifters' and the
+bias cell's rows listed in doc/level_shifters.md, and the rows of the noc and
+run benches (doc/timing.md). Every other covering test below is named with the
+part that will bring it, and is marked "not built yet". signoff/pending lists
+the same parts.
 
 First review
 ------------
@@ -399,3 +401,115 @@ holds: the first units to reach phase 2 pull their bottom plates to -2.3 to
 bench is to report the lowest bottom plate and the bulk current of S3 and S4.
 It is not built yet and stands in signoff/pending as
 carpetcap:review3:bottom_plate.
+
+Fourth round: the energy of the control path
+--------------------------------------------
+
+The signed cells predicted 52.6 % at 1 mA because the top shifter drew 2.5 pJ
+per transition, and the plan changed in four places: the top shifter became a
+pulse-triggered set/reset shifter, an energy budget per unit and period was
+added, row startup_plate bounds the lowest bottom plate at -0.3 V, and the CI
+budget took the primitives' measured share. The runs of this round used the
+study deck with its cascode gates on a fixed VBN, an hv driver chain into S4
+and the S1 and S2 path, all in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 7 25 25 20
+
+   * - Ref
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - U1
+     - The startup bench breaks the CI budget.
+     - critical
+     - Seven start-up points (three corners at 3.0 and 3.6 V, and tt at
+       3.3 V) each run 10 us plus eight periods, which is 158 periods or 79
+       load-run equivalents. The seven take 553 equivalents, about 184 CPU
+       minutes, against the 5 CPU minutes budgeted for four benches.
+     - The CI form runs 2 us plus eight periods and prints a t90 above every
+       limit when no band is held, and the tile is designed to start in about
+       1 us. The long form runs outside CI. The budget table carries the
+       start-up line (44 CPU minutes) and states that CI stays over 60 minutes
+       on 2 cores until the windows are shortened by count.
+     - The startup bench on cc_tile8 in its 38-period CI form and a test of
+       its t90 routine on a waveform that does not settle are not built yet.
+       doc/ci_timing.md holds the measured CI stages of the primitives'
+       sign-off, and the start-up line is in the plan's budget.
+   * - U2
+     - The pulse-triggered shifter overstresses its devices in the floor
+       state.
+     - major
+     - VIN 3.6 V, VOUT 0 V, VTF = 0.6 V, input toggling. With only the clamp
+       to VTF a pulsed node falls to 0.27 V (tt, VBN 1.5 V), 0.21 V (fs,
+       125 C) or 0.17 V (tt, VBN 1.8 V), which puts 3.33 to 3.43 V across the
+       devices between VIN and that node.
+     - Each pulsed node is clamped to the higher of VTF and a VIN-referenced
+       level near VIN - 2.7 V.
+     - Covered now. In the redrawn cc_level_shifter and
+       cc_level_shifter_safe_high an hv PMOS cascode with its gate on VBP (the
+       floor reference, VIN - 3.0 V) sits between each pulsed node and its
+       sink. A pulsed node therefore stops a PMOS threshold above VBP in the
+       running and in the floor state instead of falling towards 0 V. The ls
+       bench holds rows ls_stress and ls_high_stress (at most 3.3 V) at VIN
+       3.0 and 3.6 V, with the low rail at VIN/2 and at VIN - 3.0 V, at every
+       corner of the lock and on the extracted cells. The figures are in
+       doc/level_shifters.md.
+   * - U3
+     - Neither suggested fix keeps the bottom plate above -0.3 V.
+     - major
+     - If S2 closes before S4, the floating bottom plate (about 150 fF)
+       follows the top plate to 2 VOUT - VIN. That is -0.49 V at 90 % of the
+       final VOUT at slow_hot and 3.0 V, and -0.54 V at fast_cold and 3.6 V.
+       An hv chain into S4 at ss, 125 C takes 2.30 ns from VDDL at 1.08 V
+       against 1.24 ns from VOUT, so S4 lags at start-up. A slow RUN would
+       have to limit each unit to 42 uA, while 90 % into 1.5 kohm needs
+       0.11 mA.
+     - Each bottom switch closes before its top partner (S4 before S2, S3
+       before S1) by at least 0.2 ns at every corner and at start-up. The
+       bottom drivers run from the higher of VOUT and VDDL, and every bottom
+       plate stays between -0.3 V and VOUT + 0.3 V.
+     - Not built yet. It comes with the floor clamp, the switch drivers and
+       the unit, whose operation, step and startup benches carry rows for the
+       edge order and for both plate bounds, and with row startup_plate of the
+       tile's startup bench.
+   * - U4
+     - A slowly released force swallows a pulse, and S1 and S2 then close
+       together.
+     - major
+     - The set/reset latch never reads its input level again. If the force
+       follows a RUN ramp of a microsecond, a unit's S1-off pulse can fall
+       inside it and its S2-on pulse, 1.1 to 1.4 ns later, outside it. That
+       happens on 17 % of enables at tt and 26 % at slow_hot. S1 and S2 then
+       conduct together for about 31 ns, 8.5 mA at tt with RUN at VIN, which
+       puts about 1.3 V onto 200 pF.
+     - The force is never ramped slowly. EN rising reaches the phase
+       generator only after 32 CLK periods (267 ns), longer than run_on allows
+       the run cell (200 ns).
+     - Partly covered now. Row run_release of our own on cc_run, beside
+       run_on, holds both forces within 10 % of their swing of the released
+       level by 200 ns after EN rises, at every corner, which rules out a slow
+       release. The 32-period delay of EN into the phase generator (row
+       pg_order) and the unit's startup bench at several EN-to-CLK offsets are
+       not built yet. They come with cc_phase_generator8 and the unit.
+   * - U5
+     - Lowering the frequency to 12 MHz breaks the area row.
+     - major
+     - Holding C·f at 12 MHz needs 1.25 C, which is 29,400 um2 more MIM. The
+       tile then takes 226,000 um2 against 200,000, with 169,400 um2 of MIM
+       against the 150,000 budget. The real headroom is about 5,000 um2, enough
+       for 4 % more C or 14.4 MHz, and that moves the budget column's 76 % by
+       0.3 points.
+     - The claim is removed, and the energy budget closes at 15 MHz through
+       the shifter and non-overlap lines.
+     - The claim is gone from the plan and the energy budget closes at
+       15 MHz. The area row of cc_tile8 and the signoff DRC of MIM.gR come
+       with the tile and are not built yet.
+
+This round did not reach the bias cell's settling with the new cascodes during
+a VIN ramp, marginal pulses in a VDDL brown-out with EN high, the force
+device's own stress, a doubled pulse, or the energy lines of the phase
+generator and the non-overlap cell.

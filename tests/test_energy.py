@@ -1,6 +1,7 @@
 import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 
 from carpetcap import energy
@@ -71,3 +72,54 @@ def test_a_ratio_just_past_the_row_fails(side):
     outside = row[side] * (0.99 if side == "min" else 1.01)
     assert row["min"] <= energy.ratio(inside * hand, hand) <= row["max"]
     assert not row["min"] <= energy.ratio(outside * hand, hand) <= row["max"]
+
+
+# Energy per transition by rail and the sum of the lock's ls_energy row, on a synthetic period of 20 ns: VIN delivers
+# a square pulse of current, VTF takes part of the charge back
+
+PERIOD = 20e-9
+
+
+def pulse_current(amps, at, width=1e-9):
+    time = numpy.linspace(0, 2 * PERIOD, 4001)
+    return time, numpy.where((time >= at) & (time < at + width), amps, 0.0)
+
+
+def test_rail_energy_is_charge_times_volts_over_two_transitions():
+    time, current = pulse_current(-100e-6, 25e-9)
+    # 100 uA for 1 ns from 3.3 V is 330 fJ over the period, 165 fJ a transition
+    assert energy.rail(time, current, PERIOD, 2 * PERIOD, 3.3) == pytest.approx(165e-15, rel=1e-3)
+    # charge into the source comes back: negative
+    time, current = pulse_current(40e-6, 25e-9)
+    assert energy.rail(time, current, PERIOD, 2 * PERIOD, 1.65) == pytest.approx(-33e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("vin_ua, expected_fj", [(-230.0, 397.8), (-232.0, 401.4)])
+def test_sum_just_either_side_of_ls_energy(vin_ua, expected_fj):
+    figures = {}
+    for name, amps, volts in (("vin", vin_ua * 1e-6, 3.6), ("vtf", 40e-6, 1.8), ("vddl", -30e-6, 1.32)):
+        time, current = pulse_current(amps, 25e-9)
+        figures[f"{name}_fj"] = energy.rail(time, current, PERIOD, 2 * PERIOD, volts) * 1e15
+    total = energy.total(figures, "", ("vin", "vtf", "vddl"))
+    assert total == pytest.approx(expected_fj, abs=0.5)
+    assert (total > 400) == (expected_fj > 400)
+
+
+def test_sum_takes_the_return_into_vtf_negative_in_either_order():
+    figures = {"high_vin_fj": 500.0, "high_vtf_fj": -150.0, "high_vddl_fj": 20.0, "vin_fj": 1.0}
+    assert energy.total(figures, "high_", ("vin", "vtf", "vddl")) == pytest.approx(370.0)
+    assert energy.total(figures, "high_", ("vddl", "vtf", "vin")) == pytest.approx(370.0)
+
+
+@pytest.mark.parametrize("figures", [{"vin_fj": 300.0, "vtf_fj": -100.0}, {"vin_fj": 300.0, "vtf_fj": float("nan"),
+                                                                         "vddl_fj": 10.0},
+                                     {"vin_fj": "300", "vtf_fj": -100.0, "vddl_fj": 10.0}])
+def test_sum_fails_on_a_missing_or_garbled_rail(figures):
+    with pytest.raises(MeasureError):
+        energy.total(figures, "", ("vin", "vtf", "vddl"))
+
+
+def test_rail_energy_fails_outside_the_run():
+    time, current = pulse_current(-100e-6, 25e-9)
+    with pytest.raises(MeasureError):
+        energy.rail(time, current, PERIOD, 3 * PERIOD, 3.3)

@@ -6,8 +6,8 @@ import pytest
 from carpetcap import SizeError, tech
 from carpetcap.draw import new_layout, region
 from carpetcap.primitives.rows import PITCH, Device, row_cell
-from carpetcap.primitives.shifters import (VBN_WINDOW, level_shifter, level_shifter_bottom, vbn_bias, vbn_nominal,
-                                           vbp_nominal, vbp_window)
+from carpetcap.primitives.shifters import (VBN_WINDOW, VBR_WINDOW, VDDL_NETS, level_shifter, level_shifter_bottom,
+                                           vbn_bias, vbn_nominal, vbp_nominal, vbp_window, vbr_nominal)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -62,10 +62,11 @@ def test_a_garbled_safe_side_is_refused(safe):
 
 
 @pytest.mark.parametrize("draw, sizes, problem", [
-    (level_shifter, {"latch": (0.2, 0.4, 1)}, r"^MP1\.width"),
-    (level_shifter, {"cascode_n": (6.0, 0.3, 2)}, r"^MC1\.length"),
-    (level_shifter, {"pull_down": (3.0, 0.45, 0)}, r"^MN1\.fingers"),
-    (level_shifter, {"clamp": (1.0, 0.45, 1)}, r"^sizes: no device group named 'clamp'"),
+    (level_shifter, {"hold_p": (0.2, 1.0, 1)}, r"^MHP\.width"),
+    (level_shifter, {"cascode": (1.5, 0.3, 1)}, r"^MCU\.length"),
+    (level_shifter, {"out_n": (4.4, 0.45, 0)}, r"^MON\.fingers"),
+    (level_shifter, {"prompt": (0.6, 0.1, 1)}, r"^MSU\.length"),
+    (level_shifter, {"latch": (1.0, 0.45, 1)}, r"^sizes: no device group named 'latch'"),
     (level_shifter_bottom, {"out_p": (6.003, 0.4, 2)}, r"^MPO\.width"),
     (vbn_bias, {"stack_count": 0}, r"^stack_count"),
     (vbn_bias, {"per_row": 2.5}, r"^per_row"),
@@ -124,8 +125,19 @@ def test_windows_agree_with_the_rows():
     rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]}
     assert (rows["vbn_low"]["min"], rows["vbn_high"]["max"]) == VBN_WINDOW
     assert (rows["vbn_toggle_low"]["min"], rows["vbn_toggle_high"]["max"]) == VBN_WINDOW
-    # cc_vbn_bias makes two thirds of VIN, which must sit inside the window over the whole VIN range
+    assert (rows["vbr_low"]["min"], rows["vbr_high"]["max"]) == VBR_WINDOW
+    # cc_vbn_bias makes half of VIN on VBN and two thirds on VBR, which must sit inside their windows over the whole
+    # VIN range
     assert VBN_WINDOW[0] < vbn_nominal(3.0) and vbn_nominal(3.6) < VBN_WINDOW[1]
+    assert VBR_WINDOW[0] < vbr_nominal(3.0) and vbr_nominal(3.6) < VBR_WINDOW[1]
+    # the creep under a sink cascode reaches about VBN - 0.4 V, and the lv NMOS under it take 1.65 V
+    assert VBN_WINDOW[1] - 0.4 < 1.65
+
+
+def test_the_vddl_nets_are_the_detector_outputs():
+    lines = [line.split() for line in level_shifter(new_layout()).subckt.lines]
+    fed = {words[1] for words in lines if words[3] == "VDDL"}
+    assert fed == set(VDDL_NETS)
 
 
 @pytest.mark.parametrize("vin, low, high, nominal", [(3.0, 0.0, 0.2, 0.0), (3.3, 0.2, 0.5, 0.3), (3.6, 0.5, 0.8, 0.6)])

@@ -16,7 +16,7 @@ def test_netlist(draw, name):
 
 def test_ports():
     assert nonoverlap(new_layout()).subckt.ports == ["PHASE", "EN", "T1", "T2", "B1", "B2", "VDDL", "VSS"]
-    assert run_cell(new_layout()).subckt.ports == ["EN", "RUN", "FORCE_S1", "FORCE_S2", "VIN", "VBN", "VBP", "VSS"]
+    assert run_cell(new_layout()).subckt.ports == ["EN", "RUN", "FORCE_S1", "FORCE_S2", "VIN", "VBR", "VBP", "VSS"]
 
 
 def test_nonoverlap_holds_thin_oxide_only_and_run_thick_only():

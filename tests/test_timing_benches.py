@@ -187,12 +187,12 @@ def test_running_gap_against_ngspice_meas(tmp_path, monkeypatch):
 
 
 def test_force_order_against_ngspice_meas(tmp_path):
-    vin, vbp, vbn = 3.3, 0.3, 2.2
+    vin, vbp, vbr = 3.3, 0.3, 2.2
     middle = (vin + vbp) / 2
     body = "\n".join([
         (ROOT / "views" / "cc_run.spice").read_text(),
-        "xdut en run fs1 fs2 vin vbn vbp 0 cc_run",
-        f"vvin vin 0 {vin}", f"vvbn vbn 0 {vbn}", f"vvbp vbp 0 {vbp}",
+        "xdut en run fs1 fs2 vin vbr vbp 0 cc_run",
+        f"vvin vin 0 {vin}", f"vvbr vbr 0 {vbr}", f"vvbp vbp 0 {vbp}",
         f"ven en 0 pwl(0 1.2 {run.FALL} 1.2 {run.FALL + 1e-9} 0)",
         "cfs1 fs1 0 500f", "cfs2 fs2 0 500f", "crun run 0 700f",
     ])
@@ -231,3 +231,43 @@ def test_disabling_time_just_either_side_of_its_row(off):
     last = run.FALL + 0.75e-9 + off - 0.5e-9
     measured, _ = run.disabling(disabling_case(last - 2e-9, last, last - 1e-9), 3.3, 0.3)
     assert measured == pytest.approx(off, abs=0.2e-9)
+
+
+# The release of both forces after EN rises again at run.FALL + run.EDGE + run.RISE
+
+def releasing_case(fs2, fs1, vin=3.3, vbp=0.3):
+    time = numpy.linspace(0, 1100e-9, 110001)
+    step = lambda at: numpy.clip((time - at) / 1e-9 + 0.5, 0, 1)
+    back = run.FALL + run.EDGE + run.RISE
+    force = lambda fall: vbp + (vin - vbp) * (step(run.FALL + 50e-9) - step(fall))
+    return {"time": time, "v(en)": 1.2 * (1 - step(run.FALL + 0.5e-9) + step(back + 0.5e-9)),
+            "v(fs2)": force(fs2), "v(fs1)": force(fs1)}
+
+
+def released_at(release):
+    """Where a force's falling middle must be for it to be released 'release' after EN passes 0.3 V: EN passes it
+    a quarter of the way up its 1 ns rise, and a force is within 10 % of VBP 0.4 ns after its middle."""
+    return run.FALL + run.EDGE + run.RISE + 0.25e-9 + release - 0.4e-9
+
+
+@pytest.mark.parametrize("release", [199.5e-9, 200.5e-9])
+def test_release_time_just_either_side_of_its_row(release):
+    last = released_at(release)
+    measured = run.releasing(releasing_case(last - 2e-9, last), 3.3, 0.3, run.FALL + run.EDGE)
+    assert measured == pytest.approx(release, abs=20e-12)
+    assert (measured <= 200e-9) == (release < 200e-9)
+
+
+@pytest.mark.parametrize("late", ["fs2", "fs1"])
+def test_release_waits_for_the_later_force(late):
+    times = {"fs2": released_at(30e-9), "fs1": released_at(30e-9)}
+    times[late] = released_at(120e-9)
+    measured = run.releasing(releasing_case(times["fs2"], times["fs1"]), 3.3, 0.3, run.FALL + run.EDGE)
+    assert measured == pytest.approx(120e-9, abs=20e-12)
+
+
+def test_release_fails_when_a_force_stays_applied():
+    data = releasing_case(released_at(30e-9), released_at(40e-9))
+    data["v(fs2)"] = numpy.where(data["time"] > run.FALL + 50e-9, 3.3, 0.3)
+    with pytest.raises(MeasureError):
+        run.releasing(data, 3.3, 0.3, run.FALL + run.EDGE)

@@ -5,25 +5,36 @@ from .rows import Device, row_cell
 
 LV_N, LV_P, HV_N, HV_P = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
 
-# VBN that the top shifters hold their rows over (V); cc_vbn_bias makes two thirds of VIN, 2.0 to 2.4 V
-VBN_WINDOW = (1.85, 2.55)
+# VBN, the gate of the top shifters' sink cascodes, that they hold their rows over (V). cc_vbn_bias makes half of
+# VIN, 1.5 to 1.8 V. The top is set by the lv devices under the cascode: with the sink off, the cascode's source
+# creeps up to about VBN - 0.4 V, and the end of each pulse kicks it higher: at 1.95 V it reached 1.68 V across an
+# lv gate after extraction (ff, -40 C).
+VBN_WINDOW = (1.45, 1.85)
+
+# VBR, the cascode bias of cc_run, two thirds of VIN, which keeps RUN's PMOS cascode off while VIN ramps through
+# its first thresholds
+VBR_WINDOW = (1.85, 2.55)
 
 
 def vbn_nominal(vin):
     """VBN as cc_vbn_bias makes it."""
+    return vin / 2
+
+
+def vbr_nominal(vin):
+    """VBR as cc_vbn_bias makes it."""
     return 2 * vin / 3
 
 
 def vbp_window(vin):
     """VBP that the top shifters hold their rows over (V): the floor reference VIN - 3.0 V, -0.1 V to +0.2 V.
 
-    The low end leaves 0.2 V for the latch node that the switching kicks below VBP, under the 3.3 V of the latch
-    and output devices."""
+    The low end puts VIN - VBP = 3.1 V across the gates of the devices on VBP, under the 3.3 V of the kit."""
     return max(0.0, vin - 3.1), vin - 2.8
 
 
-# FORCE released sits between VBP and this much above it; higher, the keeper conducts from VTF into the latch node
-# below it (VTF current at ff and 125 C: 1.4 nA with FORCE on VBP, up to 5 nA at 0.4 V above, 37 nA at 0.6 V)
+# FORCE released sits between VBP and this much above it, where the devices it gates with their sources on VTF stay
+# off in the floor state too
 FORCE_ABOVE_VBP = 0.3
 
 
@@ -32,27 +43,30 @@ def vbp_nominal(vin):
 
 
 def idle_levels(vin, vtf, vbn, vbp, vddl):
-    """The nodes of a top shifter whose input has been low for long, as operating-point hints for benches: the
-    second pull-down holds A2 low, and the latch has no other pull that decides it."""
-    return {"INB": vddl, "N1": vbn - 0.6, "D1": vin, "A1": vin, "N2": 0.0, "D2": 0.0, "A2": vbp + 0.3, "W": vtf,
-            "X": vin, "Y": vin, "Z": vtf, "S1": vin, "S2": vin, "P": vin, "K": vin, "OUT": vtf}
+    """The nodes of a top shifter whose input has been low for long, as operating-point hints for benches: nothing
+    but the hold inverter decides the latch node Q, and OUT follows IN (low)."""
+    return {"N1": vddl, "N2": 0.0, "N3": vddl, "N4": 0.0, "PU": vin, "PD": vin, "UB": vtf, "Q": vin, "FB": vin,
+            "OUT": vtf}
 
 
 SAFE_SIDES = ("low", "high")
 
+# the nets of the VDDL domain, which no transition charges from VIN
+VDDL_NETS = ("N1", "N2", "N3", "N4")
+
 # (width, length, fingers) in um
 TOP = {
-    "inverter_n": (8.0, 0.45, 2), "inverter_p": (24.0, 0.4, 2), "pull_down": (20.0, 0.45, 8),
-    "cascode_n": (8.0, 0.45, 4), "cascode_p": (8.0, 0.4, 2), "latch": (0.5, 0.4, 1),
-    "assist": (14.0, 0.4, 2), "enable": (20.0, 0.4, 4),
-    "timing_n": (1.0, 0.45, 1), "timing_p": (1.0, 0.4, 1), "delay_n": (2.0, 0.45, 1), "delay_p": (2.0, 0.4, 1),
-    "force_n": (2.0, 0.45, 1), "keeper": (1.0, 0.45, 1),
-    # safe-high cell: K stage with FORCE in its pull-up, final inverter
-    "mid_up": (10.0, 0.4, 2), "mid_down_p": (12.0, 0.4, 4), "mid_down_n": (2.0, 0.45, 1),
-    "final_n": (14.0, 0.45, 4), "final_p": (16.0, 0.4, 4),
-    # safe-low cell: K stage, final inverter with FORCE in its pull-up
-    "k_up": (10.0, 0.4, 2), "k_down_p": (12.0, 0.4, 4), "k_down_n": (4.0, 0.45, 1),
-    "out_n": (14.0, 0.45, 4), "out_p": (20.0, 0.4, 5), "out_force_p": (20.0, 0.4, 5),
+    # edge detector on VDDL: N1 has a fast lv pull-up and a leak-free hv pull-down, the delay inverters are hv
+    "detector_n": (0.36, 0.45, 1), "detector_p": (0.45, 0.25, 1), "delay_n": (0.6, 0.45, 1), "delay_p": (0.6, 0.4, 1),
+    # sinks: prompt and late lv NMOS under an hv NMOS cascode on VBN and an hv PMOS cascode on VBP
+    "prompt": (0.6, 0.13, 1), "late": (0.36, 0.13, 1), "cascode": (1.5, 0.45, 1), "clamp": (1.5, 0.4, 1),
+    "pull_up": (0.36, 2.4, 1),
+    # latch node Q and the output stage it drives
+    "up": (3.0, 0.4, 1), "down": (2.6, 0.45, 1), "invert_n": (0.8, 0.45, 1), "invert_p": (1.6, 0.4, 1),
+    "hold_n": (0.36, 1.0, 1), "hold_p": (0.36, 1.0, 1),
+    "force_n": (1.0, 0.45, 1), "force_p": (1.0, 0.4, 1), "force_inverter_n": (0.36, 0.45, 1),
+    "force_inverter_p": (0.36, 0.4, 1),
+    "out_n": (4.4, 0.45, 2), "out_p": (6.0, 0.4, 2),
 }
 
 BOTTOM = {
@@ -61,10 +75,12 @@ BOTTOM = {
     "stage_n": (3.4, 0.45, 2), "stage_p": (3.0, 0.4, 2), "out_n": (4.0, 0.45, 2), "out_p": (7.0, 0.4, 2),
 }
 
-# the decaps to VIN and to VSS stand in the ratio of VBN to VIN - VBN, so that a fast VIN step leaves VBN near
-# two thirds of VIN, as the diodes hold it
-BIAS = {"stack": (0.355, 20.0, 1), "stack_count": 12, "decap_n": (10.0, 6.0, 4), "decap_p": (10.0, 6.0, 4),
-        "decaps_n": 5, "decaps_p": 14, "per_row": 6}
+# Two stacks of equal long PMOS diodes from VIN: three diodes make VBR two diodes down (two thirds of VIN), two
+# diodes make VBN (half of VIN). Each diode must have about a threshold across it to carry nanoamperes, so the two
+# levels cannot share one stack. Each output has MOS decap to VIN and to VSS in the ratio of its voltage to VIN
+# less it, so that a fast VIN step leaves it where the diodes hold it
+BIAS = {"stack": (0.355, 20.0, 1), "stack_count": 12, "half_count": 18, "decap_n": (10.0, 6.0, 4),
+        "decap_p": (10.0, 6.0, 4), "decaps_n": 7, "decaps_p": 7, "run_decaps_n": 5, "run_decaps_p": 10, "per_row": 6}
 
 
 def maker(size):
@@ -87,81 +103,69 @@ def sized(sizes, defaults, name):
 def level_shifter(layout, safe="low", sizes=None, name=None):
     """Top-domain shifter: IN at VDDL level to OUT between VTF and VIN; FORCE (at VIN) puts OUT on its safe side.
 
-    FORCE is released at most FORCE_ABOVE_VBP above VBP, not at VTF. The keeper's source is VTF and the latch node
-    it holds goes below VTF, so a keeper gated from VTF would conduct from VTF into the pull-down in every low
-    half-period.
+    An edge detector on VDDL turns each edge of IN into a pulse of a few gate delays: IN rising opens the sink of
+    the up side (IN and N3, the inverted and delayed IN), IN falling the sink of the down side (N1 and N4). Each
+    sink is two lv NMOS under an hv NMOS cascode on VBN and an hv PMOS cascode on VBP, and pulls its pulsed node
+    (PU, PD) down from VIN against a weak pull-up. The PMOS cascode stops the pulsed node a threshold above VBP, so
+    the devices above it never see more than VIN - VBP less that threshold, in the floor state too, and no current
+    flows from a clamp. PD low pulls the latch node Q up through a PMOS; PU low turns on an inverter whose output
+    pulls Q down through an NMOS. A weak inverter from OUT holds Q between pulses, and Q drives the output stage, so
+    OUT is the inverse of Q and follows IN. Between pulses only leakage flows.
 
-    Each input phase pulls one latch node down through an hv pull-down, an hv NMOS cascode on VBN and an hv PMOS
-    cascode on VBP, the floor reference (VIN - 3.0 V). With the PMOS cascodes on VTF, as first planned, the latch
-    node stops a threshold above VTF and the latch no longer flips in time at 1.5 V of swing (doc/level_shifters.md).
-
-    The cross-coupled latch is small, so that the pull-downs win easily. The node that has to rise is pulled up by
-    a strong assist device, enabled only while that node's own delayed copy is still low, so that the assist never
-    fights the next pull-down. The enable device sits next to the latch node, because the assist's gate swings
-    3 V and would otherwise kick the floating low node below VBP. The K stage is driven from both latch nodes, each
-    through a PMOS that turns on as a latch node falls, and an NMOS completes the low level; a final inverter from
-    K drives OUT."""
+    FORCE pulls Q to its safe level: in the safe-high cell an NMOS pulls Q to VTF, in cc_level_shifter a PMOS pulls
+    it to VIN, gated by an inverter of FORCE. Both win against the hold inverter and need no VDDL."""
     if safe not in SAFE_SIDES:
         raise SizeError(f"safe: {safe!r} is not one of {', '.join(SAFE_SIDES)}")
     size = sized(sizes, TOP, "sizes")
     name = name or ("cc_level_shifter" if safe == "low" else "cc_level_shifter_safe_high")
     device = maker(size)
 
-    # every device is hv: an lv device leaks about 7 nA/um at ff and 125 C, an hv one under 0.3 nA/um, and the
-    # pull-downs take their gates straight from IN and from one inverter on VDDL
-    lower = [
-        device("MNI", HV_N, "INB", "IN", "VSS", "VSS", "inverter_n"),
-        device("MN1", HV_N, "N1", "IN", "VSS", "VSS", "pull_down"),
-        device("MN2", HV_N, "N2", "INB", "VSS", "VSS", "pull_down"),
-        device("MC1", HV_N, "D1", "VBN", "N1", "VSS", "cascode_n"),
-        device("MC2", HV_N, "D2", "VBN", "N2", "VSS", "cascode_n"),
-        device("MWN", HV_N, "W", "A1", "VTF", "VSS", "timing_n"),
-        device("MXN", HV_N, "X", "W", "VTF", "VSS", "delay_n"),
-        device("MYN", HV_N, "Y", "A2", "VTF", "VSS", "timing_n"),
-        device("MZN", HV_N, "Z", "Y", "VTF", "VSS", "delay_n"),
-    ]
-    upper = [
-        device("MPI", HV_P, "INB", "IN", "VDDL", "VDDL", "inverter_p"),
-        device("MQ1", HV_P, "D1", "VBP", "A1", "A1", "cascode_p"),
-        device("MQ2", HV_P, "D2", "VBP", "A2", "A2", "cascode_p"),
-    ]
-    top = [
-        device("MP1", HV_P, "A1", "A2", "VIN", "VIN", "latch"),
-        device("MP2", HV_P, "A2", "A1", "VIN", "VIN", "latch"),
-        device("MB1", HV_P, "S1", "A2", "VIN", "VIN", "assist"),
-        device("MS1", HV_P, "A1", "X", "S1", "VIN", "enable"),
-        device("MB2", HV_P, "S2", "A1", "VIN", "VIN", "assist"),
-        device("MS2", HV_P, "A2", "Z", "S2", "VIN", "enable"),
-        device("MWP", HV_P, "W", "A1", "VIN", "VIN", "timing_p"),
-        device("MXP", HV_P, "X", "W", "VIN", "VIN", "delay_p"),
-        device("MYP", HV_P, "Y", "A2", "VIN", "VIN", "timing_p"),
-        device("MZP", HV_P, "Z", "Y", "VIN", "VIN", "delay_p"),
+    # sinks and the edge detector on the substrate, each sink beside the detector nets that open it
+    def sink(side, prompt, late):
+        return [device(f"MS{side}", LV_N, f"L{side}", prompt, "VSS", "VSS", "prompt"),
+                device(f"ML{side}", LV_N, f"C{side}", late, f"L{side}", "VSS", "late"),
+                device(f"MC{side}", HV_N, f"K{side}", "VBN", f"C{side}", "VSS", "cascode")]
+
+    lower = sink("U", "IN", "N3")[::-1] + [
+        device("MND3", HV_N, "N3", "N2", "VSS", "VSS", "delay_n"),
+        device("MND2", HV_N, "N2", "N1", "VSS", "VSS", "delay_n"),
+        device("MNI", HV_N, "N1", "IN", "VSS", "VSS", "detector_n"),
+        device("MND4", HV_N, "N4", "N3", "VSS", "VSS", "delay_n"),
+    ] + sink("D", "N1", "N4")
+    # the PMOS cascodes, each in a well on its own source (the pulsed node), and the pull-ups sit at the ends of
+    # the detector's row, right over their sinks
+    detector = [
+        device("MKU", HV_P, "KU", "VBP", "PU", "PU", "clamp"),
+        device("MWU", HV_P, "PU", "VBP", "VIN", "VIN", "pull_up"),
+        device("MPD3", HV_P, "N3", "N2", "VDDL", "VDDL", "delay_p"),
+        device("MPD2", HV_P, "N2", "N1", "VDDL", "VDDL", "delay_p"),
+        device("MPI", LV_P, "N1", "IN", "VDDL", "VDDL", "detector_p"),
+        device("MPD4", HV_P, "N4", "N3", "VDDL", "VDDL", "delay_p"),
+        device("MWD", HV_P, "PD", "VBP", "VIN", "VIN", "pull_up"),
+        device("MKD", HV_P, "KD", "VBP", "PD", "PD", "clamp"),
     ]
 
-    # output stage: a K stage driven from both latch nodes, each through a PMOS that turns on as its latch node
-    # falls, and an NMOS that completes the low level, then a final inverter. The K stage's edge stretches while
-    # both latch nodes are low; the final inverter gives OUT a clean edge. The safe-high cell forces K low; the
-    # safe-low cell forces OUT low at the final inverter
-    lower.append(device("MON", HV_N, "K", "W", "VTF", "VSS", "mid_down_n" if safe == "high" else "k_down_n"))
-    if safe == "low":
-        lower += [device("MK", HV_N, "A2", "FORCE", "VTF", "VSS", "keeper"),
-                  device("MFN", HV_N, "OUT", "K", "VTF", "VSS", "out_n"),
-                  device("MOF", HV_N, "OUT", "FORCE", "VTF", "VSS", "force_n")]
-        top += [device("MOU", HV_P, "K", "A2", "VIN", "VIN", "k_up"),
-                device("MOD", HV_P, "VTF", "A1", "K", "VIN", "k_down_p"),
-                device("MFG", HV_P, "P", "FORCE", "VIN", "VIN", "out_force_p"),
-                device("MFP", HV_P, "OUT", "K", "P", "VIN", "out_p")]
+    # latch node Q and the output stage, between VTF and VIN: the inverter of PU at the left end, over the sink of
+    # the up side, and the PMOS driven by PD at the right end, over the sink of the down side
+    latch_n = [device("MBN", HV_N, "UB", "PU", "VTF", "VSS", "invert_n"),
+               device("MQN", HV_N, "Q", "UB", "VTF", "VSS", "down"),
+               device("MON", HV_N, "OUT", "Q", "VTF", "VSS", "out_n"),
+               device("MHN", HV_N, "Q", "OUT", "VTF", "VSS", "hold_n")]
+    latch_p = [device("MBP", HV_P, "UB", "PU", "VIN", "VIN", "invert_p"),
+               device("MOP", HV_P, "OUT", "Q", "VIN", "VIN", "out_p"),
+               device("MHP", HV_P, "Q", "OUT", "VIN", "VIN", "hold_p")]
+    if safe == "high":
+        latch_n.append(device("MFN", HV_N, "Q", "FORCE", "VTF", "VSS", "force_n"))
     else:
-        lower += [device("MK", HV_N, "A1", "FORCE", "VTF", "VSS", "keeper"),
-                  device("MOF", HV_N, "K", "FORCE", "VTF", "VSS", "force_n"),
-                  device("MFN", HV_N, "OUT", "K", "VTF", "VSS", "final_n")]
-        top += [device("MOG", HV_P, "P", "FORCE", "VIN", "VIN", "mid_up"),
-                device("MOU", HV_P, "K", "A2", "P", "VIN", "mid_up"),
-                device("MOD", HV_P, "VTF", "A1", "K", "VIN", "mid_down_p"),
-                device("MFP", HV_P, "OUT", "K", "VIN", "VIN", "final_p")]
+        latch_n.append(device("MFI", HV_N, "FB", "FORCE", "VTF", "VSS", "force_inverter_n"))
+        latch_p += [device("MFJ", HV_P, "FB", "FORCE", "VIN", "VIN", "force_inverter_p"),
+                    device("MFP", HV_P, "Q", "FB", "VIN", "VIN", "force_p")]
+    latch_p.append(device("MQP", HV_P, "Q", "PD", "VIN", "VIN", "up"))
     ports = ["IN", "FORCE", "OUT", "VIN", "VTF", "VBN", "VBP", "VDDL", "VSS"]
-    # the latch nodes swing opposite by 3 V; side by side they kick the floating low node below VBP
-    return row_cell(layout, name, ports, [lower, upper, top], apart=[("A1", "A2")])
+    # the cascode drains swing the whole of VIN at the start of each pulse; next to a low detector net they kick it
+    # below VSS, which adds to the creep under the cascode across the late lv NMOS
+    apart = [(net, node) for net in VDDL_NETS for node in ("KU", "KD")] + [("IN", net) for net in VDDL_NETS[1:]]
+    return row_cell(layout, name, ports, [lower, detector, latch_n, latch_p], apart=apart)
 
 
 def level_shifter_bottom(layout, sizes=None, name="cc_level_shifter_bottom"):
@@ -192,29 +196,37 @@ def level_shifter_bottom(layout, sizes=None, name="cc_level_shifter_bottom"):
 
 
 def vbn_bias(layout, sizes=None, name="cc_vbn_bias"):
-    """VBN = 2 VIN / 3 from three equal long PMOS diodes in series, each in a well on its own source, with MOS decap
-    to both rails so that VBN follows VIN on a ramp faster than the stack current alone could move it."""
+    """VBR = 2 VIN / 3 from three equal long PMOS diodes in series and VBN = VIN / 2 from two, each diode in a well
+    on its own source, with MOS decap to both rails on both outputs so that they follow VIN on a ramp faster than
+    the stack current alone could move them."""
     size = sized(sizes, BIAS, "sizes")
-    for key in ("stack_count", "decaps_n", "decaps_p", "per_row"):
+    for key in ("stack_count", "half_count", "decaps_n", "decaps_p", "run_decaps_n", "run_decaps_p", "per_row"):
         count = size[key]
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise SizeError(f"{key}: {count!r} is not a whole number of at least 1")
-    count = size["stack_count"]
     width, length, fingers = size["stack"]
 
-    # upper diode: VIN down to VBN, gates on VBN; middle diode: VBN down to VBM, gates on VBM; lower diode: VBM down
-    # to VSS, gates on VSS. Each diode's well is on its own source, so the three are alike and share VIN equally.
-    def diode(prefix, top, bottom):
+    # each diode's gates are on its lower end and its well on its upper end, so the diodes of a stack are alike and
+    # share VIN equally
+    def diode(prefix, top, bottom, count):
         nodes = [top] + [f"{prefix}{index}" for index in range(1, count)] + [bottom]
         return [Device(f"M{prefix}{index + 1}", HV_P, nodes[index + 1], bottom, nodes[index], top, width, length,
                        fingers) for index in range(count)]
 
-    upper, middle, lower = diode("U", "VIN", "VBN"), diode("M", "VBN", "VBM"), diode("L", "VBM", "VSS")
-    decap_n = [Device(f"MCN{index + 1}", HV_N, "VSS", "VBN", "VSS", "VSS", *size["decap_n"])
-               for index in range(size["decaps_n"])]
-    decap_p = [Device(f"MCP{index + 1}", HV_P, "VIN", "VBN", "VIN", "VIN", *size["decap_p"])
-               for index in range(size["decaps_p"])]
+    run_stack = [diode("U", "VIN", "VBR", size["stack_count"]), diode("M", "VBR", "VBM", size["stack_count"]),
+                 diode("L", "VBM", "VSS", size["stack_count"])]
+    half_stack = [diode("H", "VIN", "VBN", size["half_count"]), diode("G", "VBN", "VSS", size["half_count"])]
+
+    def decaps(prefix, model, plate, net, number):
+        group = "decap_n" if model == HV_N else "decap_p"
+        return [Device(f"M{prefix}{index + 1}", model, plate, net, plate, plate, *size[group])
+                for index in range(number)]
+
+    decap_n = decaps("CN", HV_N, "VSS", "VBN", size["decaps_n"]) + decaps("RN", HV_N, "VSS", "VBR",
+                                                                          size["run_decaps_n"])
+    decap_p = decaps("CP", HV_P, "VIN", "VBN", size["decaps_p"]) + decaps("RP", HV_P, "VIN", "VBR",
+                                                                          size["run_decaps_p"])
     step = size["per_row"]
-    rows = [chain[start:start + step] for chain in (decap_n, lower, middle, upper, decap_p)
+    rows = [chain[start:start + step] for chain in [decap_n] + run_stack[::-1] + half_stack[::-1] + [decap_p]
             for start in range(0, len(chain), step)]
-    return row_cell(layout, name, ["VIN", "VBN", "VSS"], rows)
+    return row_cell(layout, name, ["VIN", "VBN", "VBR", "VSS"], rows)

@@ -31,7 +31,7 @@ RUN = {
     # Y's pull to VBP with its gate on VIN: the one device with its full gate drive while VIN ramps through a
     # threshold, so the cell comes up disabled; weak, so MPR wins while running
     "default_n": (0.5, 80.0, 1),
-    # RUN's PMOS cascode has its gate on VBN, not VBP, so that it stays off while VIN is below about three
+    # RUN's PMOS cascode has its gate on VBR, not VBP, so that it stays off while VIN is below about three
     # thresholds and the force is not yet up; it then has only VIN / 3 of gate drive and is wide
     "run_c": (24.0, 0.4, 4),
 }
@@ -133,31 +133,31 @@ def run_cell(layout, sizes=None, name="cc_run"):
 
     EN reaches the cell only through the gate of MNE, so the cell is disabled whenever EN is low, with or without
     VDDL. A weak pull-up holds X on VIN unless MNE pulls it down through two cascodes; NX, under the cascodes, then
-    sits at VSS, and while disabled near VBN less a threshold. While running, X low turns on a weak MPR that holds Y
+    sits at VSS, and while disabled near VBR less a threshold. While running, X low turns on a weak MPR that holds Y
     on VIN, and nothing else pulls on Y, so the cell draws only the pull-up's current. When EN falls, NX rises
     first and turns on MNW, which pulls Y down through two cascodes against the weak MPR; Y low forces FORCE_S2
     through an inverter between VIN and VBP and turns on a keeper that takes X to VIN. FORCE_S1 follows FORCE_S2
     through two slow inverters, so that on disabling S2 is forced open before S1 is forced closed. No device has
     more than VIN - VBP across its gate: X and Y stop a PMOS threshold above VBP, and MNY, gated by FORCE_S2, takes
-    Y down to VBP once the force is on. RUN is driven by a cascoded stage: a PMOS pair gated by FORCE_S2 and VBN,
-    and an NMOS pair gated by VBN and by NX.
+    Y down to VBP once the force is on. RUN is driven by a cascoded stage: a PMOS pair gated by FORCE_S2 and VBR,
+    and an NMOS pair gated by VBR and by NX.
 
     While VIN ramps with EN and VDDL at 0 V, MNZ (gate on VIN) pulls Y towards VBP, MQX's well is on VIN so that it
-    does not hold X near VSS, and RUN's PMOS cascode on VBN stays off until VIN is about three thresholds."""
+    does not hold X near VSS, and RUN's PMOS cascode on VBR stays off until VIN is about three thresholds."""
     size = sized(sizes, RUN, "sizes")
     device = maker(size)
     lower = [
         device("MNE", HV_N, "NX", "EN", "VSS", "VSS", "enable"),
-        device("MNC", HV_N, "DX", "VBN", "NX", "VSS", "cascode_n"),
+        device("MNC", HV_N, "DX", "VBR", "NX", "VSS", "cascode_n"),
         device("MNW", HV_N, "DW", "NX", "VSS", "VSS", "pull_down"),
-        device("MNV", HV_N, "DY", "VBN", "DW", "VSS", "cascode_n"),
+        device("MNV", HV_N, "DY", "VBR", "DW", "VSS", "cascode_n"),
         device("MNY", HV_N, "Y", "FORCE_S2", "VBP", "VSS", "hold_n"),
         device("MNZ", HV_N, "Y", "VIN", "VBP", "VSS", "default_n"),
         device("MNF", HV_N, "FORCE_S2", "Y", "VBP", "VSS", "force_n"),
         device("MNO", HV_N, "FB", "FORCE_S2", "VBP", "VSS", "order_n"),
         device("MNS", HV_N, "FORCE_S1", "FB", "VBP", "VSS", "force_n"),
         device("MRD", HV_N, "R2", "NX", "VSS", "VSS", "run_n"),
-        device("MRN", HV_N, "RUN", "VBN", "R2", "VSS", "run_n"),
+        device("MRN", HV_N, "RUN", "VBR", "R2", "VSS", "run_n"),
     ]
     upper = [
         device("MPW", HV_P, "X", "VBP", "VIN", "VIN", "pull_up"),
@@ -169,7 +169,7 @@ def run_cell(layout, sizes=None, name="cc_run"):
         device("MPO", HV_P, "FB", "FORCE_S2", "VIN", "VIN", "order_p"),
         device("MPS", HV_P, "FORCE_S1", "FB", "VIN", "VIN", "force_p"),
         device("MRU", HV_P, "R1", "FORCE_S2", "VIN", "VIN", "run_p"),
-        device("MRC", HV_P, "RUN", "VBN", "R1", "VIN", "run_c"),
+        device("MRC", HV_P, "RUN", "VBR", "R1", "VIN", "run_c"),
     ]
-    ports = ["EN", "RUN", "FORCE_S1", "FORCE_S2", "VIN", "VBN", "VBP", "VSS"]
+    ports = ["EN", "RUN", "FORCE_S1", "FORCE_S2", "VIN", "VBR", "VBP", "VSS"]
     return row_cell(layout, name, ports, [lower, upper])

@@ -1,15 +1,15 @@
-.subckt cc_run EN RUN FORCE_S1 FORCE_S2 VIN VBN VBP VSS
+.subckt cc_run EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS
 XMNE NX EN VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XMNC DX VBN NX VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMNC DX VBR NX VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMNW DW NX VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XMNV DY VBN DW VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMNV DY VBR DW VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMNY Y FORCE_S2 VBP VSS sg13_hv_nmos w=0.5u l=20u ng=1
 XMNZ Y VIN VBP VSS sg13_hv_nmos w=0.5u l=80u ng=1
 XMNF FORCE_S2 Y VBP VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMNO FB FORCE_S2 VBP VSS sg13_hv_nmos w=0.5u l=3u ng=1
 XMNS FORCE_S1 FB VBP VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMRD R2 NX VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
-XMRN RUN VBN R2 VSS sg13_hv_nmos w=6u l=0.45u ng=1
+XMRN RUN VBR R2 VSS sg13_hv_nmos w=6u l=0.45u ng=1
 XMPW X VBP VIN VIN sg13_hv_pmos w=0.5u l=35u ng=1
 XMPK X Y VIN VIN sg13_hv_pmos w=0.5u l=40u ng=1
 XMQX DX VBP X VIN sg13_hv_pmos w=2u l=0.4u ng=1
@@ -19,5 +19,5 @@ XMPF FORCE_S2 Y VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2
 XMPO FB FORCE_S2 VIN VIN sg13_hv_pmos w=0.5u l=3u ng=1
 XMPS FORCE_S1 FB VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2
 XMRU R1 FORCE_S2 VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2
-XMRC RUN VBN R1 VIN sg13_hv_pmos w=24u l=0.4u ng=4
+XMRC RUN VBR R1 VIN sg13_hv_pmos w=24u l=0.4u ng=4
 .ends cc_run

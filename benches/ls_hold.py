@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Top-domain level shifters holding their state: output edges under VTF disturbance and while VDDL goes away."""
+
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from carpetcap import bench, waves  # noqa: E402
+from carpetcap.measure import MeasureError  # noqa: E402
+from carpetcap.primitives.shifters import FORCE_ABOVE_VBP, idle_levels, vbn_nominal, vbp_nominal  # noqa: E402
+
+# cell: prefix of its figures
+CELLS = {"cc_level_shifter": "", "cc_level_shifter_safe_high": "high_"}
+
+PERIOD = 1 / 15e6
+EDGE = 0.1e-9
+LOAD = 50e-15
+STEP = 50e-12
+
+# VTF disturbance, periods counted from 0: a square ripple in periods 1 and 2, a slow step down in 3 and back up
+# in 4, each edge a quarter period after an input edge
+VTF_PERIODS = 6
+JUDGED_FROM = 1
+RIPPLE = 0.06
+RIPPLE_PERIODS = (1, 2)
+DROP = 0.15
+DROP_TIME = 10e-9
+DROP_PERIOD = 3
+RETURN_PERIOD = 4
+
+# VDDL falling after FALL_FROM periods; FORCE is asserted FORCE_DELAY after VDDL reaches 0 V
+FALL_FROM = 2
+FALLS = {"fast": 1e-9, "slow": 1e-6}
+FORCE_DELAY = 200e-9
+FORCE_EDGE = 1e-9
+
+
+def shared_supplies(vin):
+    return [f"vvin vin 0 {vin:g}", f"vvbn vbn 0 {vbn_nominal(vin):g}", f"vvbp vbp 0 {vbp_nominal(vin):g}"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points) + ")"
+
+
+def vtf_wave(vin):
+    """VTF at VIN/2 with the ripple and the step."""
+    middle = vin / 2
+    points = [(0.0, middle)]
+    for period in RIPPLE_PERIODS:
+        rise, fall = (period + 0.25) * PERIOD, (period + 0.75) * PERIOD
+        points += [(rise, middle), (rise + EDGE, middle + RIPPLE), (fall, middle + RIPPLE), (fall + EDGE, middle)]
+    down, back = (DROP_PERIOD + 0.25) * PERIOD, (RETURN_PERIOD + 0.25) * PERIOD
+    points += [(down, middle), (down + DROP_TIME, middle - DROP), (back, middle - DROP), (back + DROP_TIME, middle)]
+    return pwl(points)
+
+
+def input_high_levels(vin, vtf, vbn, vbp, vddl):
+    """The hints of idle_levels with the input held high: the detector and the latch the other way round."""
+    levels = idle_levels(vin, vtf, vbn, vbp, vddl)
+    levels.update({"N1": 0.0, "N2": vddl, "N3": 0.0, "N4": vddl, "Q": vtf, "OUT": vin})
+    return levels
+
+
+def totals(counts, name):
+    """Each cell's count summed over its cases, under the cell's prefix."""
+    return {f"{CELLS[cell]}{name}": sum(found) for cell, found in counts.items()}
+
+
+def disturbed(found, netlist):
+    vin, vddl = found.vdd, found.vddl
+    vtf = vin / 2
+    vbn, vbp = vbn_nominal(vin), vbp_nominal(vin)
+    lines = shared_supplies(vin) + [f"vvtf vtf 0 {vtf_wave(vin)}", f"vvddl vddl 0 {vddl:g}",
+                                    f"vinput in 0 {bench.square(vddl, PERIOD, EDGE)}",
+                                    f"vforce force vbp {FORCE_ABOVE_VBP:g}"]
+    duts = []
+    for index, cell in enumerate(CELLS):
+        outer = {"IN": "in", "FORCE": "force", "OUT": f"out{index}", "VIN": "vin", "VTF": "vtf", "VBN": "vbn",
+                 "VBP": "vbp", "VDDL": "vddl", "VSS": "0"}
+        dut = bench.Dut(netlist, cell, f"xdut{index}", outer)
+        duts.append(dut)
+        lines += [dut.line(), f"cload{index} out{index} 0 {LOAD:g}",
+                  dut.nodeset(idle_levels(vin, vtf, vbn, vbp, vddl))]
+    outputs = [f"v(out{index})" for index in range(len(duts))]
+    data = bench.simulate(found, "ls_hold_vtf", "\n".join(lines), ["v(in)", "v(vtf)", "v(vin)"] + outputs,
+                          f"tran {STEP:g} {VTF_PERIODS * PERIOD:g} 0 {STEP:g}")
+
+    counts = {}
+    for index, dut in enumerate(duts):
+        missed, extra = waves.edge_errors(data["time"], data["v(in)"], data[f"v(out{index})"], vddl / 2,
+                                          data["v(vtf)"], data["v(vin)"], JUDGED_FROM * PERIOD, VTF_PERIODS * PERIOD,
+                                          PERIOD / 2)
+        counts[dut.cell] = [missed + extra]
+    return totals(counts, "vtf_edges")
+
+
+def unpowered(found, netlist):
+    vin, vddl = found.vdd, found.vddl
+    vtf = vin / 2
+    vbn, vbp = vbn_nominal(vin), vbp_nominal(vin)
+    released = vbp + FORCE_ABOVE_VBP
+    falling = FALL_FROM * PERIOD
+    lines = shared_supplies(vin) + [f"vvtf vtf 0 {vtf:g}"]
+    duts = []
+    for cell in CELLS:
+        for high in (False, True):
+            for name, fall in FALLS.items():
+                index = len(duts)
+                # IN held high is IN tied to VDDL, so that it falls with it
+                outer = {"IN": f"vddl{index}" if high else "0", "FORCE": f"force{index}", "OUT": f"out{index}",
+                         "VIN": "vin", "VTF": "vtf", "VBN": "vbn", "VBP": "vbp", "VDDL": f"vddl{index}", "VSS": "0"}
+                dut = bench.Dut(netlist, cell, f"xdut{index}", outer)
+                asserted = falling + fall + FORCE_DELAY
+                levels = (input_high_levels if high else idle_levels)(vin, vtf, vbn, vbp, vddl)
+                lines += [
+                    f"vvddl{index} vddl{index} 0 {pwl([(0.0, vddl), (falling, vddl), (falling + fall, 0.0)])}",
+                    f"vforce{index} force{index} 0 "
+                    f"{pwl([(0.0, released), (asserted, released), (asserted + FORCE_EDGE, vin)])}",
+                    dut.line(),
+                    f"cload{index} out{index} 0 {LOAD:g}",
+                    dut.nodeset(levels),
+                ]
+                duts.append((dut, high, name, asserted))
+    stop = max(asserted for *_, asserted in duts) + PERIOD
+    outputs = [f"v(out{index})" for index in range(len(duts))]
+    data = bench.simulate(found, "ls_hold_unpowered", "\n".join(lines), outputs,
+                          f"tran {STEP:g} {stop:g} 0 {STEP:g}")
+
+    counts = {cell: [] for cell in CELLS}
+    for index, (dut, high, name, asserted) in enumerate(duts):
+        out = data[f"v(out{index})"]
+        # an operating point on the wrong side would hide a flip, so it voids the run
+        share = (float(numpy.interp(falling, data["time"], out)) - vtf) / (vin - vtf)
+        if (share > 0.5) != high:
+            raise MeasureError(f"ls_hold: {dut.cell} with the input {'high' if high else 'low'} ({name} fall) is on "
+                               f"the wrong side when VDDL starts to fall")
+        counts[dut.cell].append(waves.swing_crossings(data["time"], out, vtf, vin, falling, asserted))
+    return totals(counts, "unpowered_edges")
+
+
+def measure_all(found):
+    netlist = bench.netlist_text(found)
+    figures = disturbed(found, netlist)
+    figures.update(unpowered(found, netlist))
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(measure_all, "ls_hold"))
