@@ -21,7 +21,7 @@ signoff: all
 
 # once per design change, outside CI
 crossings: all
-	for bench in ls ls_bottom vbn force noc run; do signoff sim signoff/crossings.toml $$bench --out build/crossings/$$bench || exit 1; done
+	for bench in ls ls_toggle ls_hold ls_bottom vbn force noc run; do signoff sim signoff/crossings.toml $$bench --out build/crossings/$$bench || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q

@@ -59,8 +59,8 @@ def circuit(found, duts, vtf, bias, level=None):
             f"vforce{index} force{index} vbp{index} {FORCE_ABOVE_VBP:g}",
             dut.line(),
             f"cload{index} out{index} 0 {LOAD:g}",
-            # the input starts low; the latch has no other pull and the operating point can fail without hints
-            dut.nodeset(idle_levels(found.vdd, vtf, bias[0], bias[1], vddl)),
+            # the latch has no other pull and the operating point can fail without hints
+            dut.nodeset(idle_levels(found.vdd, vtf, bias[0], bias[1], vddl, bool(level))),
         ]
     return "\n".join(lines)
 
@@ -153,13 +153,17 @@ def measure_all(found, everything=False):
 
         # static current, input held low and high; VTF apart, because the lock's row counts VIN and VDDL only
         if "static" in parts:
+            # each level from its own operating point with its own hints; a sweep from one level to the other carries
+            # the latch's old state over and can settle on its metastable point
             currents = [f"i(vv{rail}{index})" for index in range(len(duts)) for rail in ("in", "ddl", "tf")]
-            data = bench.held(found, f"ls_static_{name}", circuit(found, duts, running, bias, 0.0), currents, vddl)
-            for index, dut in enumerate(duts):
-                total = abs(data[f"i(vvin{index})"]) + abs(data[f"i(vvddl{index})"])
-                entry = worst[dut.cell]
-                entry["static"] = max(entry["static"], float(total.max()) * 1e9)
-                entry["vtf_static"] = max(entry["vtf_static"], float(abs(data[f"i(vvtf{index})"]).max()) * 1e9)
+            for side, level in (("low", 0.0), ("high", vddl)):
+                data = bench.simulate(found, f"ls_static_{name}_{side}", circuit(found, duts, running, bias, level),
+                                      currents, f"dc vinput {level:g} {level:g} 1", scale="v-sweep")
+                for index, dut in enumerate(duts):
+                    total = abs(data[f"i(vvin{index})"]) + abs(data[f"i(vvddl{index})"])
+                    entry = worst[dut.cell]
+                    entry["static"] = max(entry["static"], float(total.max()) * 1e9)
+                    entry["vtf_static"] = max(entry["vtf_static"], float(abs(data[f"i(vvtf{index})"]).max()) * 1e9)
 
     for dut in duts:
         prefix, entry = CELLS[dut.cell], worst[dut.cell]

@@ -59,13 +59,6 @@ def vtf_wave(vin):
     return pwl(points)
 
 
-def input_high_levels(vin, vtf, vbn, vbp, vddl):
-    """The hints of idle_levels with the input held high: the detector and the latch the other way round."""
-    levels = idle_levels(vin, vtf, vbn, vbp, vddl)
-    levels.update({"N1": 0.0, "N2": vddl, "N3": 0.0, "N4": vddl, "Q": vtf, "OUT": vin})
-    return levels
-
-
 def totals(counts, name):
     """Each cell's count summed over its cases, under the cell's prefix."""
     return {f"{CELLS[cell]}{name}": sum(found) for cell, found in counts.items()}
@@ -116,7 +109,7 @@ def unpowered(found, netlist):
                          "VIN": "vin", "VTF": "vtf", "VBN": "vbn", "VBP": "vbp", "VDDL": f"vddl{index}", "VSS": "0"}
                 dut = bench.Dut(netlist, cell, f"xdut{index}", outer)
                 asserted = falling + fall + FORCE_DELAY
-                levels = (input_high_levels if high else idle_levels)(vin, vtf, vbn, vbp, vddl)
+                levels = idle_levels(vin, vtf, vbn, vbp, vddl, high)
                 lines += [
                     f"vvddl{index} vddl{index} 0 {pwl([(0.0, vddl), (falling, vddl), (falling + fall, 0.0)])}",
                     f"vforce{index} force{index} 0 "

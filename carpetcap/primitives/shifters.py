@@ -42,11 +42,15 @@ def vbp_nominal(vin):
     return max(0.0, vin - 3.0)
 
 
-def idle_levels(vin, vtf, vbn, vbp, vddl):
-    """The nodes of a top shifter whose input has been low for long, as operating-point hints for benches: nothing
-    but the hold inverter decides the latch node Q, and OUT follows IN (low)."""
-    return {"N1": vddl, "N2": 0.0, "N3": vddl, "N4": 0.0, "PU": vin, "PD": vin, "UB": vtf, "Q": vin, "FB": vin,
-            "OUT": vtf}
+def idle_levels(vin, vtf, vbn, vbp, vddl, high=False):
+    """The nodes of a top shifter whose input has been held for long, as operating-point hints for benches: nothing
+    but the hold inverter decides the latch node Q, and OUT follows IN. Without them a DC solution can land on the
+    metastable point of Q and OUT."""
+    low = {"N1": vddl, "N2": 0.0, "N3": vddl, "N4": 0.0, "PU": vin, "PD": vin, "UB": vtf, "Q": vin, "FB": vin,
+           "OUT": vtf}
+    if high:
+        low.update({"N1": 0.0, "N2": vddl, "N3": 0.0, "N4": vddl, "Q": vtf, "OUT": vin})
+    return low
 
 
 SAFE_SIDES = ("low", "high")

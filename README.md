@@ -12,12 +12,12 @@ The primitives so far:
 | cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 um in an n-well on VOUT, S4 sg13_hv_nmos 20 um with substrate ties |
 | cc_ptap_ring | VSS | closed p+ substrate guard ring around a 20 um box |
 | cc_nwell_ring | VIN | closed n-well ring with n+ ties around a 20 um box |
-| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 1.2 V logic to an output between VTF and VIN, FORCE puts the output low |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | pulse-triggered set/reset shifter from 1.2 V logic to an output between VTF and VIN, FORCE puts the output low |
 | cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | the same with FORCE putting the output high |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 1.2 V logic to an output between VSS and VOUT |
-| cc_vbn_bias | VIN VBN VSS | VBN = 2 VIN / 3 for the top shifters' NMOS cascodes, with its own decoupling |
+| cc_vbn_bias | VIN VBN VBR VSS | VBN = VIN / 2 for the top shifters' sink cascodes and VBR = 2 VIN / 3 for cc_run, with their own decoupling |
 | cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | a unit's two phases for the top pair and the bottom pair, with gaps, the safe code while EN is low, and phase 1 first after EN rises |
-| cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBN VBP VSS | RUN and the top shifters' forces from EN, on VIN, disabled whenever EN is low or VDDL is absent |
+| cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | RUN and the top shifters' forces from EN, on VIN, disabled whenever EN is low or VDDL is absent |
 
 Each primitive is a Python function of its sizes (see `carpetcap/primitives/`). A size the kit cannot take is refused with a `SizeError` that names the parameter, and nothing is drawn.
 
@@ -33,7 +33,7 @@ Run the tests (build, sign-off, pytest):
 
     make check
 
-`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters' and the bias cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. The shifters and the bias are described in doc/level_shifters.md.
+`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters', the bias cell's, the non-overlap cell's and the run cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. The shifters and the bias are described in doc/level_shifters.md.
 
 ## Sign-off
 

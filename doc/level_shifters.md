@@ -4,10 +4,10 @@ Every unit takes its two phases from the 1.2 V logic into two driver domains. Th
 
 | Cell | Ports | Output | Devices |
 |---|---|---|---|
-| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VTF | 30 sg13_hv |
-| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VIN | 30 sg13_hv |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VTF | 29: 5 sg13_lv, 24 sg13_hv |
+| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | VTF to VIN, FORCE puts OUT on VIN | 27: 5 sg13_lv, 22 sg13_hv |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | VSS to VOUT | 12: 2 sg13_lv, 10 sg13_hv |
-| cc_vbn_bias | VIN VBN VSS | VBN = 2 VIN / 3 | 55 sg13_hv (36 in the three diodes, 19 as decoupling) |
+| cc_vbn_bias | VIN VBN VBR VSS | VBN = VIN / 2, VBR = 2 VIN / 3 | 101 sg13_hv (72 in the two diode stacks, 29 as decoupling) |
 
 The two top cells are one function, `level_shifter(layout, safe="low" | "high")`. Which one a driver chain needs depends on its number of inversions: in the safe state S1 is closed and S2 open, so both switch gates sit on VTF, and a chain with an odd number of inverters needs the safe-high cell. Any other value of `safe` is refused with a SizeError.
 
@@ -15,28 +15,38 @@ The two top cells are one function, `level_shifter(layout, safe="low" | "high")`
 
 | Port | Level |
 |---|---|
-| IN | VDDL logic, 0 to 1.08..1.32 V |
+| IN | VDDL logic, 0 to 1.08..1.32 V, about 10 fF after extraction |
 | FORCE | top-domain logic from the run cell: released between VBP and VBP + 0.3 V, asserted at VIN |
 | OUT | VTF to VIN (top cells), VSS to VOUT (bottom cell), 50 fF of load in every bench |
 | VTF | VOUT in operation, at least VIN - 3.0 V (floor clamp, not built yet) |
-| VBN | cc_vbn_bias, 2 VIN / 3 |
+| VBN | cc_vbn_bias, VIN / 2, the gate of the sink cascodes |
 | VBP | the floor clamp's reference, VIN - 3.0 V and not below 0 V (not built yet; the benches drive it) |
 
 ## Top shifter
 
-Every device of the top cells is thick-oxide. At ff and 125 C a 1 um lv NMOS leaks 7.1 nA with 1.32 V across it and an lv gate at 1.32 V draws 0.36 nA/um, while an hv NMOS leaks 0.09 nA/um (benches/device_leakage.sp). The static row allows 10 nA for the whole cell, and an earlier form of this cell with stacked lv pull-downs and lv input inverters drew 26 nA. The price is drive. With the gate at 1.08 V an hv NMOS gives 19 uA/um at ss and 125 C against 195 uA/um for an lv one (benches/device_drive.sp), so the pull-downs are 20 um wide and take their gates straight from IN and from one hv inverter on VDDL. IN therefore carries about 146 fF of gate and junction (the hand estimate of carpetcap.energy from the process specification, wiring left out; 103 fF before the input inverter was doubled for ls_edge), against about 5 fF with the lv pull-downs, and the non-overlap cell has to drive it with edges as sharp as the benches' 0.1 ns.
+The top shifter is a pulse-triggered set/reset shifter, as high-side gate drivers use. The latch in the top domain never sees the input level, only a short current pulse for each edge, so between edges no current flows and only a few nodes swing.
 
-Each pull-down sits under an hv NMOS cascode with its gate on VBN and an hv PMOS cascode with its gate on VBP. No thin-oxide device is left under the NMOS cascode, so VBN no longer has to keep an lv drain under 1.65 V, and the bias makes two thirds of VIN instead of a half. The cascode then has 2.0 V of gate drive at VIN = 3.0 V instead of 1.5 V, and that is what brings the hv pull-down path back under the 2 ns of ls_delay.
+An edge detector on VDDL makes the pulses. N1 is IN inverted, with a fast lv PMOS pull-up and a leak-free hv NMOS pull-down, and three hv inverters delay it into N2, N3 and N4. The up sink opens while IN and N3 are both high, for three inverter delays after IN rises, and the down sink while N1 and N4 are both high, after IN falls. Each sink is two lv NMOS in series (the prompt device on IN or N1, the late device on N3 or N4) under an hv NMOS cascode with its gate on VBN. The cascode keeps VIN off the lv devices. With the sink off, its source creeps up to about VBN - 0.4 V, so VBN is half of VIN and its window ends at 1.85 V.
 
-The latch nodes A1 and A2 swing between VBP and VIN. The PMOS cascodes were first planned with their gates on VTF. With VIN - VTF = 1.5 V (VIN 3.0 V, VOUT at VIN/2) that leaves the pulled-down node a PMOS threshold above VTF and the opposite latch PMOS with about 0.3 V of overdrive, and two sizings of that circuit gave 5 to 11 ns before layout at the lock's corners, with no switching at all at ss, -40 C and 3.0 V. VBP sits below VTF in operation and equals it in the floor state, so the latch gets its full swing in operation and its devices keep VIN - VBP, at most 3.1 V, across them in both states.
+Above each NMOS cascode sits an hv PMOS cascode with its gate on VBP, in a well on its own source, the pulsed node (PU for the up side, PD for the down side). A weak PMOS with its gate on VBP pulls the pulsed node up to VIN. When the sink opens, the pulsed node falls until the PMOS cascode cuts off, a PMOS threshold above VBP. This is the clamp of the fourth review's U2: the pulsed node stops near VIN - 2.0 V in the running state and in the floor state alike, no device above it sees more than VIN - VBP less a threshold, and the clamp draws no current. A clamp to VTF alone would let the node fall to about 0.2 V in the floor state (3.4 V across the devices above it at VIN = 3.6 V), and a diode clamp to a reference would take the sink current from that reference for the rest of each pulse.
 
-The cross-coupled latch PMOS (MP1, MP2) are small, so that a pull-down flips the latch easily even at sf_cold. The node that has to rise is pulled up by an assist device (MB1, MB2) with its gate on the other latch node, in series with an enable device (MS1, MS2) whose gate is a copy of the rising node delayed by two inverters. The assist is therefore on only from the moment the other node falls until its own node is high, and it never fights the next pull-down. The enable device sits next to the latch node, because the assist's gate swings by 3 V and would otherwise kick the floating low node below VBP.
+PD low pulls the latch node Q up through MQP. PU low turns on an inverter whose output UB pulls Q down through MQN. Q drives the output stage directly, so OUT is the inverse of Q and follows IN, and a weak inverter from OUT holds Q between pulses. FORCE pulls Q to its safe level: in the safe-high cell an NMOS pulls Q to VTF, in cc_level_shifter a PMOS pulls it to VIN, gated by a small inverter of FORCE. Both win against the hold inverter and need no VDDL, so the cells keep their safe side while VIN comes up before VDDL.
 
-A1 and A2 swing opposite by 3 V, and in the first layout their Metal4 trunks ran side by side with 8.4 to 9.5 fF between them. Each edge then kicked the low node up to 0.23 V below VBP, which took the devices it drives to 3.34 V at tt and 3.6 V in a sign-off run of that layout, and the coupling slowed both latch edges. The row generator now keeps nets listed as `apart` at least one free pitch from each other, on their trunks and on overlapping tracks, and A1 to A2 is down to 1.6 fF (1.9 fF in the safe-high cell).
+A latch set by pulses cannot read its input level again. An edge that comes while FORCE is asserted is lost, so the run cell must release the force quickly and well before the first edge (row run_release, doc/timing.md), and a disturbance that flips the latch stays until the next edge. The rows of our own in the next section hold the cell against both.
 
-Both cells end in the same two stages. A K stage is driven from both latch nodes: K is pulled up by a PMOS on A2 and pulled down by a PMOS on A1, so each edge of K starts as soon as one latch node falls, and an NMOS on the inverted A1 completes the low level at VTF. While both latch nodes are low the two PMOS overlap and K's edge stretches; a final inverter from K gives OUT a clean edge. In the safe-high cell FORCE opens a PMOS in series with K's pull-up and closes an NMOS from K to VTF, so OUT goes to VIN. In cc_level_shifter FORCE acts on the final inverter instead: it opens a PMOS in series with the inverter's pull-up and closes an NMOS from OUT to VTF.
+The pulses are as long as three hv inverter delays on VDDL, from IN's edge to N3's, 4.4 ns at slow_hot and 1.2 ns at fast_cold (the ls bench's energy runs). A shorter pulse of one inverter delay did not pull PU low enough at slow_hot to flip the latch (the ls bench failed to find the output edge). The pulsed node recovers through the weak pull-up within a few nanoseconds, which limits the input to about 50 MHz at slow_hot; the ls bench toggles at that rate, the unit at 15 MHz.
 
-FORCE also closes a keeper from the latch's safe-side node to VTF. Without VDDL neither pull-down runs, and without the keeper that node floats to the middle while VIN ramps and draws tens of microamperes through the inverters it drives (33 uA in the first run of the force_ramp bench). The keeper's source is VTF, and in operation the latch node it holds goes below VTF. With FORCE released at VTF, as first drawn, the keeper therefore conducted from VTF into the pull-down in every low half-period: 3.5 uA per shifter at ff and 125 C in a schematic run of the earlier cell, which 16 shifters would take from VOUT. FORCE is now released at VBP. The ls bench runs with FORCE 0.3 V above VBP, the top of the window the run cell must hold, and the keeper's current from VTF grows to at most 5 nA at 0.4 V above VBP and 37 nA at 0.6 V (schematic runs at ff and 125 C). Rows ls_vtf_static and ls_high_vtf_static hold the current from VTF under 10 nA.
+## Rows of our own for the pulse-triggered latch
+
+| Row | What it holds |
+|---|---|
+| ls_toggle, ls_toggle_mismatch | no missed and no extra output edge over nine periods of a 15 MHz input, at the corner's VIN with VTF at VIN/2, at 3.0 V with VTF at 0.45 VIN and at 3.6 V with VTF at 0.55 VIN; at every corner and in 30 mismatch samples at tt |
+| ls_vtf_hold | no missed and no extra edge while VTF carries a 60 mV square ripple midway between input edges and steps by 150 mV in 10 ns, down and up |
+| ls_unpowered_hold | no output edge while VDDL falls to 0 V in 1 ns or in 1 us with IN held low or tied to VDDL, up to FORCE being asserted 200 ns later |
+| ls_lv_stress | at most 1.65 V across the gate of any lv device, in the runs of ls_stress |
+| ls_high_* | the same rows and every row of the lock for the safe-high cell, ls_high_energy included |
+
+The ls_toggle bench also prints the largest delay of the nine periods, an analog figure beside the counts, so that the mismatch samples show that mismatch acts on the cell. Over the 30 samples at tt it spans 1.14 to 1.19 ns for cc_level_shifter and 1.16 to 1.23 ns for the safe-high cell.
 
 ## Bottom shifter
 
@@ -44,108 +54,108 @@ VOUT is at most 0.55 x 3.6 V = 1.98 V, so the bottom shifter has no cascodes on 
 
 ## VBN bias
 
-Three equal long PMOS diodes in series, each in a well on its own source, share VIN equally, and VBN is taken two diodes up. Each diode is twelve devices of 0.355 / 20 um in series. MOS capacitance from VBN to VIN and to VSS, in the ratio 14 to 5, makes VBN follow two thirds of VIN on a ramp, which the 6 to 10 nA of the stack could not do alone. With equal decoupling on both sides, as the earlier half-VIN bias had, VBN stayed near 1.57 V for the 5 us after a 10 us ramp to 3.0 V at slow_hot (schematic run).
+The bias cell makes two levels from VIN. VBN, half of VIN, is the gate of the top shifters' sink cascodes. VBR, two thirds of VIN, is the cascode bias of cc_run, which was signed with that level when it was still called VBN: RUN's PMOS cascode on it stays off while VIN ramps through its first thresholds. With VBN moved to VIN / 2 for the run cell too, RUN rose to 0.97 V during the 10 us VIN ramp at tt (schematic run of the run bench, 30 samples), against 0.3 V of run_ramp_low.
+
+Each level comes from its own stack of equal long PMOS diodes, each diode twelve (VBR) or eighteen (VBN) devices of 0.355 / 20 um in series in a well on its own source. Three diodes make VBR two diodes down and two diodes make VBN. The two levels cannot share one stack of six diodes: each diode then holds only 0.5 to 0.6 V, the stack carries picoamperes, and the operating point of the extracted cell did not converge at tt. MOS capacitance from each output to VIN and to VSS, in the ratio of its voltage to VIN less it (7 to 7 on VBN, 10 to 5 on VBR), makes both follow VIN on a ramp, which the 20 to 38 nA of the two stacks could not do alone.
 
 ## VBN and VBP windows
 
-Both top cells hold every row for any VBN from 1.85 to 2.55 V and any VBP from VIN - 3.1 V to VIN - 2.8 V (never below 0 V). The ls bench runs each case at all four corners of the two windows, and the windows are `VBN_WINDOW` and `vbp_window()` in carpetcap/primitives/shifters.py, which the rows vbn_low, vbn_high, vbn_toggle_low and vbn_toggle_high repeat.
+Both top cells hold every row for any VBN from 1.45 to 1.85 V and any VBP from VIN - 3.1 V to VIN - 2.8 V (never below 0 V). The ls bench runs each case at all four corners of the two windows, and the windows are `VBN_WINDOW` and `vbp_window()` in carpetcap/primitives/shifters.py, which the rows vbn_low, vbn_high, vbn_toggle_low and vbn_toggle_high repeat.
 
 | Bound | Set by |
 |---|---|
-| VBN at least 1.85 V | the NMOS cascode's current, and with it the delay at slow_hot. cc_vbn_bias gives 2.0 V at VIN = 3.0 V, and 16 shifters switching together pull it down to 1.92 V at fs_hot |
-| VBN at most 2.55 V | 0.15 V above what the bias gives at VIN = 3.6 V. The cascode's gate stays under 3.3 V from its drain and source up to VBN = 3.3 V, so stress does not set this bound |
-| VBP at least VIN - 3.1 V | VIN - VBP across the latch, the cascodes and every device gated by a latch node. The latch nodes overshoot VIN by up to 0.14 V as they rise, and the worst device, a PMOS cascode, reaches 3.24 V |
-| VBP at most VIN - 2.8 V | in the floor state the low latch node settles at VBP, and the NMOS devices with their sources on VTF = VIN - 3.0 V must stay off |
+| VBN at least 1.45 V | the cascode's current, and with it the delay at slow_hot, which is worst at this end (1.93 ns, against 1.82 ns at 1.85 V). cc_vbn_bias gives 1.50 V at VIN = 3.0 V, and 16 shifters switching together pull it down to 1.486 V at slow_hot and fs_hot |
+| VBN at most 1.85 V | the lv NMOS under the cascode. With the sink off the cascode's source creeps up to about VBN - 0.4 V. At 1.95 V the late lv NMOS had 1.68 V from gate to drain at fast_cold after extraction. At 1.85 V it still had 1.69 V at fs_hot and 3.6 V, because a fast IN edge kicked N3 0.21 V below VSS through the wiring; with the detector nets kept a pitch apart from IN and from the cascode drains it has 1.58 V. The bias gives 1.80 V at VIN = 3.6 V |
+| VBP at least VIN - 3.1 V | VIN - VBP across the gates of the pull-ups and the PMOS cascodes, 3.11 V at most |
+| VBP at most VIN - 2.8 V | the pulsed node stops a threshold above VBP, so a higher VBP gives less gate drive to MQP and to the inverter of PU |
 
-Until this change VBN was half of VIN with a window of 1.4 to 1.9 V, whose top was set by the lv pull-downs' drains. With no lv device under the cascode that bound went away, and the rows vbn_high and vbn_toggle_high moved with the window to 2.55 V. The rows ls_lv_stress and ls_high_lv_stress were taken out with the last lv device of the top cells, and the ls bench prints an lv stress figure only for a cell that has an lv device.
+VBR has the window that cc_run was signed with, 1.85 to 2.55 V (rows vbr_low and vbr_high). Before this change VBN was two thirds of VIN with a window of 1.85 to 2.55 V, because no lv device sat under the cascode of the earlier cell. The lv sinks brought the bound of the plan back, and the rows vbn_low, vbn_high, vbn_toggle_low and vbn_toggle_high moved to the new window.
 
-A hand check of the bias: three equal diodes in series put VBN at 2 VIN / 3, and the vbn bench reads 2.000 and 2.400 V at VIN 3.0 and 3.6 V at every corner.
+A hand check of the bias: two equal diodes in series put VBN at VIN / 2 and three put VBR at 2 VIN / 3, and the vbn bench reads 1.500 and 1.800 V, 2.000 and 2.400 V at VIN 3.0 and 3.6 V at every corner.
 
 ## Results
 
-`signoff run signoff/primitives.toml` on commit d910787, Magic extraction with parasitics "c". Delay, skew and edge are at each corner's own VIN with VTF at VIN/2, the worst of the four bias corners. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C, the worst of VIN 3.0 and 3.6 V.
+`signoff run signoff/primitives.toml` on commit 5b6156e, Magic extraction with parasitics "c". Delay, skew, edge and energy are at each corner's own VIN with VTF at VIN/2, the delay, skew and edge the worst of the four bias corners and the energy at the nominal biases. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C, the worst of VIN 3.0 and 3.6 V.
 
 | Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ls_delay (ns) | 2 | 1.26 | 1.78 | 0.92 | 1.18 | 1.46 |
-| ls_skew (ns) | 0.5 | 0.07 | 0.20 | 0.02 | 0.09 | 0.24 |
-| ls_static (nA) | 10 | 2.7 | 1.1 | 8.7 | 3.9 | 2.6 |
-| ls_stress (V) | 3.3 | 3.23 | 3.22 | 3.23 | 3.25 | 3.22 |
-| ls_vtf_static (nA) | 10 | 1.3 | 0.5 | 4.3 | 2.4 | 0.8 |
-| ls_high_delay (ns) | 2 | 1.26 | 1.80 | 0.92 | 1.17 | 1.47 |
-| ls_high_skew (ns) | 0.5 | 0.10 | 0.21 | 0.02 | 0.07 | 0.27 |
-| ls_high_static (nA) | 10 | 2.6 | 1.1 | 8.3 | 3.7 | 2.5 |
-| ls_high_stress (V) | 3.3 | 3.20 | 3.20 | 3.21 | 3.22 | 3.19 |
-| ls_edge (ns) | 0.5 | 0.22 | 0.39 | 0.14 | 0.16 | 0.32 |
-| ls_high_edge (ns) | 0.5 | 0.22 | 0.36 | 0.14 | 0.16 | 0.30 |
-| force_time (ns) | 5 | 1.02 | 2.19 | 0.59 | 0.78 | 1.54 |
-| lsb_delay (ns) | 2 | 1.13 | 1.61 | 0.81 | 1.04 | 1.24 |
-| lsb_skew (ns) | 0.5 | 0.20 | 0.34 | 0.19 | 0.26 | 0.27 |
-| lsb_edge (ns) | 0.5 | 0.31 | 0.39 | 0.24 | 0.27 | 0.35 |
-| lsb_hv_stress (V) | 3.3 | 2.20 | 2.17 | 2.20 | 2.17 | 2.22 |
-| lsb_lv_stress (V) | 1.65 | 1.21 | 1.08 | 1.33 | 1.08 | 1.33 |
-| vbn_current (nA) | 50 | 7.3 | 5.9 | 9.8 | 8.8 | 6.5 |
-| vbn_toggle_low (V) | 1.85 | 2.11 | 1.93 | 2.30 | 2.32 | 1.92 |
+| ls_delay (ns) | 2 | 1.20 | 1.93 | 0.82 | 1.37 | 1.32 |
+| ls_skew (ns) | 0.5 | 0.10 | 0.12 | 0.09 | 0.20 | 0.05 |
+| ls_static (nA) | 10 | 2.0 | 0.4 | 9.0 | 1.8 | 3.3 |
+| ls_stress (V) | 3.3 | 3.11 | 3.10 | 3.11 | 3.11 | 3.10 |
+| ls_lv_stress (V) | 1.65 | 1.52 | 1.47 | 1.56 | 1.47 | 1.58 |
+| ls_energy (fJ) | 400 | 406 | 366 | 454 | 506 | 341 |
+| ls_edge (ns) | 0.5 | 0.26 | 0.42 | 0.17 | 0.19 | 0.37 |
+| ls_high_delay (ns) | 2 | 1.22 | 1.97 | 0.83 | 1.42 | 1.30 |
+| ls_high_skew (ns) | 0.5 | 0.13 | 0.18 | 0.11 | 0.26 | 0.02 |
+| ls_high_energy (fJ) | 400 | 408 | 368 | 456 | 508 | 343 |
+| ls_vtf_static (nA) | 10 | 0.31 | 0.11 | 0.99 | 0.55 | 0.18 |
+| force_time (ns) | 5 | 1.82 | 3.21 | 1.12 | 1.33 | 2.59 |
+| ls_energy_check (x) | 0.8 to 1.5 | 1.00 | 1.04 | 0.97 | 1.09 | 0.95 |
+| vbn_toggle_low (V) | 1.45 | 1.63 | 1.49 | 1.78 | 1.78 | 1.49 |
+| vbn_current (nA) | 50 | 27.6 | 20.6 | 37.9 | 35.1 | 22.1 |
 
-The output swings fully in the floor state at every corner (ls_floor_swing, at least 100.4 %). With VDDL at 0 V and FORCE on VIN, both top cells hold their safe side within 0.003 % of their swing while VIN ramps, and draw at most 0.24 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN is inside its window before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us). Every row of this page is met. The rows with the least margin are ls_stress (3.25 V against 3.3 V at sf_cold and 3.6 V; it was 3.21 V before the K stage), ls_static (8.7 nA against 10 nA at ff and 125 C; it was 6.5 nA) and vbn_toggle_low (1.92 V against 1.85 V at fs_hot).
+The safe-high cell's static current, stress and edge are within 1 % of those of cc_level_shifter. The output swings fully in the floor state at every corner (ls_floor_swing, at least 101 %). Every toggle, hold and unpowered row reads 0 edges at every corner and in the 30 samples. With VDDL at 0 V and FORCE on VIN both top cells hold their safe side within 0.007 % of their swing while VIN ramps, and draw at most 0.12 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN and VBR are inside their windows before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us).
 
-The vbn bench's run with 16 shifters on one bias no longer starts from an operating point: with these cells ngspice reached it at tt only through a transient, which our runs count as a failure, because a long diode stack need not have settled by then. The run now starts from 0 V, every supply rises in two periods with the input low while 1 S holds VBN on the bias's own operating point scaled with VIN, the hold is let go one period later, and the input toggles for 12 periods from the period after. VBN is judged from the moment it is let go. The figures moved by at most 2 mV against the earlier start (tt 2.112 V against 2.113 V, fs_hot 1.917 V against 1.920 V).
-
-### How ls_edge was met
-
-The first cc_level_shifter drove OUT straight from the latch nodes: a PMOS on A1 pulled it up, a PMOS on A2 pulled it down, and an NMOS on the inverted A2 completed the low level. Each edge of OUT started as soon as one latch node fell, but the pull-up and the PMOS pull-down overlapped until the rising latch node turned the other off, which stretched the middle of the edge to 1.19 ns at slow_hot (0.75 ns at tt; commit 23fb51a). Both edges wait for the rising latch node, so no stage driven from the latch alone can be fast and clean at once. These stages were run at schematic level with estimated wiring, over the four bias corners, at slow_hot (the first stage reads 1.78 ns of delay and 1.25 ns of edge there):
-
-| Output stage of cc_level_shifter | ls_edge | ls_delay | ls_static at ff, 125 C |
-|---|---|---|---|
-| the safe-high cell's K stage, K forced high through the output inverter's FORCE devices (32 um PMOS) | 0.38 ns | 1.88 ns | |
-| a K stage set and reset by pulses from each latch node's fall to its delayed copy, held by a weak inverter from OUT | 0.55 to 1.03 ns | 1.88 to 2.03 ns | |
-| the first stage with the NMOS on the inverted A2 at 0.5 to 1 um | 1.61 to 2.36 ns | 1.83 to 1.91 ns, with 0.67 to 0.91 ns of skew | |
-| K stage and final inverter as in the first row, NMOS on the inverted A1 at 4 um, input inverter doubled (8 / 24 um), FORCE PMOS and final PMOS 20 um each (the present cell) | 0.34 ns | 1.81 ns | 8.8 nA |
-| the same with 24 um or 32 um FORCE and final PMOS | 0.34 ns | 1.80 ns | 9.3 and 10.2 nA |
-
-The first row met the edge but left ls_delay about 50 ps in that harness. Two changes bought the delay back. The input inverter's hv PMOS has only VDDL of gate drive, and doubling it takes about 0.2 ns off the edge that goes through it (1.78 to 1.66 ns for the first stage in the harness). A wider NMOS under K (4 um instead of 2 um) speeds K's low level, but more than 4 um fights K's pull-up and slows the other edge (2.1 ns at 6 um). The same wider input inverter took the safe-high cell from 1.95 to 1.80 ns after extraction. The FORCE PMOS in series with the final inverter's pull-up leaks at ff and 125 C, which sets its width against ls_static. The price is energy: cc_level_shifter now draws 2.48 pJ from VIN per transition at tt against 1.71 pJ before (see Energy per transition).
-
-## How the static row was met
-
-The lock's ls_static allows 10 nA at 125 C, and the fast_cold corner (ff, 3.6 V, VDDL 1.32 V) sets it. These forms of the top cell were run before the present one:
-
-| Form | ls_static at ff, 125 C | ls_delay at slow_hot | Run |
-|---|---|---|---|
-| PMOS cascodes on VTF, lv pull-downs (the plan's circuit) | 24.4 nA | 11 ns | schematic |
-| lv input inverters, stacked lv pull-downs of 4 um | 25.9 nA | 1.90 ns | extracted, commit 1b69b3e |
-| stacked lv input inverters, narrower stacked pull-downs | 13.8 nA | 2.57 ns | schematic |
-| hv pull-downs, VBN = VIN/2, FORCE released at VTF | 8.9 nA | 2.93 ns | schematic |
-| hv pull-downs and hv input inverter, VBN from 1.35 V at VIN 3.0 V, FORCE released at VBP | 5.4 nA | 1.97 ns, skew 0.77 ns | schematic with estimated wiring |
-| the same with VBN = 2 VIN / 3 | 6.5 nA | 1.78 ns, skew 0.40 ns | extracted, commit 23fb51a |
-| the same with the K stage, the forced final inverter and the doubled input inverter (the present cell) | 8.7 nA | 1.78 ns, skew 0.20 ns | extracted, this page's run |
-
-The schematic runs with estimated wiring put 15 fF on each latch node, 5 fF between them and 4 to 8 fF on the other nodes. On the 4 um stacked-lv cell they gave 1.90 ns, 1.26 ns of edge and 26.1 nA against 1.90 ns, 1.27 ns and 25.9 nA after extraction. On the cells of commit 23fb51a they gave 6.51 nA from VIN and VDDL and 1.41 nA from VTF at ff and 125 C, against 6.50 nA and 1.41 nA after extraction, and on the present cells 8.77 and 4.29 nA against 8.75 and 4.28 nA (safe-high cell 8.29 and 3.88 nA against 8.27 and 3.87 nA), which serves as the second simulation of the static figures. These schematic runs were made with a script outside the repository.
-
-## Crossings
-
-`signoff/crossings.toml` holds the crossings that the lock's corners leave out, and `make crossings` runs the benches there. These figures are from single runs on 2026-12-25 (the ls bench with `--all`, so every part at the crossing's own supply and temperature), with the cells of the Results section.
-
-| Crossing | ls_delay (ns) | ls_skew (ns) | high delay (ns) | static (nA) | hv stress (V) | force (ns) | lsb_delay (ns) | lsb_skew (ns) | lsb_edge (ns) | VBN toggling (V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.0 V, VDDL 1.08 V | 1.69 | 0.09 | 1.69 | 0.0001 | 3.15 | 1.28 | 1.41 | 0.29 | 0.39 | 1.928 to 2.003 |
-| ff, 125 C, 3.0 V, VDDL 1.32 V | 1.13 | 0.19 | 1.12 | 8.5 | 3.13 | 1.41 | 0.98 | 0.17 | 0.27 | 1.920 to 2.001 |
-| tt, VDDL 1.08 V, VIN 3.6 V | 1.36 | 0.13 | 1.35 | 0.005 | 3.23 | 0.87 | 1.18 | 0.25 | 0.31 | 2.310 to 2.405 |
-
-No cell stops working at a crossing, and every row holds there: the top cells' edges are 0.31 ns at most (ss, -40 C), and the static column is the larger of the two top cells. The safe-high cell took 2.13 ns at ss and -40 C with the cells of commit 23fb51a; the doubled input inverter brought it to 1.69 ns, and the pending row carpetcap:crossings:ls_high_delay is gone.
+Every row of this page is met except ls_energy and ls_high_energy, which stand in signoff/pending. The rows with the least margin are ls_delay and ls_high_delay (1.93 and 1.97 ns against 2 ns at slow_hot, both at the low end of the VBN window) and ls_static (9.0 nA against 10 nA at ff and 125 C, most of it the two lv sink devices that are off in either state).
 
 ## Energy per transition
 
-Printed by the ls and ls_bottom benches over one whole period at the nominal biases, as half of the charge drawn from each rail times its voltage, from the run of the Results section. A negative figure is charge returned into that rail.
+Printed by the ls bench over one whole period at the nominal biases, as half of the charge drawn from each rail times its voltage, from the run of the Results section. A negative figure is charge returned into that rail. ls_energy is the sum of the VIN, VTF and VDDL columns.
 
-| Cell | Corner | VIN (fJ) | VTF (fJ) | VOUT (fJ) | VDDL (fJ) |
+| Cell | Corner | VIN (fJ) | VTF (fJ) | VDDL (fJ) | Sum (fJ) |
 |---|---|---|---|---|---|
-| cc_level_shifter | tt | 2477 | -737 | | 47.6 |
-| cc_level_shifter | fast_cold | 2892 | -871 | | 60.0 |
-| cc_level_shifter_safe_high | tt | 2155 | -561 | | 47.7 |
-| cc_level_shifter_safe_high | fast_cold | 2529 | -672 | | 60.2 |
-| cc_level_shifter_bottom | tt | | | 262 | 17.0 |
-| cc_level_shifter_bottom | fast_cold | | | 310 | 21.7 |
+| cc_level_shifter, pulse-triggered (commit 5b6156e) | tt | 527 | -155 | 33 | 406 |
+| | fast_cold | 602 | -188 | 41 | 454 |
+| | sf_cold | 665 | -185 | 27 | 506 |
+| cc_level_shifter_safe_high, pulse-triggered | tt | 527 | -153 | 34 | 408 |
+| | sf_cold | 664 | -183 | 27 | 508 |
+| cc_level_shifter, latched through 3 V (commit d910787) | tt | 2477 | -737 | 48 | 1788 |
+| | fast_cold | 2892 | -871 | 60 | 2081 |
+| cc_level_shifter_safe_high, latched through 3 V | tt | 2155 | -561 | 48 | 1642 |
+| cc_level_shifter_bottom | tt | | | 17.0 (and 262 from VOUT) | |
 
-VBN and VBP draw under 0.15 fJ. The hand check takes every node's capacitance (its extracted wiring, the gates on it from the oxide thickness of the process specification, and its junctions) times the node's measured swing, plus the 50 fF load, times VIN. The simulated VIN energy of cc_level_shifter is 1.06 to 1.12 of that figure over the corners, and that of the safe-high cell 0.94 to 0.98 (row ls_energy_check, held between 0.8 and 1.5 for cc_level_shifter), so neither figure is off by a factor of 2. The check leaves out the crowbar current, which the K stage adds while both latch nodes are low, and the hand figure counts the coupling capacitance between two switching nodes on both of them.
+VBN and VBP draw under 0.02 fJ. The pulse-triggered cell takes 4.4 times less from all rails together than the cell it replaces, and 4.7 times less from VIN. Sixteen of them at 15 MHz take about 0.19 mW at tt against the 0.86 mW of the earlier cells.
 
-The energy is large. cc_level_shifter draws about 2.5 pJ from VIN per output transition at tt (1.7 pJ before its K stage, commit 23fb51a) and returns about 0.74 pJ into VTF, which is VOUT in operation; the safe-high cell draws 2.2 pJ. 16 shifters at 15 MHz then cost about 1.1 mW from VIN against the 1.5 mW that a tile delivers at 1 mA, less what returns into VOUT. Most of it charges the latch nodes and the cascode nodes through their 3 V swing and the wiring of the cell. This is the main open problem of the top shifter, and the sizing study has to count it.
+The hand check takes every node's capacitance (its extracted wiring, the gates on it from the oxide thickness of the process specification, and its junctions) times the node's measured swing, plus the 50 fF load, times VIN, and leaves out the detector nets N1 to N4, which VDDL charges. The simulated VIN energy is 0.95 to 1.09 of that figure over the corners (row ls_energy_check), so neither figure is off by a factor of 2. The rest is crowbar current, mostly through the weak pull-up of the pulsed node while its sink is open.
+
+### Where the energy goes, and what was tried
+
+At sf_cold, where ls_energy is worst, the charge splits as follows (capacitance of the extracted cell times its swing, from the ls bench's energy run): the output and its 50 fF about 108 fJ, Q with the output stage's gates about 75 fJ, UB 23 fJ, the two pulsed nodes 98 fJ, the two cascode drains KU and KD 61 fJ (they swing the whole of VIN), the nodes under the cascodes 35 fJ, VDDL 27 fJ and crowbar about 60 fJ. The wiring of the row generator's channels is 96 fF on the switching nets, a coupling capacitor between two of them counted on both (Q alone 14.7 fF, the pulsed nodes about 7 fF each, each cascode drain about 4 fF). Each node's wiring times its swing, as in the hand check, comes to roughly 200 fJ of the 506 fJ. In a schematic run of an earlier sizing of the same circuit, with 1 to 3 fF of estimated wiring per node, the sum was 321 fJ at sf_cold.
+
+| Attempt | sf_cold sum (fJ) | slow_hot delay (ns) | Outcome |
+|---|---|---|---|
+| First layout: sinks, detector, pulse nodes and latch in four rows 55 um wide | 547 at tt | 5.07 | Q and PU carried 18 and 19 fF of wiring; dropped |
+| Rows reordered so that each sink sits next to the detector nets that open it, the latch in two rows over them | 481 at fast_cold | 2.05 to 2.11 | delay over the row |
+| The present cell: delay inverters and the inverter of PU widened, MQP 3 um, prompt devices 0.6 um | 506 | 1.93 | every row met but the two energy rows |
+| Pull-up 0.36 / 3.0 um and cascodes 1.0 um | 464 (481 for the safe-high cell) | 1.99 (2.05) | safe-high delay over the row |
+| Late sink devices hv, 2 to 3 um, prompt 0.9 um | 519 to 536 | 2.17 to 2.34 | slower: an hv NMOS gated from VDDL is the weak device of the stack |
+
+A faster cell costs energy at this layout and a leaner one misses ls_delay at slow_hot, so the energy rows need a denser layout rather than other sizes: the sinks drawn as stacks that share diffusion, and the latch and output stage next to the pulsed nodes they are driven from. That layout work is listed in signoff/pending with the two rows.
+
+## How the earlier cell looked
+
+The first signed top shifter (commit d910787) latched through a 3 V swing, between VIN and VBP, with 20 um hv pull-downs gated straight from IN and an hv inverter on VDDL, hv NMOS cascodes on a VBN of two thirds of VIN and hv PMOS cascodes on VBP. A self-timed assist pulled the rising latch node up, a K stage and a final inverter drove OUT, and FORCE closed a keeper and forced the output stage. Every device was thick-oxide because an lv device leaks about 7 nA/um at ff and 125 C. It met every ls row, at 1.78 ns at slow_hot and 8.7 nA of static current, but it drew 2.48 pJ from VIN per transition at tt, and its input presented 157 fF to the non-overlap cell.
+
+| | Latched through 3 V (d910787) | Pulse-triggered (5b6156e) |
+|---|---|---|
+| Devices | 30 sg13_hv | 24 sg13_hv, 5 sg13_lv |
+| Area | 3167 um2 | 1349 um2 |
+| Input capacitance (extracted) | 157 fF | 10 fF |
+| ls_delay at slow_hot | 1.78 ns | 1.93 ns |
+| ls_static at ff, 125 C | 8.7 nA | 9.0 nA |
+| ls_stress | 3.25 V | 3.11 V |
+| Energy, all rails, tt | 1788 fJ | 406 fJ |
+| Energy, all rails, fast_cold | 2081 fJ | 454 fJ |
+
+## Crossings
+
+`signoff/crossings.toml` holds the crossings that the lock's corners leave out, and `make crossings` runs the benches there. These figures are from single runs with the cells of commit 5b6156e and the ls bench of the commit after it, whose static current comes from one operating point for each input level (the sweep from one level to the other left the safe-low cell on the metastable point of Q and OUT at ss and -40 C, 52 nA; see idle_levels). The ls bench runs with `--all`, so every part at the crossing's own supply and temperature.
+
+| Crossing | ls_delay (ns) | ls_skew (ns) | high delay (ns) | edge (ns) | static (nA) | hv / lv stress (V) | energy (fJ) | force (ns) | toggle and hold edges |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V, VDDL 1.08 V | 1.69 | 0.13 | 1.75 | 0.36 | 0.003 | 3.04 / 1.38 | 429 | 2.64 | 0 |
+| ff, 125 C, 3.0 V, VDDL 1.32 V | 1.11 | 0.03 | 1.11 | 0.29 | 8.8 | 3.04 / 1.53 | 344 | 2.07 | 0 |
+| tt, VDDL 1.08 V, VIN 3.6 V | 1.37 | 0.21 | 1.40 | 0.23 | 0.03 | 3.11 / 1.52 | 489 | 1.54 | 0 |
+
+No cell stops working at a crossing, and every row holds there but the energy, which is over 400 fJ at two of them as at three corners of the lock. VBN stays between 1.486 and 1.801 V with 16 shifters toggling at every crossing.
