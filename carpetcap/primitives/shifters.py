@@ -167,8 +167,10 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
     latch_p.append(device("MQP", HV_P, "Q", "PD", "VIN", "VIN", "up"))
     ports = ["IN", "FORCE", "OUT", "VIN", "VTF", "VBN", "VBP", "VDDL", "VSS"]
     # the cascode drains swing the whole of VIN at the start of each pulse; next to a low detector net they kick it
-    # below VSS, which adds to the creep under the cascode across the late lv NMOS
+    # below VSS, which adds to the creep under the cascode across the late lv NMOS. Q and OUT swing opposite, and
+    # beside each other or beside VIN they load Q, which sets both delays
     apart = [(net, node) for net in VDDL_NETS for node in ("KU", "KD")] + [("IN", net) for net in VDDL_NETS[1:]]
+    apart += [("Q", "OUT"), ("Q", "VIN")]
     return row_cell(layout, name, ports, [lower, detector, latch_n, latch_p], apart=apart)
 
 
