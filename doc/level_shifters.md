@@ -34,7 +34,7 @@ PD low pulls the latch node Q up through MQP. PU low turns on an inverter whose 
 
 A latch set by pulses cannot read its input level again. An edge that comes while FORCE is asserted is lost, so the run cell must release the force quickly and well before the first edge (row run_release, doc/timing.md), and a disturbance that flips the latch stays until the next edge. The rows of our own in the next section hold the cell against both.
 
-The pulses are as long as three hv inverter delays on VDDL, from IN's edge to N3's, 4.4 ns at slow_hot and 1.2 ns at fast_cold (the ls bench's energy runs). A shorter pulse of one inverter delay did not pull PU low enough at slow_hot to flip the latch (the ls bench failed to find the output edge). The pulsed node recovers through the weak pull-up within a few nanoseconds, which limits the input to about 50 MHz at slow_hot; the ls bench toggles at that rate, the unit at 15 MHz.
+The pulses are as long as three hv inverter delays on VDDL, from IN's edge to N3's, 4.4 ns at slow_hot and 1.2 ns at fast_cold (the ls bench's energy runs on commit 5b6156e). A shorter pulse of one inverter delay did not pull PU low enough at slow_hot to flip the latch (the ls bench failed to find the output edge). The pulsed node recovers through the weak pull-up within a few nanoseconds, which limits the input to about 50 MHz at slow_hot; the ls bench toggles at that rate, the unit at 15 MHz.
 
 ## Rows of our own for the pulse-triggered latch
 
@@ -46,7 +46,7 @@ The pulses are as long as three hv inverter delays on VDDL, from IN's edge to N3
 | ls_lv_stress | at most 1.65 V across the gate of any lv device, in the runs of ls_stress |
 | ls_high_* | the same rows and every row of the lock for the safe-high cell, ls_high_energy included |
 
-The ls_toggle bench also prints the largest delay of the nine periods, an analog figure beside the counts, so that the mismatch samples show that mismatch acts on the cell. Over the 30 samples at tt it spans 1.14 to 1.19 ns for cc_level_shifter and 1.16 to 1.23 ns for the safe-high cell.
+The ls_toggle bench also prints the largest delay of the nine periods, an analog figure beside the counts, so that the mismatch samples show that mismatch acts on the cell. Over the 30 samples at tt it spans 1.09 to 1.13 ns for cc_level_shifter and 1.13 to 1.18 ns for the safe-high cell (commit 0717a29).
 
 ## Bottom shifter
 
@@ -54,7 +54,7 @@ VOUT is at most 0.55 x 3.6 V = 1.98 V, so the bottom shifter has no cascodes on 
 
 ## VBN bias
 
-The bias cell makes two levels from VIN. VBN, half of VIN, is the gate of the top shifters' sink cascodes. VBR, two thirds of VIN, is the cascode bias of cc_run, which was signed with that level when it was still called VBN: RUN's PMOS cascode on it stays off while VIN ramps through its first thresholds. With VBN moved to VIN / 2 for the run cell too, RUN rose to 0.97 V during the 10 us VIN ramp at tt (schematic run of the run bench, 30 samples), against 0.3 V of run_ramp_low.
+The bias cell makes two levels from VIN. VBN, half of VIN, is the gate of the top shifters' sink cascodes. VBR, two thirds of VIN, is the cascode bias of cc_run, which was signed with that level when it was still called VBN: RUN's PMOS cascode on it stays off while VIN ramps through its first thresholds. With VBN moved to VIN / 2 for the run cell too, RUN rose to 0.97 V during the 10 us VIN ramp at tt (`signoff sim` of the run bench on the schematic of a working copy, 30 samples), against 0.3 V of run_ramp_low.
 
 Each level comes from its own stack of equal long PMOS diodes, each diode twelve (VBR) or eighteen (VBN) devices of 0.355 / 20 um in series in a well on its own source. Three diodes make VBR two diodes down and two diodes make VBN. The two levels cannot share one stack of six diodes: each diode then holds only 0.5 to 0.6 V, the stack carries picoamperes, and the operating point of the extracted cell did not converge at tt. MOS capacitance from each output to VIN and to VSS, in the ratio of its voltage to VIN less it (7 to 7 on VBN, 10 to 5 on VBR), makes both follow VIN on a ramp, which the 20 to 38 nA of the two stacks could not do alone.
 
@@ -64,7 +64,7 @@ Both top cells hold every row for any VBN from 1.45 to 1.85 V and any VBP from V
 
 | Bound | Set by |
 |---|---|
-| VBN at least 1.45 V | the cascode's current, and with it the delay at slow_hot, which is worst at this end (1.93 ns, against 1.82 ns at 1.85 V). cc_vbn_bias gives 1.50 V at VIN = 3.0 V, and 16 shifters switching together pull it down to 1.486 V at slow_hot and fs_hot |
+| VBN at least 1.45 V | the cascode's current, and with it the delay at slow_hot, which is worst at this end (1.93 ns against 1.82 ns at 1.85 V in the cell of commit 5b6156e). cc_vbn_bias gives 1.50 V at VIN = 3.0 V, and 16 shifters switching together pull it down to 1.486 V at slow_hot and fs_hot |
 | VBN at most 1.85 V | the lv NMOS under the cascode. With the sink off the cascode's source creeps up to about VBN - 0.4 V. At 1.95 V the late lv NMOS had 1.68 V from gate to drain at fast_cold after extraction. At 1.85 V it still had 1.69 V at fs_hot and 3.6 V, because a fast IN edge kicked N3 0.21 V below VSS through the wiring; with the detector nets kept a pitch apart from IN and from the cascode drains it has 1.58 V. The bias gives 1.80 V at VIN = 3.6 V |
 | VBP at least VIN - 3.1 V | VIN - VBP across the gates of the pull-ups and the PMOS cascodes, 3.11 V at most |
 | VBP at most VIN - 2.8 V | the pulsed node stops a threshold above VBP, so a higher VBP gives less gate drive to MQP and to the inverter of PU |
@@ -75,29 +75,29 @@ A hand check of the bias: two equal diodes in series put VBN at VIN / 2 and thre
 
 ## Results
 
-`signoff run signoff/primitives.toml` on commit 5b6156e, Magic extraction with parasitics "c". Delay, skew, edge and energy are at each corner's own VIN with VTF at VIN/2, the delay, skew and edge the worst of the four bias corners and the energy at the nominal biases. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C, the worst of VIN 3.0 and 3.6 V.
+`signoff run signoff/primitives.toml` on commit 0717a29, Magic extraction with parasitics "c". Delay, skew, edge and energy are at each corner's own VIN with VTF at VIN/2, the delay, skew and edge the worst of the four bias corners and the energy at the nominal biases. Stress is the worst of VIN 3.0 and 3.6 V, with VTF at VIN/2 and again at VIN - 3.0 V. Static current is at 125 C, the worst of VIN 3.0 and 3.6 V.
 
 | Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ls_delay (ns) | 2 | 1.20 | 1.93 | 0.82 | 1.37 | 1.32 |
-| ls_skew (ns) | 0.5 | 0.10 | 0.12 | 0.09 | 0.20 | 0.05 |
-| ls_static (nA) | 10 | 2.0 | 0.4 | 9.0 | 1.8 | 3.3 |
-| ls_stress (V) | 3.3 | 3.11 | 3.10 | 3.11 | 3.11 | 3.10 |
-| ls_lv_stress (V) | 1.65 | 1.52 | 1.47 | 1.56 | 1.47 | 1.58 |
-| ls_energy (fJ) | 400 | 406 | 366 | 454 | 506 | 341 |
-| ls_edge (ns) | 0.5 | 0.26 | 0.42 | 0.17 | 0.19 | 0.37 |
-| ls_high_delay (ns) | 2 | 1.22 | 1.97 | 0.83 | 1.42 | 1.30 |
-| ls_high_skew (ns) | 0.5 | 0.13 | 0.18 | 0.11 | 0.26 | 0.02 |
-| ls_high_energy (fJ) | 400 | 408 | 368 | 456 | 508 | 343 |
+| ls_delay (ns) | 2 | 1.15 | 1.85 | 0.78 | 1.32 | 1.28 |
+| ls_skew (ns) | 0.5 | 0.07 | 0.09 | 0.06 | 0.17 | 0.07 |
+| ls_static (nA) | 10 | 2.0 | 0.4 | 8.8 | 1.8 | 3.3 |
+| ls_stress (V) | 3.3 | 3.10 | 3.10 | 3.11 | 3.10 | 3.10 |
+| ls_lv_stress (V) | 1.65 | 1.52 | 1.46 | 1.56 | 1.46 | 1.58 |
+| ls_energy (fJ) | 400 | 397 | 359 | 444 | 496 | 334 |
+| ls_edge (ns) | 0.5 | 0.26 | 0.40 | 0.17 | 0.18 | 0.36 |
+| ls_high_delay (ns) | 2 | 1.19 | 1.92 | 0.81 | 1.39 | 1.29 |
+| ls_high_skew (ns) | 0.5 | 0.11 | 0.15 | 0.08 | 0.23 | 0.04 |
+| ls_high_energy (fJ) | 400 | 402 | 363 | 449 | 501 | 338 |
 | ls_vtf_static (nA) | 10 | 0.31 | 0.11 | 0.99 | 0.55 | 0.18 |
-| force_time (ns) | 5 | 1.82 | 3.21 | 1.12 | 1.33 | 2.59 |
-| ls_energy_check (x) | 0.8 to 1.5 | 1.00 | 1.04 | 0.97 | 1.09 | 0.95 |
+| force_time (ns) | 5 | 1.75 | 3.12 | 1.08 | 1.28 | 2.50 |
+| ls_energy_check (x) | 0.8 to 1.5 | 0.99 | 1.03 | 0.96 | 1.08 | 0.94 |
 | vbn_toggle_low (V) | 1.45 | 1.63 | 1.49 | 1.78 | 1.78 | 1.49 |
 | vbn_current (nA) | 50 | 27.6 | 20.6 | 37.9 | 35.1 | 22.1 |
 
-The safe-high cell's static current, stress and edge are within 1 % of those of cc_level_shifter. The output swings fully in the floor state at every corner (ls_floor_swing, at least 101 %). Every toggle, hold and unpowered row reads 0 edges at every corner and in the 30 samples. With VDDL at 0 V and FORCE on VIN both top cells hold their safe side within 0.007 % of their swing while VIN ramps, and draw at most 0.12 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN and VBR are inside their windows before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us).
+The safe-high cell's static current, stress and edge are within 2 % of those of cc_level_shifter. The output swings fully in the floor state at every corner (ls_floor_swing, at least 101 %). Every toggle, hold and unpowered row reads 0 edges at every corner and in the 30 samples. With VDDL at 0 V and FORCE on VIN both top cells hold their safe side within 0.007 % of their swing while VIN ramps, and draw at most 0.1 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN and VBR are inside their windows before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us).
 
-Every row of this page is met except ls_energy and ls_high_energy, which stand in signoff/pending. The rows with the least margin are ls_delay and ls_high_delay (1.93 and 1.97 ns against 2 ns at slow_hot, both at the low end of the VBN window) and ls_static (9.0 nA against 10 nA at ff and 125 C, most of it the two lv sink devices that are off in either state).
+Every row of this page is met except ls_energy and ls_high_energy, which stand in signoff/pending. The rows with the least margin are ls_high_delay (1.92 ns against 2 ns at slow_hot, at the low end of the VBN window) and ls_static (8.8 nA against 10 nA at ff and 125 C, most of it the two lv sink devices that are off in either state).
 
 ## Energy per transition
 
@@ -105,31 +105,36 @@ Printed by the ls bench over one whole period at the nominal biases, as half of 
 
 | Cell | Corner | VIN (fJ) | VTF (fJ) | VDDL (fJ) | Sum (fJ) |
 |---|---|---|---|---|---|
-| cc_level_shifter, pulse-triggered (commit 5b6156e) | tt | 527 | -155 | 33 | 406 |
-| | fast_cold | 602 | -188 | 41 | 454 |
-| | sf_cold | 665 | -185 | 27 | 506 |
-| cc_level_shifter_safe_high, pulse-triggered | tt | 527 | -153 | 34 | 408 |
-| | sf_cold | 664 | -183 | 27 | 508 |
+| cc_level_shifter, pulse-triggered (commit 0717a29) | tt | 510 | -146 | 33 | 397 |
+| | fast_cold | 582 | -178 | 41 | 444 |
+| | sf_cold | 644 | -175 | 27 | 496 |
+| cc_level_shifter_safe_high, pulse-triggered | tt | 515 | -147 | 34 | 402 |
+| | sf_cold | 650 | -176 | 27 | 501 |
 | cc_level_shifter, latched through 3 V (commit d910787) | tt | 2477 | -737 | 48 | 1788 |
 | | fast_cold | 2892 | -871 | 60 | 2081 |
 | cc_level_shifter_safe_high, latched through 3 V | tt | 2155 | -561 | 48 | 1642 |
 | cc_level_shifter_bottom | tt | | | 17.0 (and 262 from VOUT) | |
 
-VBN and VBP draw under 0.02 fJ. The pulse-triggered cell takes 4.4 times less from all rails together than the cell it replaces, and 4.7 times less from VIN. Sixteen of them at 15 MHz take about 0.19 mW at tt against the 0.86 mW of the earlier cells.
+VBN and VBP draw under 0.02 fJ. The pulse-triggered cell takes 4.5 times less from all rails together than the cell it replaces, and 4.9 times less from VIN. Sixteen of them at 15 MHz take about 0.19 mW at tt against the 0.86 mW of the earlier cells.
 
-The hand check takes every node's capacitance (its extracted wiring, the gates on it from the oxide thickness of the process specification, and its junctions) times the node's measured swing, plus the 50 fF load, times VIN, and leaves out the detector nets N1 to N4, which VDDL charges. The simulated VIN energy is 0.95 to 1.09 of that figure over the corners (row ls_energy_check), so neither figure is off by a factor of 2. The rest is crowbar current, mostly through the weak pull-up of the pulsed node while its sink is open.
+The hand check takes every node's capacitance (its extracted wiring, the gates on it from the oxide thickness of the process specification, and its junctions) times the node's measured swing, plus the 50 fF load, times VIN, and leaves out the detector nets N1 to N4, which VDDL charges. The simulated VIN energy is 0.94 to 1.08 of that figure over the corners (row ls_energy_check), so neither figure is off by a factor of 2. The rest is crowbar current, mostly through the weak pull-up of the pulsed node while its sink is open.
 
 ### Where the energy goes, and what was tried
 
-At sf_cold, where ls_energy is worst, the charge splits as follows (capacitance of the extracted cell times its swing, from the ls bench's energy run): the output and its 50 fF about 108 fJ, Q with the output stage's gates about 75 fJ, UB 23 fJ, the two pulsed nodes 98 fJ, the two cascode drains KU and KD 61 fJ (they swing the whole of VIN), the nodes under the cascodes 35 fJ, VDDL 27 fJ and crowbar about 60 fJ. The wiring of the row generator's channels is 96 fF on the switching nets, a coupling capacitor between two of them counted on both (Q alone 14.7 fF, the pulsed nodes about 7 fF each, each cascode drain about 4 fF). Each node's wiring times its swing, as in the hand check, comes to roughly 200 fJ of the 506 fJ. In a schematic run of an earlier sizing of the same circuit, with 1 to 3 fF of estimated wiring per node, the sum was 321 fJ at sf_cold.
+At sf_cold, where ls_energy is worst, the charge split as follows in the cell of commit 5b6156e (capacitance of the extracted cell times its swing, from the ls bench's energy run): the output and its 50 fF about 108 fJ, Q with the output stage's gates about 75 fJ, UB 23 fJ, the two pulsed nodes 98 fJ, the two cascode drains KU and KD 61 fJ (they swing the whole of VIN), the nodes under the cascodes 35 fJ, VDDL 27 fJ and crowbar about 60 fJ. The wiring of the row generator's channels was 96 fF on the switching nets, a coupling capacitor between two of them counted on both (Q alone 14.7 fF, 5.8 fF of it to VIN and 2.3 fF to OUT, the pulsed nodes about 7 fF each, each cascode drain about 4 fF). Each node's wiring times its swing, as in the hand check, came to roughly 200 fJ of the 506 fJ. Keeping Q a pitch apart from OUT and VIN (commit 0717a29) took Q's wiring to 11.5 fF and the switching nets' to 92 fF. In a schematic run of an earlier sizing of the same circuit (a scratch deck outside the repository, with 1 to 3 fF of estimated wiring per node) the sum was 321 fJ at sf_cold.
+
+Each attempt below is a `signoff sim` of the ls bench on the extracted cell of a working copy with that change, at slow_hot and at the corner named, or the sign-off run of the commit named. Figures in parentheses are the safe-high cell's.
 
 | Attempt | sf_cold sum (fJ) | slow_hot delay (ns) | Outcome |
 |---|---|---|---|
 | First layout: sinks, detector, pulse nodes and latch in four rows 55 um wide | 547 at tt | 5.07 | Q and PU carried 18 and 19 fF of wiring; dropped |
 | Rows reordered so that each sink sits next to the detector nets that open it, the latch in two rows over them | 481 at fast_cold | 2.05 to 2.11 | delay over the row |
-| The present cell: delay inverters and the inverter of PU widened, MQP 3 um, prompt devices 0.6 um | 506 | 1.93 | every row met but the two energy rows |
-| Pull-up 0.36 / 3.0 um and cascodes 1.0 um | 464 (481 for the safe-high cell) | 1.99 (2.05) | safe-high delay over the row |
+| Delay inverters and the inverter of PU widened, MQP 3 um, prompt devices 0.6 um (commit 5b6156e) | 506 | 1.93 (1.97) | every row met but the two energy rows |
+| The same with Q kept apart from OUT and VIN, the present cell (commit 0717a29) | 496 (501) | 1.85 (1.92) | every row met but the two energy rows |
+| The present cell with cascodes and PMOS cascodes of 1.0 um | 478 (482) | 1.92 (1.99) | 13 ps of margin on ls_high_delay; not taken |
+| Pull-up 0.36 / 3.0 um and cascodes 1.0 um, on the cell of 5b6156e | 464 (481 for the safe-high cell) | 1.99 (2.05) | safe-high delay over the row |
 | Late sink devices hv, 2 to 3 um, prompt 0.9 um | 519 to 536 | 2.17 to 2.34 | slower: an hv NMOS gated from VDDL is the weak device of the stack |
+| Pull-ups gated from VTF instead of VBP, 0.36 / 0.8 and 0.36 / 1.2 um | 477 to 524 | 3.47 to 4.24 | with 1.5 V of gate drive at slow_hot the pulsed nodes do not recover between the bench's edges |
 
 A faster cell costs energy at this layout and a leaner one misses ls_delay at slow_hot, so the energy rows need a denser layout rather than other sizes: the sinks drawn as stacks that share diffusion, and the latch and output stage next to the pulsed nodes they are driven from. That layout work is listed in signoff/pending with the two rows.
 
@@ -137,25 +142,25 @@ A faster cell costs energy at this layout and a leaner one misses ls_delay at sl
 
 The first signed top shifter (commit d910787) latched through a 3 V swing, between VIN and VBP, with 20 um hv pull-downs gated straight from IN and an hv inverter on VDDL, hv NMOS cascodes on a VBN of two thirds of VIN and hv PMOS cascodes on VBP. A self-timed assist pulled the rising latch node up, a K stage and a final inverter drove OUT, and FORCE closed a keeper and forced the output stage. Every device was thick-oxide because an lv device leaks about 7 nA/um at ff and 125 C. It met every ls row, at 1.78 ns at slow_hot and 8.7 nA of static current, but it drew 2.48 pJ from VIN per transition at tt, and its input presented 157 fF to the non-overlap cell.
 
-| | Latched through 3 V (d910787) | Pulse-triggered (5b6156e) |
+| | Latched through 3 V (d910787) | Pulse-triggered (0717a29) |
 |---|---|---|
 | Devices | 30 sg13_hv | 24 sg13_hv, 5 sg13_lv |
-| Area | 3167 um2 | 1349 um2 |
+| Area | 3167 um2 | 1392 um2 |
 | Input capacitance (extracted) | 157 fF | 10 fF |
-| ls_delay at slow_hot | 1.78 ns | 1.93 ns |
-| ls_static at ff, 125 C | 8.7 nA | 9.0 nA |
+| ls_delay at slow_hot | 1.78 ns | 1.85 ns |
+| ls_static at ff, 125 C | 8.7 nA | 8.8 nA |
 | ls_stress | 3.25 V | 3.11 V |
-| Energy, all rails, tt | 1788 fJ | 406 fJ |
-| Energy, all rails, fast_cold | 2081 fJ | 454 fJ |
+| Energy, all rails, tt | 1788 fJ | 397 fJ |
+| Energy, all rails, fast_cold | 2081 fJ | 444 fJ |
 
 ## Crossings
 
-`signoff/crossings.toml` holds the crossings that the lock's corners leave out, and `make crossings` runs the benches there. These figures are from single runs with the cells of commit 5b6156e and the ls bench of the commit after it, whose static current comes from one operating point for each input level (the sweep from one level to the other left the safe-low cell on the metastable point of Q and OUT at ss and -40 C, 52 nA; see idle_levels). The ls bench runs with `--all`, so every part at the crossing's own supply and temperature.
+`signoff/crossings.toml` holds the crossings that the lock's corners leave out, and `make crossings` runs the benches there. These figures are from single runs with the cells of commit 0717a29 and the ls bench of commit a30298d, whose static current comes from one operating point for each input level (the sweep from one level to the other left the safe-low cell on the metastable point of Q and OUT at ss and -40 C, 52 nA; see idle_levels). The ls bench runs with `--all`, so every part at the crossing's own supply and temperature.
 
-| Crossing | ls_delay (ns) | ls_skew (ns) | high delay (ns) | edge (ns) | static (nA) | hv / lv stress (V) | energy (fJ) | force (ns) | toggle and hold edges |
+| Crossing | ls_delay (ns) | ls_skew (ns) | high delay (ns) | edge (ns) | static (nA) | hv / lv stress (V) | energy (fJ) | force (ns), cells of 5b6156e | toggle and hold edges |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.0 V, VDDL 1.08 V | 1.69 | 0.13 | 1.75 | 0.36 | 0.003 | 3.04 / 1.38 | 429 | 2.64 | 0 |
-| ff, 125 C, 3.0 V, VDDL 1.32 V | 1.11 | 0.03 | 1.11 | 0.29 | 8.8 | 3.04 / 1.53 | 344 | 2.07 | 0 |
-| tt, VDDL 1.08 V, VIN 3.6 V | 1.37 | 0.21 | 1.40 | 0.23 | 0.03 | 3.11 / 1.52 | 489 | 1.54 | 0 |
+| ss, -40 C, 3.0 V, VDDL 1.08 V | 1.62 | 0.10 | 1.70 | 0.35 | 0.003 | 3.03 / 1.38 | 422 | 2.64 | 0 |
+| ff, 125 C, 3.0 V, VDDL 1.32 V | 1.09 | 0.04 | 1.09 | 0.28 | 8.8 | 3.04 / 1.53 | 337 | 2.07 | 0 |
+| tt, VDDL 1.08 V, VIN 3.6 V | 1.32 | 0.18 | 1.37 | 0.22 | 0.03 | 3.10 / 1.51 | 479 | 1.54 | 0 |
 
 No cell stops working at a crossing, and every row holds there but the energy, which is over 400 fJ at two of them as at three corners of the lock. VBN stays between 1.486 and 1.801 V with 16 shifters toggling at every crossing.

@@ -12,14 +12,14 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S4 sg13_hv_nmos 20 / 0.45 um in 8 fingers | 12.70 x 13.41 | 170.3 | 21.8 |
 | cc_ptap_ring | VSS | none (p+ ties, 1 um wide, around a 20 um box) | 22.2 x 22.2 | 492.8 | 0 |
 | cc_nwell_ring | VIN | none (n+ ties in an n-well, 1 um wide, around a 20 um box) | 22.48 x 22.48 | 505.4 | 5.9 |
-| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 5 sg13_lv, 24 sg13_hv | 36.01 x 37.45 | 1349 | 115.7 |
-| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 5 sg13_lv, 22 sg13_hv | 36.01 x 36.85 | 1327 | 109.0 |
+| cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 5 sg13_lv, 24 sg13_hv | 36.01 x 38.65 | 1392 | 114.9 |
+| cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 5 sg13_lv, 22 sg13_hv | 36.01 x 38.65 | 1392 | 109.2 |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 27.34 x 18.12 | 495.4 | 40.3 |
 | cc_vbn_bias | VIN VBN VBR VSS | 101 sg13_hv | 169.16 x 129.63 | 21928 | 1933.9 |
 | cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 92 sg13_lv | 58.87 x 54.59 | 3214 | 399.3 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv | 144.77 x 31.06 | 4497 | 325.2 |
 
-Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters and the bias of the same command on commit 5b6156e, that of the bottom shifter on commit 23fb51a, and those of cc_nonoverlap and cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter on commit 23fb51a, and those of cc_nonoverlap and cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -37,9 +37,9 @@ The on-resistance of the four switches at their split-rail operating points is i
 
 ## Small transistor cells
 
-The shifters and the bias are drawn by one generator, `carpetcap.primitives.rows.row_cell`, from a list of devices in rows. Each device is the multi-finger MOS of the switch pairs with its own body tie over its source bus, joined to the bus where body and source are one net. Every terminal drops on a Metal2 stub into a channel of Metal3 tracks under its row, tracks are packed so that nets that do not overlap share one, and a net that is a port or spans two channels gets a Metal4 trunk that carries its label. Neighbouring PMOS with one body net share a merged well; other neighbours keep the well spacing of NW.b1. Pairs of nets listed as `apart` (in the top shifter, the detector nets against IN and the cascode drains) keep a free pitch between their trunks and between their tracks where these overlap. The generator refuses a device placed twice, an NMOS whose body is not VSS and a port that reaches no device.
+The shifters and the bias are drawn by one generator, `carpetcap.primitives.rows.row_cell`, from a list of devices in rows. Each device is the multi-finger MOS of the switch pairs with its own body tie over its source bus, joined to the bus where body and source are one net. Every terminal drops on a Metal2 stub into a channel of Metal3 tracks under its row, tracks are packed so that nets that do not overlap share one, and a net that is a port or spans two channels gets a Metal4 trunk that carries its label. Neighbouring PMOS with one body net share a merged well; other neighbours keep the well spacing of NW.b1. Pairs of nets listed as `apart` (in the top shifter, the detector nets against IN and the cascode drains, and Q against OUT and VIN) keep a free pitch between their trunks and between their tracks where these overlap. The generator refuses a device placed twice, an NMOS whose body is not VSS and a port that reaches no device.
 
-The layouts are correct rather than small. The top shifter's 116 fF of wiring comes mostly from the channels and costs it the energy row (doc/level_shifters.md), so a denser placement of its sinks and latch is open.
+The layouts are correct rather than small. The top shifter's 115 fF of wiring comes mostly from the channels and costs it the energy row (doc/level_shifters.md), so a denser placement of its sinks and latch is open.
 
 ## Level shifters and VBN bias
 
