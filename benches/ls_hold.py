@@ -21,16 +21,16 @@ EDGE = 0.1e-9
 LOAD = 50e-15
 STEP = 50e-12
 
-# VTF disturbance, periods counted from 0: a square ripple in periods 1 and 2, a slow step down in 3 and back up
-# in 4, each edge a quarter period after an input edge
+# VTF disturbance, periods counted from 0: a square ripple in periods 1 and 2, then slow steps down and back up,
+# once with the output low and once with it high, each edge a quarter period after an input edge
 VTF_PERIODS = 6
 JUDGED_FROM = 1
 RIPPLE = 0.06
 RIPPLE_PERIODS = (1, 2)
 DROP = 0.15
 DROP_TIME = 10e-9
-DROP_PERIOD = 3
-RETURN_PERIOD = 4
+# (step down, step back up) in periods; the input is low in the first half of each period
+STEPS = ((3.25, 3.75), (4.75, 5.25))
 
 # VDDL falling after FALL_FROM periods; FORCE is asserted FORCE_DELAY after VDDL reaches 0 V
 FALL_FROM = 2
@@ -54,8 +54,10 @@ def vtf_wave(vin):
     for period in RIPPLE_PERIODS:
         rise, fall = (period + 0.25) * PERIOD, (period + 0.75) * PERIOD
         points += [(rise, middle), (rise + EDGE, middle + RIPPLE), (fall, middle + RIPPLE), (fall + EDGE, middle)]
-    down, back = (DROP_PERIOD + 0.25) * PERIOD, (RETURN_PERIOD + 0.25) * PERIOD
-    points += [(down, middle), (down + DROP_TIME, middle - DROP), (back, middle - DROP), (back + DROP_TIME, middle)]
+    for down, back in STEPS:
+        down, back = down * PERIOD, back * PERIOD
+        points += [(down, middle), (down + DROP_TIME, middle - DROP), (back, middle - DROP),
+                   (back + DROP_TIME, middle)]
     return pwl(points)
 
 
