@@ -18,18 +18,19 @@ BOTTOM_SHIFTER = "cc_level_shifter_bottom"
 
 PERIOD = 1 / 15e6
 EDGE = 0.1e-9
-STEP = 5e-12
+STEP = 20e-12
 
 # PHASE is low (phase 2) in the first half of each period and high (phase 1) in the second. EN, in periods: low at
 # the start, rising in phase 2, falling in phase 2, rising in phase 1, falling in phase 1
 EN_RISE_IN_2 = 0.25
-EN_FALL_IN_2 = 3.25
-EN_RISE_IN_1 = 3.75
-EN_FALL_IN_1 = 6.75
-END = 7.5
+EN_FALL_IN_2 = 2.25
+EN_RISE_IN_1 = 2.75
+EN_FALL_IN_1 = 5.75
+END = 6.5
 # running windows, in periods, each from one PHASE edge to the last before it ends
-RUNNING = ((1.0, 3.0), (5.0, 6.5))
-ENERGY = (1.0, 3.0)
+RUNNING = ((1.0, 2.0), (4.0, 5.0))
+# one whole running period
+ENERGY = (1.0, 2.0)
 
 # nets that do not switch while the unit runs: the supplies, the inputs (driven by sources) and the flip-flop
 STILL = {"VDDL", "VSS", "PHASE", "EN", "M", "MB", "MX", "MY", "Q", "QB", "QX", "QZ", "QW", "QU", "QV"}
@@ -113,7 +114,7 @@ def measure_all(found):
              f"ven en 0 {en_source(vddl)}", dut.line()]
     lines += [f"c{net} {net} 0 {farad:g}" for net, farad in loads(netlist).items()]
     data = bench.simulate(found, "noc", "\n".join(lines),
-                          ["v(phase)", "v(en)", "v(t1)", "v(t2)", "v(b1)", "v(b2)", "i(vvddl)"],
+                          ["v(phase)", "v(en)", "v(t1)", "v(t2)", "v(b1)", "v(b2)", "i(vvddl)", "i(vphase)"],
                           f"tran {STEP:g} {END * PERIOD:g} 0 {STEP:g}")
 
     figures = {"gap_ns": min(gap for _, gap in running_gaps(data, level)) * 1e9}
@@ -131,12 +132,15 @@ def measure_all(found):
     figures["leave_gap_ns"] = min(leave.values()) * 1e9
     figures["wait_ns"] = min(waits.values()) * 1e9
 
-    # from VDDL over whole running periods, two transitions of each phase a period
+    # from VDDL over one whole running period, two transitions of each phase; PHASE's own charge is drawn by the
+    # phase generator, and is printed apart for its share
     start, end = ENERGY[0] * PERIOD, ENERGY[1] * PERIOD
-    drawn = -waves.charge(data["time"], data["i(vvddl)"], start, end)
-    figures["vddl_fj"] = drawn * vddl / (2 * (ENERGY[1] - ENERGY[0])) * 1e15
+    figures["vddl_fj"] = energy.rail(data["time"], data["i(vvddl)"], start, end, vddl) * 1e15
     figures["vddl_hand_fj"] = hand_energy(netlist, vddl) * 1e15
-    figures["energy_ratio"] = figures["vddl_fj"] / figures["vddl_hand_fj"]
+    figures["energy_ratio"] = energy.ratio(figures["vddl_fj"], figures["vddl_hand_fj"])
+    figures["phase_fj"] = energy.input_drive(data["time"], data["i(vphase)"], start, end, vddl) * 1e15
+    figures["phase_hand_fj"] = energy.node_capacitance(netlist, CELL)["PHASE"] * vddl ** 2 / 2 * 1e15
+    figures["phase_ratio"] = energy.ratio(figures["phase_fj"], figures["phase_hand_fj"])
     return figures
 
 

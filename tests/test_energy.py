@@ -123,3 +123,29 @@ def test_rail_energy_fails_outside_the_run():
     time, current = pulse_current(-100e-6, 25e-9)
     with pytest.raises(MeasureError):
         energy.rail(time, current, PERIOD, 3 * PERIOD, 3.3)
+
+
+# The phase generator's share: the charge its driver puts into PHASE, whatever comes back on the falling edge
+
+@pytest.mark.parametrize("first, second", [(-50e-6, 50e-6), (50e-6, -50e-6)])
+def test_input_drive_counts_the_charging_edge_in_either_order(first, second):
+    time = numpy.linspace(0, 2 * PERIOD, 4001)
+    current = (numpy.where((time >= 25e-9) & (time < 26e-9), first, 0.0)
+               + numpy.where((time >= 33e-9) & (time < 34e-9), second, 0.0))
+    # 50 fC into the input at 1.2 V is 60 fJ over the period, 30 fJ a transition; the same charge flowing back
+    # neither cancels nor adds to it
+    assert energy.input_drive(time, current, PERIOD, 2 * PERIOD, 1.2) == pytest.approx(30e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("amps, over", [(-249e-6, False), (-251e-6, True)])
+def test_noc_energy_just_either_side_of_its_row(amps, over):
+    # 250 uA for 2 ns from 1.2 V is 600 fJ a period, 300 fJ a transition
+    time, current = pulse_current(amps, 25e-9, 2e-9)
+    drawn = energy.rail(time, current, PERIOD, 2 * PERIOD, 1.2) * 1e15
+    assert (drawn > 300) == over
+
+
+def test_input_drive_fails_outside_the_run():
+    time, current = pulse_current(-50e-6, 25e-9)
+    with pytest.raises(MeasureError):
+        energy.input_drive(time, current, PERIOD, 3 * PERIOD, 1.2)

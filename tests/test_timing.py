@@ -35,7 +35,7 @@ def test_en_reaches_the_run_cell_only_through_one_nmos_gate():
 
 @pytest.mark.parametrize("draw, sizes, start", [
     (nonoverlap, {"delay": (0.5, 1.0, 1)}, r"^sizes: no device group named 'delay'"),
-    (nonoverlap, {"delay_stages": 3}, r"^sizes: delay_stages 3"),
+    (nonoverlap, {"delay_stages": 2}, r"^sizes: delay_stages 2 is not an odd"),
     (nonoverlap, {"delay_stages": 0}, r"^sizes: delay_stages 0"),
     (nonoverlap, {"delay_stages": True}, r"^sizes: delay_stages True"),
     (nonoverlap, {"delay_n": (0.5, 0.1, 1)}, r"length"),
@@ -49,7 +49,7 @@ def test_bad_sizes_are_refused(draw, sizes, start):
 
 
 def test_more_delay_stages_add_inverters():
-    two = nonoverlap(new_layout()).subckt.text().count("\n")
-    four = nonoverlap(new_layout(), sizes={"delay_stages": 4}).subckt.text().count("\n")
+    one = nonoverlap(new_layout()).subckt.text().count("\n")
+    three = nonoverlap(new_layout(), sizes={"delay_stages": 3}).subckt.text().count("\n")
     # two more inverters in each of the four delays
-    assert four - two == 4 * 2 * 2
+    assert three - one == 4 * 2 * 2

@@ -169,7 +169,7 @@ def test_running_gap_against_ngspice_meas(tmp_path, monkeypatch):
         "xdut phase en t1 t2 b1 b2 vddl 0 cc_nonoverlap",
         f"vvddl vddl 0 {vddl}", f"vphase phase 0 pulse(0 {vddl} {period / 2} 0.1n 0.1n {period / 2 - 0.1e-9} {period})",
         f"ven en 0 pwl(0 0 {period / 4} 0 {period / 4 + 0.1e-9} {vddl})",
-        "ct1 t1 0 157f", "ct2 t2 0 157f", "cb1 b1 0 34f", "cb2 b2 0 34f",
+        "ct1 t1 0 10f", "ct2 t2 0 10f", "cb1 b1 0 12f", "cb2 b2 0 12f",
     ])
     # at PHASE's fall at one period: the last of T1, B1 falling and the first of T2, B2 rising
     meas = [f"meas tran t1_off when v(t1)={vddl / 2} fall=1 td={0.9 * period}",

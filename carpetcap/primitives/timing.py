@@ -6,15 +6,14 @@ from .shifters import HV_N, HV_P, LV_N, LV_P, maker, sized
 
 # (width, length, fingers) in um
 NONOVERLAP = {
-    "logic_n": (0.5, 0.13, 1), "logic_p": (1.0, 0.13, 1),
-    # the delay that sets the gap: inverters of long devices
-    "delay_n": (0.5, 0.9, 1), "delay_p": (0.5, 0.7, 1),
-    "buffer_n": (1.0, 0.13, 1), "buffer_p": (2.0, 0.13, 1),
-    # the top phases drive a top shifter's IN (157 fF extracted), the bottom phases a bottom shifter's (34 fF);
-    # the two are sized for about the same delay, so that the gaps between the pairs stay near those within them
-    "top_n": (6.0, 0.13, 4), "top_p": (12.0, 0.13, 6),
-    "bottom_n": (0.7, 0.13, 1), "bottom_p": (1.4, 0.13, 1),
-    "delay_stages": 2,
+    "logic_n": (0.36, 0.13, 1), "logic_p": (0.5, 0.13, 1),
+    "gate_n": (0.5, 0.13, 1), "gate_p": (0.5, 0.13, 1), "stack_n": (0.7, 0.13, 1), "stack_p": (0.7, 0.13, 1),
+    # each output drives one shifter's IN, about 10 fF with its wiring
+    "out_n": (0.5, 0.13, 1), "out_p": (1.0, 0.13, 1),
+    # the delay that sets the gap: a narrow, long pull-up, which charges the next NAND's input slowly and
+    # draws little charge itself
+    "delay_n": (0.36, 0.13, 1), "delay_p": (0.36, 1.3, 1),
+    "delay_stages": 1,
 }
 
 RUN = {
@@ -40,8 +39,8 @@ RUN = {
 def _stages(sizes, defaults, name):
     chosen = sized(sizes, defaults, name)
     count = chosen["delay_stages"]
-    if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
-        raise SizeError(f"{name}: delay_stages {count!r} is not an even whole number of at least 2")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1 or count % 2 == 0:
+        raise SizeError(f"{name}: delay_stages {count!r} is not an odd whole number")
     return chosen
 
 
@@ -51,9 +50,10 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
 
     A flip-flop clocked by PHASE rising takes EN, and EN low clears it at once, so the unit leaves the safe code
     only as PHASE enters phase 1. Its output Q gates the phases: the top pair asks for T2 = PHASE low and Q, the
-    bottom pair for B1 = PHASE high and Q, so that with Q low S1 and S4 are closed and S2 and S3 open. Each pair has
-    its own cross-coupled NOR whose feedback is taken from the other output after its buffer and a delay, so the
-    gap holds on every change of the pair, into and out of the safe code, whatever the loads."""
+    bottom pair for B1 = PHASE high and Q, so that with Q low S1 and S4 are closed and S2 and S3 open. Each output
+    is a NAND of what its side asks for and of the other output of its pair, inverted through a slow stage, and an
+    inverter after it, so an output rises only once the other has fallen at the cell's pin and the delay has
+    passed. The gap holds on every change of a pair, into and out of the safe code, whatever the loads."""
     size = _stages(sizes, NONOVERLAP, "sizes")
     device = maker(size)
     lower, upper = [], []
@@ -61,18 +61,6 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
     def inverter(label, out, gate, group="logic"):
         lower.append(device(f"MN{label}", LV_N, out, gate, "VSS", "VSS", f"{group}_n"))
         upper.append(device(f"MP{label}", LV_P, out, gate, "VDDL", "VDDL", f"{group}_p"))
-
-    def nor2(label, out, a, b):
-        lower.extend([device(f"MN{label}A", LV_N, out, a, "VSS", "VSS", "logic_n"),
-                      device(f"MN{label}B", LV_N, out, b, "VSS", "VSS", "logic_n")])
-        upper.extend([device(f"MP{label}A", LV_P, f"{label}_M", a, "VDDL", "VDDL", "logic_p"),
-                       device(f"MP{label}B", LV_P, out, b, f"{label}_M", "VDDL", "logic_p")])
-
-    def nand2(label, out, a, b):
-        lower.extend([device(f"MN{label}A", LV_N, f"{label}_M", a, "VSS", "VSS", "logic_n"),
-                      device(f"MN{label}B", LV_N, out, b, f"{label}_M", "VSS", "logic_n")])
-        upper.extend([device(f"MP{label}A", LV_P, out, a, "VDDL", "VDDL", "logic_p"),
-                       device(f"MP{label}B", LV_P, out, b, "VDDL", "VDDL", "logic_p")])
 
     inverter("PB", "PB", "PHASE")
     # master, transparent while PHASE is low: M = EN (PB + M)
@@ -99,32 +87,57 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
                   device("MPQH", LV_P, "QB", "Q", "QU", "VDDL", "logic_p")])
     inverter("Q", "Q", "QB")
 
-    # what each pair asks for; PHASE enters both gates directly, so Q rising after PHASE cannot glitch them
-    nor2("GT", "AT", "PHASE", "QB")       # T2 asked for: PHASE low and Q
-    inverter("TA", "ATB", "AT")           # T1 asked for
-    nand2("GB", "ABB", "PHASE", "Q")      # B2 asked for: not (PHASE high and Q)
-    inverter("BA", "AB", "ABB")           # B1 asked for
+    def nand3(label, out, a, b, c):
+        # a is the earliest input, next to VSS, c the latest, next to the output
+        lower.extend([device(f"MN{label}A", LV_N, f"{label}_A", a, "VSS", "VSS", "stack_n"),
+                      device(f"MN{label}B", LV_N, f"{label}_B", b, f"{label}_A", "VSS", "stack_n"),
+                      device(f"MN{label}C", LV_N, out, c, f"{label}_B", "VSS", "stack_n")])
+        upper.extend([device(f"MP{label}{input}", LV_P, out, net, "VDDL", "VDDL", "gate_p")
+                      for input, net in (("A", a), ("B", b), ("C", c))])
 
-    # one cross-coupled NOR per pair: an output rises only after the other output, through its buffer and the
-    # delay, has fallen. Each pair has its own two rows, which keeps the wiring short
-    rows = [lower, upper]
-    for pair, group in (("T", "top"), ("B", "bottom")):
-        lower, upper = [], []
-        rows += [lower, upper]
-        one, two = (("ATB", "AT") if pair == "T" else ("AB", "ABB"))
-        for side, ask, other in ((1, one, 2), (2, two, 1)):
-            out, back = f"{pair}{side}", f"{pair}{other}D"
-            inverter(f"{pair}{side}I", f"{pair}{side}I", ask)
-            nor2(f"{pair}{side}N", f"{pair}{side}N", f"{pair}{side}I", back)
-            inverter(f"{pair}{side}F", f"{pair}{side}F", f"{pair}{side}N", "buffer")
-            inverter(f"{pair}{side}O", out, f"{pair}{side}F", group)
+    def oai21(label, out, a, b, c):
+        # out = not ((a + b) c); c is the latest input, next to the output
+        lower.extend([device(f"MN{label}A", LV_N, f"{label}_A", a, "VSS", "VSS", "gate_n"),
+                      device(f"MN{label}B", LV_N, f"{label}_A", b, "VSS", "VSS", "gate_n"),
+                      device(f"MN{label}C", LV_N, out, c, f"{label}_A", "VSS", "gate_n")])
+        upper.extend([device(f"MP{label}B", LV_P, f"{label}_B", b, "VDDL", "VDDL", "stack_p"),
+                      device(f"MP{label}A", LV_P, out, a, f"{label}_B", "VDDL", "stack_p"),
+                      device(f"MP{label}C", LV_P, out, c, "VDDL", "VDDL", "gate_p")])
+
+    # Each output is asked for by PHASE and Q: T1 by PHASE high or Q low, T2 by PHASE low and Q, B1 by PHASE high
+    # and Q, B2 by PHASE low or Q low. T2 and B2 take PB, which may fall after Q has risen when the unit leaves the
+    # safe code; T1 is high then and holds T2 off through its delay, and B2 only falls
+    asks = {"T1": (oai21, "PHASE", "QB"), "T2": (nand3, "Q", "PB"), "B1": (nand3, "Q", "PHASE"),
+            "B2": (oai21, "PB", "QB")}
+    # the flip-flop's rows between the two pairs', which keeps PHASE, PB, Q and QB short
+    rows = []
+    flip_flop = [lower, upper]
+    for pair in ("T", "B"):
+        parts = {}
+        for side, other in ((1, 2), (2, 1)):
+            out = f"{pair}{side}"
+            gate, first, second = asks[out]
+            lower, upper = [], []
+            gate(f"{out}G", f"{out}X", first, second, f"{pair}{other}K")
+            inverter(f"{out}O", out, f"{out}X", "out")
+            parts[side, "gate"] = (lower, upper)
+            lower, upper = [], []
             node = out
             for stage in range(size["delay_stages"]):
-                after = f"{pair}{side}D" if stage == size["delay_stages"] - 1 else f"{pair}{side}D{stage}"
-                inverter(f"{pair}{side}D{stage}", after, node, "delay")
+                after = f"{out}K" if stage == size["delay_stages"] - 1 else f"{out}K{stage}"
+                inverter(f"{out}D{stage}", after, node, "delay")
                 node = after
+            parts[side, "delay"] = (lower, upper)
+        # the loop gate 1, delay 1, gate 2, delay 2 folded into a line, so that no link spans more than two parts
+        order = [parts[1, "gate"], parts[2, "delay"], parts[1, "delay"], tuple(part[::-1] for part in parts[2, "gate"])]
+        rows += [sum((part[0] for part in order), []), sum((part[1] for part in order), [])]
+        if pair == "T":
+            rows += flip_flop
+    # nets that swing opposite kept a pitch apart, because their coupling is charged twice over
+    outputs = ("T1", "T2", "B1", "B2")
+    apart = [("PHASE", "PB")] + [(out, f"{out}X") for out in outputs] + [(out, f"{out}K") for out in outputs]
     ports = ["PHASE", "EN", "T1", "T2", "B1", "B2", "VDDL", "VSS"]
-    return row_cell(layout, name, ports, rows)
+    return row_cell(layout, name, ports, rows, apart)
 
 
 def run_cell(layout, sizes=None, name="cc_run"):
