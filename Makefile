@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all gds netlist views signoff crossings test check clean
+.PHONY: all gds netlist views signoff crossings energy test check clean
 
 all: gds netlist
 
@@ -22,6 +22,13 @@ signoff: all
 # once per design change, outside CI
 crossings: all
 	for bench in ls ls_toggle ls_hold ls_bottom vbn force noc run; do signoff sim signoff/crossings.toml $$bench --out build/crossings/$$bench || exit 1; done
+
+# doc/energy.md from the cells of the checked-out commit, outside CI
+energy: all
+	signoff sim signoff/energy.toml ls ls_bottom noc ron_top ron_bottom -j 2 --out build/energy
+	signoff sim signoff/primitives.toml cmim --corner tt,slow_hot,fast_cold --out build/energy_cmim
+	signoff extract signoff/primitives.toml cc_cmim_unit --to build/energy_extracted
+	$(PYTHON) -m carpetcap.budget --commit $$(git rev-parse --short HEAD)
 
 test:
 	$(PYTHON) -m pytest -q
