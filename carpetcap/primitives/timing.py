@@ -51,7 +51,7 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
     A flip-flop clocked by PHASE rising takes EN, and EN low clears it at once, so the unit leaves the safe code
     only as PHASE enters phase 1. Its output Q gates the phases: the top pair asks for T2 = PHASE low and Q, the
     bottom pair for B1 = PHASE high and Q, so that with Q low S1 and S4 are closed and S2 and S3 open. Each output
-    is a NAND of what its side asks for and of the other output of its pair, inverted through a slow stage, and an
+    is a gate of what its side asks for and of the other output of its pair, inverted through a slow stage, with an
     inverter after it, so an output rises only once the other has fallen at the cell's pin and the delay has
     passed. The gap holds on every change of a pair, into and out of the safe code, whatever the loads."""
     size = _stages(sizes, NONOVERLAP, "sizes")

@@ -4,7 +4,7 @@ Two cells stand between the logic and the shifters. Every unit has a cc_nonoverl
 
 | Cell | Ports | Devices |
 |---|---|---|
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 92 sg13_lv |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv |
 
 ## cc_nonoverlap
@@ -18,7 +18,9 @@ Two cells stand between the logic and the shifters. Every unit has a cc_nonoverl
 
 In the safe code S1 and S4 are closed and S2 and S3 open, so T1 and B2 are high. A flip-flop clocked by PHASE rising takes EN, and EN low clears it at once. Its output Q gates the phases: the top pair asks for T2 = PHASE low and Q, and the bottom pair for B1 = PHASE high and Q. EN falling therefore gives the safe code at once from either phase, and EN rising takes effect only as PHASE next enters phase 1, where leaving the safe code moves only the bottom pair (B2 falls, B1 rises). PHASE enters both gating gates directly, so Q rising just after PHASE cannot glitch them, and the slave latch holds Q through a consensus term while PHASE has fallen and its inverse has not yet risen.
 
-Each pair has its own cross-coupled NOR. An output can rise only after the other output of its pair has fallen, seen after its output buffer and a delay of two long-channel inverters, so the gap holds on every change of the pair, into and out of the safe code, whatever the load. The top and bottom outputs are sized for about the same delay into their loads, so that the gaps between a phase-1 output of one pair and a phase-2 output of the other stay close to the gaps within a pair. The delay devices set the gap: 0.9 / 0.7 um long. At 1.3 / 1.1 um the schematic gave 1.25 ns at tt and the extracted cell 1.97 ns, because the wiring of the weak delay nodes adds about 25 fF each.
+Each output is one gate and an inverter. The gate takes what its side asks for, straight from PHASE (or from PB, PHASE inverted) and Q, and the other output of its pair after one slow inverter (K). T1 and B2 are OAI gates, (PHASE or QB) and K, (PB or QB) and K, and T2 and B1 are three-input NANDs, PB, Q and K, PHASE, Q and K. An output can therefore rise only after the other output of its pair has fallen at the cell's pin and K has risen behind it, so the gap holds on every change of the pair, into and out of the safe code, whatever the load. The slow inverter's pull-up sets the gap: an lv PMOS 0.36 um wide and 1.3 um long, which charges the gate input it drives slowly and draws little charge itself. T2 and B2 take PB, which can fall after Q has risen when the unit leaves the safe code in phase 1. T2 cannot glitch then, because T1 is high and holds T2's K low, and B2 only falls.
+
+The cell was first drawn for the 157 fF input of the earlier top shifters, with two cross-coupled NORs, output buffers of 24 and 72 um and two-stage delays, and drew 521 fJ per transition from VDDL at tt. With the pulse-triggered shifters' 10 fF input it was redrawn with small devices (0.36 to 1 um), one gate and one delay stage per output instead of five stages, and the ask gates folded into the output gates, which took away four nets that crossed from the flip-flop's rows to the pairs' rows. The flip-flop sits between the two pairs' rows, each pair's loop (gate 1, delay 1, gate 2, delay 2) is folded into its row so that no link spans more than two of its parts, and PHASE and PB, and each output and its K and gate node, are kept a pitch apart because they swing opposite. The cell holds 64 devices in 2070 um2, against 92 in 3214 um2 before. Most of what it still draws is the wiring of the row generator's channels, about 10 fF on every switching net.
 
 ## cc_run
 
