@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""Bottom-domain level shifter: delay, skew, device stress, static current and energy at the ends of VOUT."""
+"""Bottom-domain level shifter: delay, skew, device stress and static current at the ends of VOUT, and energy."""
 
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from carpetcap import bench, waves  # noqa: E402
+from carpetcap import bench, energy, waves  # noqa: E402
+from carpetcap.measure import MeasureError  # noqa: E402
+from carpetcap.primitives.shifters import BOTTOM_VDDL_NETS  # noqa: E402
 
 CELL = "cc_level_shifter_bottom"
 OUTER = {"IN": "in", "OUT": "out", "VOUT": "vout", "VDDL": "vddl", "VSS": "0"}
@@ -21,6 +25,9 @@ PERIODS = 4
 EDGE = 0.1e-9
 LOAD = 50e-15
 STEP = 5e-12
+
+# nets that no transition charges from VOUT: the ports but OUT, and the inverted input on VDDL
+NOT_FROM_VOUT = {"IN", "VOUT", "VDDL", "VSS", *BOTTOM_VDDL_NETS}
 
 
 def circuit(found, dut, vout, level=None):
@@ -39,7 +46,8 @@ def transient(found, dut, name, vout):
 
 
 def measure_all(found):
-    dut = bench.Dut(bench.netlist_text(found), CELL, "xdut", OUTER)
+    netlist = bench.netlist_text(found)
+    dut = bench.Dut(netlist, CELL, "xdut", OUTER)
     vddl = found.vddl
     delay = skew = edge = static = 0.0
     stress = {True: 0.0, False: 0.0}
@@ -55,14 +63,46 @@ def measure_all(found):
         total = abs(held["i(vvout)"]) + abs(held["i(vvddl)"])
         static = max(static, float(total.max()) * 1e9)
 
-    # energy per transition with VOUT at half the corner's VIN, over one whole period
     vout = found.vdd / 2
     data = transient(found, dut, "lsb_energy", vout)
-    start, end = (PERIODS - 2) * PERIOD, (PERIODS - 1) * PERIOD
     figures = {"delay_ns": delay * 1e9, "skew_ns": skew * 1e9, "edge_ns": edge * 1e9, "hv_stress_v": stress[True],
                "lv_stress_v": stress[False], "static_na": static}
+    figures.update(energies(data, netlist, dut, vout, vddl))
+    return figures
+
+
+def vector(data, name):
+    if name not in data:
+        raise MeasureError(f"ls_bottom: the run wrote no vector {name}")
+    return data[name]
+
+
+def energies(data, netlist, dut, vout, vddl):
+    """Energy per transition from VOUT and from VDDL over one whole period with VOUT at half the corner's VIN, their
+    sum, and the VOUT energy by hand from each node's capacitance and its swing in that period."""
+    start, end = (PERIODS - 2) * PERIOD, (PERIODS - 1) * PERIOD
+    time = vector(data, "time")
+    figures = {}
     for rail, volts in (("vout", vout), ("vddl", vddl)):
-        figures[f"{rail}_fj"] = -waves.charge(data["time"], data[f"i(v{rail})"], start, end) * volts / 2 * 1e15
+        figures[f"{rail}_fj"] = energy.rail(time, vector(data, f"i(v{rail})"), start, end, volts) * 1e15
+    figures["energy_fj"] = energy.total(figures, "", ("vout", "vddl"))
+
+    capacitance = energy.node_capacitance(netlist, CELL)
+    if "IN" not in capacitance:
+        raise MeasureError(f"ls_bottom: {CELL} has no net IN")
+    figures["in_ff"] = capacitance["IN"] * 1e15
+    capacitance["OUT"] = capacitance.get("OUT", 0.0) + LOAD
+    # A node that a gate overlap kicks past VSS or VOUT takes that part from the edge on the gate, not from VOUT, so
+    # each swing is taken between the rails
+    inside = (time >= start) & (time <= end)
+    swings = {}
+    for net in capacitance:
+        if net.upper() not in NOT_FROM_VOUT and net in dut.names:
+            wave = numpy.clip(vector(data, f"v({dut.names[net]})")[inside], 0.0, vout)
+            swings[net] = float(wave.max() - wave.min())
+    hand = energy.per_transition(capacitance, swings, vout)
+    figures["vout_hand_fj"] = hand * 1e15
+    figures["energy_ratio"] = energy.ratio(figures["vout_fj"] * 1e-15, hand)
     return figures
 
 

@@ -51,22 +51,27 @@ def test_missing_cell_and_node_fail():
         energy.ratio(1e-15, 0.0)
 
 
-def energy_row():
+CHECKS = ["ls_energy_check", "lsb_energy_check"]
+
+
+def energy_row(name):
     rows = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]
-    found = [row for row in rows if row["name"] == "ls_energy_check"]
+    found = [row for row in rows if row["name"] == name]
     assert len(found) == 1
     return found[0]
 
 
-def test_the_row_bounds_catch_a_factor_of_two():
-    row = energy_row()
+@pytest.mark.parametrize("name", CHECKS)
+def test_the_row_bounds_catch_a_factor_of_two(name):
+    row = energy_row(name)
     assert row["max"] < 2 * row["min"]
     assert row["min"] > 0.5 and row["max"] < 2.0
 
 
+@pytest.mark.parametrize("name", CHECKS)
 @pytest.mark.parametrize("side", ["min", "max"])
-def test_a_ratio_just_past_the_row_fails(side):
-    row = energy_row()
+def test_a_ratio_just_past_the_row_fails(name, side):
+    row = energy_row(name)
     hand = 100e-15
     inside = row[side] * (1.01 if side == "min" else 0.99)
     outside = row[side] * (0.99 if side == "min" else 1.01)

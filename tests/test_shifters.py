@@ -6,8 +6,9 @@ import pytest
 from carpetcap import SizeError, tech
 from carpetcap.draw import new_layout, region
 from carpetcap.primitives.rows import PITCH, Device, row_cell
-from carpetcap.primitives.shifters import (VBN_WINDOW, VBR_WINDOW, VDDL_NETS, level_shifter, level_shifter_bottom,
-                                           vbn_bias, vbn_nominal, vbp_nominal, vbp_window, vbr_nominal)
+from carpetcap.primitives.shifters import (BOTTOM_VDDL_NETS, VBN_WINDOW, VBR_WINDOW, VDDL_NETS, level_shifter,
+                                           level_shifter_bottom, vbn_bias, vbn_nominal, vbp_nominal, vbp_window,
+                                           vbr_nominal)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -138,6 +139,14 @@ def test_the_vddl_nets_are_the_detector_outputs():
     lines = [line.split() for line in level_shifter(new_layout()).subckt.lines]
     fed = {words[1] for words in lines if words[3] == "VDDL"}
     assert fed == set(VDDL_NETS)
+
+
+def test_the_bottom_shifter_keeps_its_lv_devices_off_vout():
+    lines = [line.split() for line in level_shifter_bottom(new_layout()).subckt.lines]
+    fed = {words[1] for words in lines if words[3] == "VDDL"}
+    assert fed == set(BOTTOM_VDDL_NETS)
+    thin = [words for words in lines if "_lv_" in words[5]]
+    assert thin and all(set(words[1:5]) <= {"IN", "VDDL", "VSS", *BOTTOM_VDDL_NETS} for words in thin)
 
 
 @pytest.mark.parametrize("vin, low, high, nominal", [(3.0, 0.0, 0.2, 0.0), (3.3, 0.2, 0.5, 0.3), (3.6, 0.5, 0.8, 0.6)])

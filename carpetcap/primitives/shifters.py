@@ -58,6 +58,9 @@ SAFE_SIDES = ("low", "high")
 # the nets of the VDDL domain, which no transition charges from VIN
 VDDL_NETS = ("N1", "N2", "N3", "N4")
 
+# the bottom shifter's net on VDDL, which no transition charges from VOUT
+BOTTOM_VDDL_NETS = ("INB",)
+
 # (width, length, fingers) in um
 TOP = {
     # edge detector on VDDL: N1 has a fast lv pull-up and a leak-free hv pull-down, the delay inverters are hv
@@ -73,10 +76,13 @@ TOP = {
     "out_n": (4.4, 0.45, 2), "out_p": (6.0, 0.4, 2),
 }
 
+# A1's side of the latch only finishes the latch and is kept small. A2's side pulls A2 up for the rising output and is
+# wide, in two fingers, so that each drain on A2, B and C2 is one strip between two gates
 BOTTOM = {
-    "inverter_n": (0.5, 0.13, 1), "inverter_p": (1.0, 0.25, 1),
-    "pull_down": (8.0, 0.45, 4), "latch": (2.2, 0.4, 1),
-    "stage_n": (3.4, 0.45, 2), "stage_p": (3.0, 0.4, 2), "out_n": (4.0, 0.45, 2), "out_p": (7.0, 0.4, 2),
+    "inverter_n": (0.36, 0.13, 1), "inverter_p": (0.6, 0.13, 1),
+    "pull_down_1": (1.08, 0.45, 1), "latch_1": (0.4, 0.4, 1), "limit_1": (0.4, 0.4, 1),
+    "pull_down_2": (2.0, 0.45, 2), "latch_2": (2.5, 0.4, 2), "limit_2": (3.0, 0.4, 2),
+    "stage_n": (1.8, 0.45, 2), "stage_p": (1.5, 0.4, 1), "out_n": (3.0, 0.45, 2), "out_p": (6.0, 0.4, 2),
 }
 
 # Two stacks of equal long PMOS diodes from VIN: three diodes make VBR two diodes down (two thirds of VIN), two
@@ -177,26 +183,29 @@ def level_shifter(layout, safe="low", sizes=None, name=None):
 def level_shifter_bottom(layout, sizes=None, name="cc_level_shifter_bottom"):
     """Bottom-domain shifter: IN at VDDL level to OUT between VSS and VOUT.
 
-    The first inverter after the latch is skewed towards its NMOS, so that it answers the slow rising latch node
-    early, and a copy of it loads the other latch node."""
+    hv NMOS pull-downs gated by IN and by its lv inverse INB set a PMOS latch on VOUT (A1, A2). Each latch PMOS has
+    an hv PMOS limiter in series, gated like the pull-down of its node, so while a pull-down is on the PMOS stack
+    above it has only VOUT - VDDL of gate drive and hardly fights it. A2 follows IN and drives the output through
+    an inverter (B) and the output inverter."""
     size = sized(sizes, BOTTOM, "sizes")
     device = maker(size)
 
+    # each row in the order of the signal, so that most nets join neighbours
     lower = [
+        device("MPI", LV_P, "INB", "IN", "VDDL", "VDDL", "inverter_p"),
         device("MNI", LV_N, "INB", "IN", "VSS", "VSS", "inverter_n"),
-        device("MN1", HV_N, "A1", "IN", "VSS", "VSS", "pull_down"),
-        device("MN2", HV_N, "A2", "INB", "VSS", "VSS", "pull_down"),
-        device("MND", HV_N, "B1", "A1", "VSS", "VSS", "stage_n"),
-        device("MNB", HV_N, "B2", "A2", "VSS", "VSS", "stage_n"),
-        device("MNO", HV_N, "OUT", "B2", "VSS", "VSS", "out_n"),
+        device("MN1", HV_N, "A1", "IN", "VSS", "VSS", "pull_down_1"),
+        device("MN2", HV_N, "A2", "INB", "VSS", "VSS", "pull_down_2"),
+        device("MNB", HV_N, "B", "A2", "VSS", "VSS", "stage_n"),
+        device("MNO", HV_N, "OUT", "B", "VSS", "VSS", "out_n"),
     ]
     upper = [
-        device("MPI", LV_P, "INB", "IN", "VDDL", "VDDL", "inverter_p"),
-        device("MP1", HV_P, "A1", "A2", "VOUT", "VOUT", "latch"),
-        device("MP2", HV_P, "A2", "A1", "VOUT", "VOUT", "latch"),
-        device("MPD", HV_P, "B1", "A1", "VOUT", "VOUT", "stage_p"),
-        device("MPB", HV_P, "B2", "A2", "VOUT", "VOUT", "stage_p"),
-        device("MPO", HV_P, "OUT", "B2", "VOUT", "VOUT", "out_p"),
+        device("ML1", HV_P, "A1", "IN", "C1", "VOUT", "limit_1"),
+        device("MP1", HV_P, "C1", "A2", "VOUT", "VOUT", "latch_1"),
+        device("MP2", HV_P, "C2", "A1", "VOUT", "VOUT", "latch_2"),
+        device("ML2", HV_P, "A2", "INB", "C2", "VOUT", "limit_2"),
+        device("MPB", HV_P, "B", "A2", "VOUT", "VOUT", "stage_p"),
+        device("MPO", HV_P, "OUT", "B", "VOUT", "VOUT", "out_p"),
     ]
     return row_cell(layout, name, ["IN", "OUT", "VOUT", "VDDL", "VSS"], [lower, upper])
 
