@@ -15,7 +15,7 @@ The two top cells are one function, `level_shifter(layout, safe="low" | "high")`
 
 | Port | Level |
 |---|---|
-| IN | VDDL logic, 0 to 1.08..1.32 V, about 10 fF after extraction |
+| IN | VDDL logic, 0 to 1.08..1.32 V, about 10 fF (top cells) and 12 fF (bottom cell) after extraction |
 | FORCE | top-domain logic from the run cell: released between VBP and VBP + 0.3 V, asserted at VIN |
 | OUT | VTF to VIN (top cells), VSS to VOUT (bottom cell), 50 fF of load in every bench |
 | VTF | VOUT in operation, at least VIN - 3.0 V (floor clamp, not built yet) |
@@ -50,7 +50,75 @@ The ls_toggle bench also prints the largest delay of the nine periods, an analog
 
 ## Bottom shifter
 
-VOUT is at most 0.55 x 3.6 V = 1.98 V, so the bottom shifter has no cascodes on its PMOS side. The plan asked for lv pull-downs under hv NMOS cascodes with their gates on VDDL. Drawn and sized that way the cell reached 2.02 ns at slow_hot after extraction, with the VDDL-gated cascode as the weakest device in the stack, so its pull-downs are single hv NMOS driven from VDDL. They have the same gate drive as the cascode had and no lv device in series, and no lv device sees VOUT at all. The first inverter after the latch is skewed towards its NMOS, and a copy of it loads the other latch node. The output inverter (4 / 7 um) and the stage before it were widened to hold lsb_edge at VOUT = 1.35 V, where the PMOS has only 1.35 V of gate drive.
+VOUT is at most 0.55 x 3.6 V = 1.98 V, so the bottom shifter needs no cascodes, but every device that can see VOUT is sg13_hv, because an lv gate takes only 1.65 V. The cell is a PMOS latch on VOUT, set by hv NMOS pull-downs that are driven straight from VDDL logic, with a current limiter in each latch branch and two inverters after it:
+
+| Device | Model | W / L (um), fingers | Drain | Gate | Source |
+|---|---|---|---|---|---|
+| MPI, MNI | sg13_lv_pmos, sg13_lv_nmos | 0.6 / 0.13, 0.36 / 0.13 | INB | IN | VDDL, VSS |
+| MN1 | sg13_hv_nmos | 1.08 / 0.45 | A1 | IN | VSS |
+| ML1 | sg13_hv_pmos | 0.4 / 0.4 | A1 | IN | C1 |
+| MP1 | sg13_hv_pmos | 0.4 / 0.4 | C1 | A2 | VOUT |
+| MN2 | sg13_hv_nmos | 2.0 / 0.45, 2 | A2 | INB | VSS |
+| ML2 | sg13_hv_pmos | 3.0 / 0.4, 2 | A2 | INB | C2 |
+| MP2 | sg13_hv_pmos | 2.5 / 0.4, 2 | C2 | A1 | VOUT |
+| MNB, MPB | sg13_hv_nmos, sg13_hv_pmos | 1.8 / 0.45, 2 and 1.5 / 0.4 | B | A2 | VSS, VOUT |
+| MNO, MPO | sg13_hv_nmos, sg13_hv_pmos | 3.0 / 0.45, 2 and 6.0 / 0.4, 2 | OUT | B | VSS, VOUT |
+
+The lv inverter on VDDL makes INB, and the lv devices touch only IN, INB, VDDL and VSS. MN1 pulls A1 low while IN is high and MN2 pulls A2 low while IN is low. The limiter of each latch PMOS has its gate on the same input as the pull-down of its node, so while that pull-down is on the stack above the node has only VOUT - VDDL of gate drive (0.03 to 0.9 V over the corners) and hardly fights it. When the input turns back, the limiter's gate goes to 0 V before the latch PMOS above it turns on, and from then on it only adds its resistance to the pull-up. The earlier cell had no limiters, so its 8 um pull-downs had to overpower 2.2 um latch PMOS that had the whole of VOUT as gate drive, and its latch nodes and the node before the output inverter carried 35 to 37 fF each. A2 follows IN and drives B, and B drives the output inverter.
+
+The rising output takes the longer path: MN1 pulls A1 down, MP2 and ML2 pull A2 up, then B falls and OUT rises. The falling output goes from INB through A2 and B. A2's side is therefore wide, with its devices in two fingers so that each drain on A2, B and C2 is one strip between two gates, while A1's side is as small as the kit allows, because A1 rising only completes the latch. MN2 and ML2 sit on INB, so their size loads VDDL and not IN. IN sees MN1, ML1 and the lv inverter, 11.9 fF after extraction (34.2 fF before). At slow_hot and VOUT = 1.35 V each hv stage takes 0.3 to 0.6 ns, and the rising output comes 1.80 ns and the falling one 1.78 ns after the input. At VOUT = 1.98 V the limiter of A2 has 0.9 V of gate drive while MN2 pulls A2 down, so there the falling output is the slower one, 1.57 ns against 1.23 ns, which sets lsb_skew. The output inverter is sized for lsb_edge at VOUT = 1.35 V, where the PMOS has only 1.35 V of gate drive: 0.44 ns for the rising edge and 0.42 ns for the falling one at slow_hot. The devices are placed in signal order, the NMOS and the lv PMOS in the lower row and the hv PMOS in the upper one, so that most nets join neighbours.
+
+### Results
+
+`signoff sim signoff/primitives.toml ls_bottom` on the extracted cell. After is commit 4a6ab39. Before is the cell of commit 64785c7 under the bench of commit 4a6ab39. Delay, skew and edge are the worst of VOUT = 0.45 x 3.0 V and 0.55 x 3.6 V, stress the worst of both runs, energy at VOUT = VIN/2 over one whole period of the 50 MHz input, and IN is the extracted capacitance of the input net (gates, junctions and wiring) that the noc bench loads B1 and B2 with.
+
+| Figure | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| lsb_delay (ns), after | 2 | 1.25 | 1.80 | 0.89 | 1.18 | 1.36 |
+| before | | 1.13 | 1.61 | 0.81 | 1.04 | 1.24 |
+| lsb_skew (ns), after | 0.5 | 0.10 | 0.33 | 0.11 | 0.19 | 0.14 |
+| before | | 0.20 | 0.34 | 0.19 | 0.26 | 0.27 |
+| lsb_edge (ns), after | 0.5 | 0.35 | 0.44 | 0.27 | 0.30 | 0.40 |
+| before | | 0.31 | 0.39 | 0.24 | 0.27 | 0.35 |
+| lsb_hv_stress (V), after | 3.3 | 2.15 | 2.14 | 2.16 | 2.13 | 2.17 |
+| before | | 2.20 | 2.17 | 2.20 | 2.17 | 2.22 |
+| lsb_lv_stress (V), after | 1.65 | 1.21 | 1.09 | 1.33 | 1.09 | 1.33 |
+| before | | 1.21 | 1.08 | 1.33 | 1.08 | 1.33 |
+| energy from VOUT (fJ), after | | 143.9 | 117.7 | 174.5 | 173.9 | 119.7 |
+| before | | 262.3 | 228.1 | 309.8 | 362.6 | 212.3 |
+| energy from VDDL (fJ), after | | 11.7 | 9.3 | 14.5 | 9.8 | 14.0 |
+| before | | 17.0 | 13.2 | 21.7 | 13.3 | 21.5 |
+| lsb_energy (fJ), after | 200 | 155.5 | 127.0 | 189.0 | 183.7 | 133.7 |
+| before | | 279.3 | 241.3 | 331.5 | 375.9 | 233.8 |
+| lsb_energy_check (x), after | 0.8 to 1.5 | 0.89 | 0.88 | 0.90 | 0.90 | 0.90 |
+| before | | 1.15 | 1.21 | 1.14 | 1.33 | 1.12 |
+| IN (fF), after | | 11.9 | | | | |
+| before | | 34.2 | | | | |
+| static current (nA), after | | 0.03 | 0.29 | 0.02 | 0.006 | 1.47 |
+
+The cell is 24.18 x 18.46 um (446 um2, 495 um2 before), and DRC, LVS and extraction pass on it (`signoff run signoff/primitives.toml --only drc,lvs,pex` on commit 4a6ab39). Per unit and period the two bottom shifters now take 4 x 155.5 fJ = 0.62 pJ at tt, against 1.12 pJ before and the 0.4 pJ of the architecture's budget. With the lighter IN the noc bench still meets every noc row at every corner (working tree of commit 4a6ab39): noc_gap_tt is 1.16 ns, the smallest gap 0.76 ns at fast_cold, and the non-overlap cell's energy from VDDL fell to 489 fJ per transition at tt and 606 fJ at fast_cold.
+
+### Energy of the bottom shifter
+
+The ls_bottom bench prints the energy per transition from VOUT and from VDDL over one whole period with VOUT at VIN/2, as half of the charge drawn from each rail times its voltage, and their sum energy_fj, which row lsb_energy holds under 200 fJ. The 50 fF load alone costs 68 fJ at tt and 81 fJ at VIN = 3.6 V, and nearly all the rest is the charge into the cell's own nodes. At fast_cold, where lsb_energy is worst, the hand figure of 193 fJ splits into OUT with its load 54.4 fF (88 fJ), B 30.5 fF (49 fJ), of which 24 fF are the output inverter's gates, A2 18.3 fF (30 fJ), A1 13.0 fF (21 fJ) and the limiter nodes C1 and C2 (5 fJ, because they swing about 0.65 V). INB's 21.8 fF are charged from VDDL. The extracted wiring of the cell is 36 fF, 3 to 8 fF on each switching net. A probe of the PMOS source currents of an earlier sizing found about 7 fJ of crowbar current in the output inverter and none worth counting in the latch.
+
+The hand check (row lsb_energy_check) takes every node that VOUT charges, that is every net of the cell but IN, INB and the rails, with its capacitance from `carpetcap.energy.node_capacitance` on the extracted netlist and the 50 fF on OUT, times its swing in the same period, times VOUT / 2. The swing is taken between VSS and VOUT. A gate overlap kicks A1 and A2 0.1 to 0.2 V past the rails at each input edge, and that charge comes from the input and not from VOUT. With the raw swing the hand figure of an earlier sizing came out about 20 % high, and the ratio stood at 0.80 to 0.85, on the edge of the row. The simulated energy is 0.88 to 0.90 of the hand figure over the corners, mostly because the channel charge of a PMOS flows back to VOUT through its own source when its gate rises. The earlier cell read 1.12 to 1.33, the excess being its contention.
+
+### What was tried
+
+Each attempt is a `signoff sim` of the ls_bottom bench on the extracted cell of a working copy, at the corners named.
+
+| Attempt | slow_hot delay (ns) | fast_cold energy (fJ) | Outcome |
+|---|---|---|---|
+| Limiters with everything small: pull-downs 1.5 um, latch PMOS and limiters 0.6 um, output 3.0 / 5.6 um | 3.65 (skew 1.84) | 179 | A2 rose through two 0.6 um PMOS in 1.3 ns at tt |
+| A2's side 2 um, output 3.4 / 6.0 um | 2.09 | 195 | over lsb_delay |
+| Two stages: OUT from A1 through the output inverter, A1's pull-down and limiter on a second lv inverter | 2.09 (skew 0.71) | 202 | the falling output waits for A1 to be pulled up through its limiter stack with the output inverter on it, and the energy from VDDL rose to 36 fJ |
+| Limiters above the latch PMOS, sources on VOUT | 1.96 (skew 0.62) | 198 | when A2 falls, MN2 must also discharge C2 through MP2 |
+| No limiter on A1's side, MP1 0.36 / 1.5 um | 1.94 | 199 | A1 rises slowly, and ML2 and MP2 conduct meanwhile |
+| 250 random orders of the two rows (extraction only), one row, three rows | | | nothing beat the signal order: the wiring is mostly within and next to each device (1 to 2 fF a terminal) and moves little with the order |
+| Every size group 0.75 and 1.3 times its value in an earlier sizing | 1.83 to 2.04 | 187 to 196 | flat; smaller output devices miss lsb_edge (0.53 to 0.57 ns) |
+| MPI 0.5 / 0.18 um, for less leakage | 1.95 (skew 0.55) | 189 | over lsb_skew |
+| MPI 0.55 / 0.15 um | 1.85 (skew 0.42) | | 6.2 nA at ff and 125 C against 10.7 nA; not taken, for the delay margin |
 
 ## VBN bias
 
@@ -113,7 +181,9 @@ Printed by the ls bench over one whole period at the nominal biases, as half of 
 | cc_level_shifter, latched through 3 V (commit d910787) | tt | 2477 | -737 | 48 | 1788 |
 | | fast_cold | 2892 | -871 | 60 | 2081 |
 | cc_level_shifter_safe_high, latched through 3 V | tt | 2155 | -561 | 48 | 1642 |
-| cc_level_shifter_bottom | tt | | | 17.0 (and 262 from VOUT) | |
+| cc_level_shifter_bottom, current-limited latch (commit 4a6ab39) | tt | | | 11.7 (and 143.9 from VOUT) | 155.5 |
+| | fast_cold | | | 14.5 (and 174.5 from VOUT) | 189.0 |
+| cc_level_shifter_bottom, latch without limiters (commit 64785c7) | tt | | | 17.0 (and 262.3 from VOUT) | 279.3 |
 
 VBN and VBP draw under 0.02 fJ. The pulse-triggered cell takes 4.5 times less from all rails together than the cell it replaces, and 4.9 times less from VIN. Sixteen of them at 15 MHz take about 0.19 mW at tt against the 0.86 mW of the earlier cells.
 
@@ -164,3 +234,13 @@ The first signed top shifter (commit d910787) latched through a 3 V swing, betwe
 | tt, VDDL 1.08 V, VIN 3.6 V | 1.32 | 0.18 | 1.37 | 0.22 | 0.03 | 3.10 / 1.51 | 479 | 1.54 | 0 |
 
 No cell stops working at a crossing, and every row holds there but the energy, which is over 400 fJ at two of them as at three corners of the lock. VBN stays between 1.486 and 1.801 V with 16 shifters toggling at every crossing.
+
+The bottom shifter of commit 4a6ab39 at the crossings (`signoff sim signoff/crossings.toml ls_bottom --out build/crossings/ls_bottom`, single runs), with the cell of commit 64785c7 under the same bench for comparison:
+
+| Crossing | delay (ns) | skew (ns) | edge (ns) | hv / lv stress (V) | lsb_energy (fJ) | lsb_energy_check (x) | static (nA) | before: delay, energy, static |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V, VDDL 1.08 V | 1.59 | 0.23 | 0.44 | 2.13 / 1.09 | 124.4 | 0.86 | 0.001 | 1.41 ns, 225.0 fJ, 0.003 nA |
+| ff, 125 C, 3.0 V, VDDL 1.32 V | 1.08 | 0.09 | 0.30 | 2.17 / 1.32 | 136.6 | 0.91 | 10.7 | 0.98 ns, 242.0 fJ, 6.2 nA |
+| tt, VDDL 1.08 V, VIN 3.6 V | 1.32 | 0.20 | 0.35 | 2.14 / 1.09 | 185.9 | 0.91 | 0.03 | 1.18 ns, 363.8 fJ, 0.03 nA |
+
+Every bottom-shifter row holds at the three crossings. The static current at ff and 125 C is the leakage of the lv PMOS of the input inverter, 0.6 / 0.13 um, with IN high; at 0.55 / 0.15 um it fell to 6.2 nA but the delay at slow_hot grew to 1.85 ns and the skew to 0.42 ns (What was tried).
