@@ -19,7 +19,7 @@ CASES = (("in_low", True, False), ("in_high", True, True), ("unpowered", False, 
 ASSERT = 5e-9
 EDGE = 0.1e-9
 STOP = 25e-9
-STEP = 5e-12
+STEP = 20e-12
 LOAD = 50e-15
 
 # within this share of the swing from the safe rail

@@ -15,6 +15,8 @@ CELLS = {"cc_level_shifter": ("low_", "low"), "cc_level_shifter_safe_high": ("hi
 
 # the current is taken over the end of the hold
 LAST = 1e-6
+# nothing switches on the ramp, so these runs take longer steps than the ramp's default
+STEP = 50e-9
 
 
 def outer_nets(index):
@@ -35,7 +37,7 @@ def measure_all(found):
         lines += [f"vsense{index} vin vin{index} 0", dut.line(), f"cload{index} out{index} 0 50f"]
     vectors = ["v(vin)", "v(vtf)"] + [f"v(out{index})" for index in range(len(duts))]
     vectors += [f"i(vsense{index})" for index in range(len(duts))]
-    data = bench.simulate(found, "force_ramp", "\n".join(lines), vectors, bench.ramp_analysis())
+    data = bench.simulate(found, "force_ramp", "\n".join(lines), vectors, bench.ramp_analysis(STEP))
 
     time, supply, floor = data["time"], data["v(vin)"], data["v(vtf)"]
     judged = bench.judged("force_ramp", supply)

@@ -19,7 +19,8 @@ PERIOD = 20e-9
 PERIODS = 3
 EDGE = 0.1e-9
 LOAD = 50e-15
-STEP = 20e-12
+# delays and edges within 4 ps of those with 20 ps steps at tt, slow_hot and sf_cold
+STEP = 50e-12
 
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 STRESS_VDD = (3.0, 3.6)
@@ -91,23 +92,22 @@ def nominal(vin):
 
 
 def parts_to_run(found, everything):
-    """Which parts this run needs: timing and energy at the corner's own supply and temperature, stress where the
-    supply is one of VIN's ends, static current at 125 C. signoff judges each row only on the runs of its own
-    conditions, so the other parts are left out to keep CI short."""
+    """Which parts this run needs. signoff judges each row only on the runs of its own conditions: timing and energy
+    on the corner's plain run, stress on the runs at VIN's ends and static current on the run at 125 C. Other parts
+    are left out to keep CI short, also where such a run has the corner's own supply and temperature."""
     if everything:
         return {"timing", "stress", "static"}
     own = bench.own_corner(LIMITS, found["CORNER"])
+    changed = bench.conditions(found)
     vdd, temp = found.vdd, found.temp
-    parts = set()
-    if temp == own["temp"] and vdd == own["vdd"]:
-        parts.add("timing")
-    if temp == own["temp"] and vdd in STRESS_VDD:
-        parts.add("stress")
-    if temp == STATIC_TEMP:
-        parts.add("static")
-    if not parts:
-        raise MeasureError(f"ls: nothing to measure at {found['CORNER']}, {vdd} V, {temp} C")
-    return parts
+    if not changed and vdd == own["vdd"] and temp == own["temp"]:
+        return {"timing"}
+    if set(changed) == {"vdd"} and vdd in STRESS_VDD and temp == own["temp"]:
+        return {"stress"}
+    if set(changed) == {"temp"} and temp == STATIC_TEMP and vdd == own["vdd"]:
+        return {"static"}
+    raise MeasureError(f"ls: nothing to measure at {found['CORNER']}, {vdd} V, {temp} C"
+                       f"{''.join(f', {name}={value}' for name, value in changed.items())}")
 
 
 def measure_all(found, everything=False):
@@ -142,7 +142,8 @@ def measure_all(found, everything=False):
                 entry["skew"] = max(entry["skew"], waves.skew(rise, fall))
                 entry["edge"] = max(entry["edge"], waves.transition(data["time"], data[f"v(out{index})"], running, vin,
                                                                     PERIOD, PERIODS * PERIOD))
-                keep(dut, data)
+                if "stress" in parts:
+                    keep(dut, data)
 
         # VOUT at 0 V: the low rail on the floor, output still switching
         if "stress" in parts:
@@ -167,7 +168,7 @@ def measure_all(found, everything=False):
 
     for dut in duts:
         prefix, entry = CELLS[dut.cell], worst[dut.cell]
-        if parts & {"timing", "stress"}:
+        if "stress" in parts:
             figures[f"{prefix}hv_stress_v"] = entry[True]
             # the top cells hold no lv device now; a cell that has one prints its stress
             if entry[False] is not None:

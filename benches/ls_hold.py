@@ -32,11 +32,14 @@ DROP_TIME = 10e-9
 # (step down, step back up) in periods; the input is low in the first half of each period
 STEPS = ((3.25, 3.75), (4.75, 5.25))
 
-# VDDL falling after FALL_FROM periods; FORCE is asserted FORCE_DELAY after VDDL reaches 0 V
+# VDDL falling after FALL_FROM periods; FORCE is asserted FORCE_DELAY after VDDL reaches 0 V. Each fall has its own
+# deck, which ends once FORCE is up. Nothing switches with the input held, so these runs take steps of up to
+# FALL_STEP. The latch and pulsed nodes moved by the same millivolts as with 50 ps steps at tt, slow_hot and sf_cold.
 FALL_FROM = 2
 FALLS = {"fast": 1e-9, "slow": 1e-6}
 FORCE_DELAY = 200e-9
 FORCE_EDGE = 1e-9
+FALL_STEP = 0.5e-9
 
 
 def shared_supplies(vin):
@@ -100,41 +103,39 @@ def unpowered(found, netlist):
     vbn, vbp = vbn_nominal(vin), vbp_nominal(vin)
     released = vbp + FORCE_ABOVE_VBP
     falling = FALL_FROM * PERIOD
-    lines = shared_supplies(vin) + [f"vvtf vtf 0 {vtf:g}"]
-    duts = []
-    for cell in CELLS:
-        for high in (False, True):
-            for name, fall in FALLS.items():
+    counts = {cell: [] for cell in CELLS}
+    for name, fall in FALLS.items():
+        asserted = falling + fall + FORCE_DELAY
+        lines = shared_supplies(vin) + [f"vvtf vtf 0 {vtf:g}"]
+        duts = []
+        for cell in CELLS:
+            for high in (False, True):
                 index = len(duts)
                 # IN held high is IN tied to VDDL, so that it falls with it
                 outer = {"IN": f"vddl{index}" if high else "0", "FORCE": f"force{index}", "OUT": f"out{index}",
                          "VIN": "vin", "VTF": "vtf", "VBN": "vbn", "VBP": "vbp", "VDDL": f"vddl{index}", "VSS": "0"}
                 dut = bench.Dut(netlist, cell, f"xdut{index}", outer)
-                asserted = falling + fall + FORCE_DELAY
-                levels = idle_levels(vin, vtf, vbn, vbp, vddl, high)
                 lines += [
                     f"vvddl{index} vddl{index} 0 {pwl([(0.0, vddl), (falling, vddl), (falling + fall, 0.0)])}",
                     f"vforce{index} force{index} 0 "
                     f"{pwl([(0.0, released), (asserted, released), (asserted + FORCE_EDGE, vin)])}",
                     dut.line(),
                     f"cload{index} out{index} 0 {LOAD:g}",
-                    dut.nodeset(levels),
+                    dut.nodeset(idle_levels(vin, vtf, vbn, vbp, vddl, high)),
                 ]
-                duts.append((dut, high, name, asserted))
-    stop = max(asserted for *_, asserted in duts) + PERIOD
-    outputs = [f"v(out{index})" for index in range(len(duts))]
-    data = bench.simulate(found, "ls_hold_unpowered", "\n".join(lines), outputs,
-                          f"tran {STEP:g} {stop:g} 0 {STEP:g}")
+                duts.append((dut, high))
+        outputs = [f"v(out{index})" for index in range(len(duts))]
+        data = bench.simulate(found, f"ls_hold_unpowered_{name}", "\n".join(lines), outputs,
+                              f"tran {STEP:g} {asserted + FORCE_EDGE:g} 0 {FALL_STEP:g}")
 
-    counts = {cell: [] for cell in CELLS}
-    for index, (dut, high, name, asserted) in enumerate(duts):
-        out = data[f"v(out{index})"]
-        # an operating point on the wrong side would hide a flip, so it voids the run
-        share = (float(numpy.interp(falling, data["time"], out)) - vtf) / (vin - vtf)
-        if (share > 0.5) != high:
-            raise MeasureError(f"ls_hold: {dut.cell} with the input {'high' if high else 'low'} ({name} fall) is on "
-                               f"the wrong side when VDDL starts to fall")
-        counts[dut.cell].append(waves.swing_crossings(data["time"], out, vtf, vin, falling, asserted))
+        for index, (dut, high) in enumerate(duts):
+            out = data[f"v(out{index})"]
+            # an operating point on the wrong side would hide a flip, so it voids the run
+            share = (float(numpy.interp(falling, data["time"], out)) - vtf) / (vin - vtf)
+            if (share > 0.5) != high:
+                raise MeasureError(f"ls_hold: {dut.cell} with the input {'high' if high else 'low'} ({name} fall) is "
+                                   f"on the wrong side when VDDL starts to fall")
+            counts[dut.cell].append(waves.swing_crossings(data["time"], out, vtf, vin, falling, asserted))
     return totals(counts, "unpowered_edges")
 
 

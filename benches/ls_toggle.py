@@ -16,7 +16,8 @@ from carpetcap.primitives.shifters import FORCE_ABOVE_VBP, idle_levels, vbn_nomi
 CELLS = {"cc_level_shifter": "", "cc_level_shifter_safe_high": "high_"}
 
 PERIOD = 1 / 15e6
-PERIODS = 10
+# from the second period on, each period repeated the one before to 0.4 ps at every corner, so two are judged
+PERIODS = 3
 JUDGED_FROM = 1
 EDGE = 0.1e-9
 LOAD = 50e-15

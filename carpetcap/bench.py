@@ -58,6 +58,41 @@ def own_corner(limits, name):
     return found[0]
 
 
+def conditions(found):
+    """The conditions that signoff changed from the corner for this run, {name: text}, from the title line of its
+    header ("* CORNER name=value ... [sample N]"). Where a row's `at` repeats the corner's own supply or
+    temperature, only the title tells the runs apart. A title that does not match the run fails."""
+    try:
+        title = Path(found["HEADER"]).read_text().split("\n", 1)[0]
+    except OSError as error:
+        raise MeasureError(f"header: can't read {found['HEADER']}: {error.strerror}") from None
+    words = title.split()
+    if words[:2] != ["*", found["CORNER"]]:
+        raise MeasureError(f"header: the title {title!r} does not name the corner {found['CORNER']}")
+    words = words[2:]
+    seed = found.get("SEED", "")
+    if seed:
+        if words[-2:] != ["sample", seed]:
+            raise MeasureError(f"header: the title {title!r} does not name sample {seed}")
+        words = words[:-2]
+    changed = {}
+    for word in words:
+        name, equals, value = word.partition("=")
+        if not (name and equals and value) or name.lower() in changed:
+            raise MeasureError(f"header: can't read the condition {word!r} in the title {title!r}")
+        changed[name.lower()] = value
+    for name in ("vdd", "temp"):
+        if name in changed:
+            try:
+                agrees = float(changed[name]) == found.number(name.upper())
+            except ValueError:
+                agrees = False
+            if not agrees:
+                raise MeasureError(f"header: the title {title!r} sets {name} to {changed[name]}, but SIGNOFF_"
+                                   f"{name.upper()} is {found.get(name.upper())!r}")
+    return changed
+
+
 def netlist_text(found):
     try:
         return Path(found["NETLIST"]).read_text()
@@ -100,8 +135,8 @@ def floor(net):
     return f"b{net} {net} 0 v = max(0, v(vin) - {FLOOR_DROP:g})"
 
 
-def ramp_analysis():
-    return f"tran {RAMP_STEP:g} {RAMP + HOLD:g} 0 {RAMP_STEP:g}"
+def ramp_analysis(step=RAMP_STEP):
+    return f"tran {step:g} {RAMP + HOLD:g} 0 {step:g}"
 
 
 def judged(name, supply):

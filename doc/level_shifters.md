@@ -40,13 +40,13 @@ The pulses are as long as three hv inverter delays on VDDL, from IN's edge to N3
 
 | Row | What it holds |
 |---|---|
-| ls_toggle, ls_toggle_mismatch | no missed and no extra output edge over nine periods of a 15 MHz input, at the corner's VIN with VTF at VIN/2, at 3.0 V with VTF at 0.45 VIN and at 3.6 V with VTF at 0.55 VIN; at every corner and in 30 mismatch samples at tt |
+| ls_toggle, ls_toggle_mismatch | no missed and no extra output edge over the second and third periods of a 15 MHz input, at the corner's VIN with VTF at VIN/2, at 3.0 V with VTF at 0.45 VIN and at 3.6 V with VTF at 0.55 VIN; at every corner and in 30 mismatch samples at tt |
 | ls_vtf_hold | no missed and no extra edge while VTF carries a 60 mV square ripple midway between input edges and steps by 150 mV in 10 ns, down and up, with the output low and with it high |
 | ls_unpowered_hold | no output edge while VDDL falls to 0 V in 1 ns or in 1 us with IN held low or tied to VDDL, up to FORCE being asserted 200 ns later |
 | ls_lv_stress | at most 1.65 V across the gate of any lv device, in the runs of ls_stress |
 | ls_high_* | the same rows and every row of the lock for the safe-high cell, ls_high_energy included |
 
-The ls_toggle bench also prints the largest delay of the nine periods, an analog figure beside the counts, so that the mismatch samples show that mismatch acts on the cell. Over the 30 samples at tt it spans 1.09 to 1.13 ns for cc_level_shifter and 1.13 to 1.18 ns for the safe-high cell (commit 0717a29).
+The ls_toggle bench also prints the largest delay of those two periods, an analog figure beside the counts, so that the mismatch samples show that mismatch acts on the cell. Over the 30 samples at tt it spans 1.09 to 1.13 ns for cc_level_shifter and 1.13 to 1.18 ns for the safe-high cell (commit 0717a29).
 
 ## Bottom shifter
 
