@@ -13,3 +13,19 @@
 Nearly all of the sign-off stage is the shifters' benches: the ls bench runs 20 times (five corners, each at its own supply, at 125 C and at VIN 3.0 and 3.6 V), force_ramp 30 mismatch samples, and vbn five corners with 16 shifters switching for 12 periods. On all 8 cores of the machine the same sign-off takes about 3 minutes (20 CPU minutes). Between a7566a6 and 45fd8c4 the top shifters and the bias cell were redrawn (doc/level_shifters.md), and the sign-off stage grew by 74 s. The 45fd8c4 run shared the machine with schematic simulations on the other six cores. Between 45fd8c4 and 2e40e28 cc_level_shifter gained its K stage, the vbn toggle run a start from 0 V, and cc_nonoverlap and cc_run came with the noc bench (five corners) and the run bench (15 points and 30 mismatch samples of its VIN ramp); the sign-off stage grew by 542 s. The 2e40e28 run shared the machine with short pytest and single-device runs on the other six cores. The tile's benches are not built yet, and the plan expects them to take most of the 60 minutes, so the shifters' share will have to shrink before they come.
 
 Between 2e40e28 and a30298d the top shifters became pulse-triggered cells and gained the ls_toggle bench (five corners and 30 mismatch samples of ten 15 MHz periods) and the ls_hold bench (five corners, a VTF disturbance run and a 1.4 us VDDL fall), and the ls bench took its static current from one operating point per input level. The sign-off stage grew by 244 s. The a30298d run had the machine's other six cores busy with single-corner runs of the ls bench.
+
+Commit ff710e5 cut the top shifters' and the bias cell's benches for the 2-core budget and kept every row, corner, case and mismatch sample. The ls bench reads from the title line of signoff's header which run it is in, so each corner's plain run measures timing and energy only, the runs at VIN 3.0 and 3.6 V stress only and the run at 125 C static current only (slow_hot and fs_hot, whose own supply and temperature equal those of the `at` runs, had measured all three parts in three of their four runs), and it takes 50 ps steps in place of 20 ps. ls_toggle judges the second and third periods in place of the second to tenth, because from the second period on each period repeated the one before to 0.4 ps. ls_hold ends each VDDL fall once FORCE is up, in a deck of its own with steps of up to 0.5 ns. vbn toggles its 16 shifters for 3 periods in place of 12 after a supply rise of one period in place of two, takes the toggle run's start level from its DC sweep and takes 50 ns steps on its VIN ramp. force takes 20 ps steps in place of 5 ps and force_ramp 50 ns in place of 10 ns. Against the last full sign-off run before it, the figures of every run moved by at most 4 ps (delays, skews and edges), 4.2 mV (stress), 0.2 % (floor swing), 0.003 (energy ratio), 0.9 mV (VBN under load), 18 ps (force_time, now on a 20 ps grid) and 0.02 % (force_ramp deviation). The edge counts and the ls_toggle delays of all 30 samples did not change. CPU seconds per run, one core:
+
+| Run | commit 64785c7 (s) | commit ff710e5 (s) |
+|---|---|---|
+| ls, tt | 11.7 | 6.0 |
+| ls, tt at VIN 3.0 V | 18.3 | 9.3 |
+| ls, tt at 125 C | 2.5 | 2.5 |
+| ls, the four runs of slow_hot | 95 | 27 |
+| ls_toggle, tt | 25.1 | 8.4 |
+| ls_hold, tt | 64.3 | 8.9 |
+| vbn, tt | 36.2 | 10.2 |
+| force, tt | 7.6 | 2.9 |
+| force_ramp, tt sample 1 | 6.0 | 1.9 |
+
+`signoff sim` of the six benches over all their 100 runs took 572 CPU s on commit ff710e5 (295 s on 2 cores), against 2169 CPU s in the last full sign-off run: ls_toggle 262 s, ls 130 s, force_ramp 60 s, vbn 57 s, ls_hold 45 s and force 14 s.
