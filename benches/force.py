@@ -7,13 +7,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import numpy  # noqa: E402
+
 from carpetcap import bench, waves  # noqa: E402
-from carpetcap.primitives.shifters import FORCE_ABOVE_VBP, vbn_nominal, vbp_nominal  # noqa: E402
+from carpetcap.measure import MeasureError  # noqa: E402
+from carpetcap.primitives.shifters import FORCE_ABOVE_VBP, idle_levels, vbn_nominal, vbp_nominal  # noqa: E402
 
 # cell: (prefix of its figures, safe side)
 CELLS = {"cc_level_shifter": ("low_", "low"), "cc_level_shifter_safe_high": ("high_", "high")}
 
-# (name, VDDL present, input high)
+# (name, VDDL present, input high); with VDDL the latch starts where its input put it, without VDDL on the side
+# away from the safe one, where a lost VDDL can leave it
 CASES = (("in_low", True, False), ("in_high", True, True), ("unpowered", False, False))
 
 ASSERT = 5e-9
@@ -31,6 +35,14 @@ def outer_nets(index):
             "VBN": "vbn", "VBP": "vbp", "VDDL": f"vddl{index}", "VSS": "0"}
 
 
+def check_start(time, out, at, vtf, vin, starts_high, label):
+    """Fails unless the output is on the side it was set to at 'at': an operating point on the other side would
+    leave the force nothing to do."""
+    share = (float(numpy.interp(at, time, out)) - vtf) / (vin - vtf)
+    if (share > 0.5) != starts_high:
+        raise MeasureError(f"force: {label} is not on the side it was set to when FORCE rises")
+
+
 def measure_all(found):
     netlist = bench.netlist_text(found)
     vin, vddl = found.vdd, found.vddl
@@ -43,7 +55,8 @@ def measure_all(found):
         for name, powered, high in CASES:
             index = len(duts)
             dut = bench.Dut(netlist, cell, f"xdut{index}", outer_nets(index))
-            duts.append((cell, name, dut))
+            starts_high = high if powered else CELLS[cell][1] == "low"
+            duts.append((cell, name, dut, starts_high))
             supply = vddl if powered else 0.0
             lines += [
                 f"vvddl{index} vddl{index} 0 {supply:g}",
@@ -51,14 +64,16 @@ def measure_all(found):
                 f"vforce{index} force{index} 0 pulse({released:g} {vin:g} {ASSERT:g} {EDGE:g} {EDGE:g} 1 2)",
                 dut.line(),
                 f"cload{index} out{index} 0 {LOAD:g}",
+                dut.nodeset(idle_levels(vin, vtf, vbn_nominal(vin), vbp_nominal(vin), supply, starts_high)),
             ]
     outputs = [f"v(out{index})" for index in range(len(duts))]
     data = bench.simulate(found, "force", "\n".join(lines), outputs, f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
 
     asserted = ASSERT + EDGE / 2
     figures = {}
-    for index, (cell, name, _) in enumerate(duts):
+    for index, (cell, name, _, starts_high) in enumerate(duts):
         prefix, safe = CELLS[cell]
+        check_start(data["time"], data[f"v(out{index})"], asserted, vtf, vin, starts_high, f"{cell} ({name})")
         band = BAND * (vin - vtf)
         low, high = (vtf - band, vtf + band) if safe == "low" else (vin - band, vin + band)
         reached = waves.settled(data["time"], data[f"v(out{index})"], low, high, asserted)

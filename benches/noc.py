@@ -138,7 +138,8 @@ def measure_all(found):
     figures["vddl_fj"] = energy.rail(data["time"], data["i(vvddl)"], start, end, vddl) * 1e15
     figures["vddl_hand_fj"] = hand_energy(netlist, vddl) * 1e15
     figures["energy_ratio"] = energy.ratio(figures["vddl_fj"], figures["vddl_hand_fj"])
-    figures["phase_fj"] = energy.input_drive(data["time"], data["i(vphase)"], start, end, vddl) * 1e15
+    # PHASE is high in the second half of the period
+    figures["phase_fj"] = energy.input_drive(data["time"], data["i(vphase)"], (start + end) / 2, end, vddl) * 1e15
     figures["phase_hand_fj"] = energy.node_capacitance(netlist, CELL)["PHASE"] * vddl ** 2 / 2 * 1e15
     figures["phase_ratio"] = energy.ratio(figures["phase_fj"], figures["phase_hand_fj"])
     return figures

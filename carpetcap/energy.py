@@ -5,8 +5,6 @@ it, from the figures of the SG13G2 process specification (sections 2.2 to 2.5)."
 
 import re
 
-import numpy
-
 from .measure import NUMBER, MeasureError
 from .waves import charge, subckt
 
@@ -110,10 +108,9 @@ def rail(time, current, start, end, volts):
     return -charge(time, current, start, end) * volts / 2
 
 
-def input_drive(time, current, start, end, volts):
-    """Energy (J) per transition that a logic driver draws from its supply to charge an input over one whole period
-    [start, end): the charge that leaves the source driving the input (ngspice's current into its plus terminal,
-    negative while it charges the input) times the driver's supply, over the period's two transitions. The charge
-    the input gives back on its falling edge goes to ground through the driver and is not counted."""
-    charging = numpy.minimum(numpy.asarray(current, dtype=float), 0.0)
-    return -charge(time, charging, start, end) * volts / 2
+def input_drive(time, current, rising, falling, volts):
+    """Energy (J) per transition that a logic driver draws from its supply for an input that it holds high from
+    'rising' to 'falling': the net charge that leaves the source driving the input in that time (ngspice's current
+    into its plus terminal, negative while it charges the input) times the driver's supply, over a rise and a fall.
+    While the input is low its driver's NMOS carries every current to ground, which costs the supply nothing."""
+    return -charge(time, current, rising, falling) * volts / 2

@@ -130,16 +130,21 @@ def test_rail_energy_fails_outside_the_run():
         energy.rail(time, current, PERIOD, 3 * PERIOD, 3.3)
 
 
-# The phase generator's share: the charge its driver puts into PHASE, whatever comes back on the falling edge
+# The phase generator's share: the net charge its driver puts into PHASE while PHASE is high
 
-@pytest.mark.parametrize("first, second", [(-50e-6, 50e-6), (50e-6, -50e-6)])
-def test_input_drive_counts_the_charging_edge_in_either_order(first, second):
+@pytest.mark.parametrize("first, second", [(-70e-6, 20e-6), (20e-6, -70e-6)])
+def test_input_drive_takes_the_net_charge_while_high_in_either_order(first, second):
     time = numpy.linspace(0, 2 * PERIOD, 4001)
-    current = (numpy.where((time >= 25e-9) & (time < 26e-9), first, 0.0)
-               + numpy.where((time >= 33e-9) & (time < 34e-9), second, 0.0))
-    # 50 fC into the input at 1.2 V is 60 fJ over the period, 30 fJ a transition; the same charge flowing back
-    # neither cancels nor adds to it
-    assert energy.input_drive(time, current, PERIOD, 2 * PERIOD, 1.2) == pytest.approx(30e-15, rel=1e-3)
+    current = (numpy.where((time >= 31e-9) & (time < 32e-9), first, 0.0)
+               + numpy.where((time >= 35e-9) & (time < 36e-9), second, 0.0))
+    # 50 fC net into the input at 1.2 V is 60 fJ over the period, 30 fJ a transition
+    assert energy.input_drive(time, current, 30e-9, 40e-9, 1.2) == pytest.approx(30e-15, rel=1e-3)
+
+
+def test_input_drive_leaves_out_what_flows_while_low():
+    time = numpy.linspace(0, 2 * PERIOD, 4001)
+    current = numpy.where((time >= 25e-9) & (time < 26e-9), -70e-6, 0.0)
+    assert energy.input_drive(time, current, 30e-9, 40e-9, 1.2) == pytest.approx(0.0, abs=1e-20)
 
 
 @pytest.mark.parametrize("amps, over", [(-249e-6, False), (-251e-6, True)])
@@ -153,4 +158,4 @@ def test_noc_energy_just_either_side_of_its_row(amps, over):
 def test_input_drive_fails_outside_the_run():
     time, current = pulse_current(-50e-6, 25e-9)
     with pytest.raises(MeasureError):
-        energy.input_drive(time, current, PERIOD, 3 * PERIOD, 1.2)
+        energy.input_drive(time, current, 1.5 * PERIOD, 3 * PERIOD, 1.2)
