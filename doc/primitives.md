@@ -16,10 +16,10 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 5 sg13_lv, 22 sg13_hv | 36.01 x 38.65 | 1392 | 109.2 |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 24.18 x 18.46 | 446.4 | 35.6 |
 | cc_vbn_bias | VIN VBN VBR VSS | 101 sg13_hv | 169.16 x 129.63 | 21928 | 1933.9 |
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 92 sg13_lv | 58.87 x 54.59 | 3214 | 399.3 |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv | 40.34 x 51.29 | 2069 | 270.5 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv | 144.77 x 31.06 | 4497 | 325.2 |
 
-Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit 4a6ab39, and those of cc_nonoverlap and cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit 4a6ab39, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -81,5 +81,5 @@ Every refusal is a `carpetcap.SizeError` whose message begins with the parameter
 | rings | a box or ring width off the grid, a ring too narrow for a contact, and a box under 1 um |
 | level_shifter | a safe side other than "low" or "high", an unknown size group, and any device size that the switch pairs refuse, named by the device (MHP.width) |
 | level_shifter_bottom, vbn_bias | an unknown size group, device sizes as above, and a device count that is not a whole number of at least 1 |
-| nonoverlap, run_cell | an unknown size group, device sizes as above, and for nonoverlap a delay_stages that is not an even whole number of at least 2 |
+| nonoverlap, run_cell | an unknown size group, device sizes as above, and for nonoverlap a delay_stages that is not an odd whole number |
 | build | a kit other than ihp-sg13g2, and an unknown cell name |
