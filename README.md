@@ -33,7 +33,7 @@ Run the tests (build, sign-off, pytest):
 
     make check
 
-`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters', the bias cell's, the non-overlap cell's and the run cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. The shifters and the bias are described in doc/level_shifters.md.
+`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters', the bias cell's, the non-overlap cell's and the run cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. `make energy` runs the shifters', the non-overlap cell's and the switches' benches at the six points of the sizing study (`signoff/energy.toml`) and writes doc/energy.md, the energy per unit and period line by line and the efficiency it predicts; it is not part of CI either. The shifters and the bias are described in doc/level_shifters.md.
 
 ## Sign-off
 
