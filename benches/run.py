@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 import numpy  # noqa: E402
 
 from carpetcap import bench, energy, waves  # noqa: E402
+from carpetcap.measure import MeasureError  # noqa: E402
 from carpetcap.primitives.shifters import vbp_nominal, vbr_nominal  # noqa: E402
 
 CELL = "cc_run"
@@ -21,6 +22,8 @@ TOP_SHIFTERS = ("cc_level_shifter", "cc_level_shifter_safe_high")
 # RUN drives the gate of every unit's blocking device, which is not drawn yet: S2's own gate stands in for it
 BLOCKING = ("cc_switch_top", "G2")
 UNITS = 8
+LIMITS = ROOT / "signoff" / "primitives.limits.toml"
+STRESS_VDD = (3.0, 3.6)
 
 # EN falls at FALL, in 1 ns or with VDDL over SLOW, stays low for RISE and is high again for AFTER
 FALL = 100e-9
@@ -28,7 +31,10 @@ RISE = 500e-9
 AFTER = 500e-9
 EDGE = 1e-9
 SLOW = 1e-6
-STEP = 0.1e-9
+# largest time steps of the EN runs and of the ramp; against 0.1 ns and 10 ns the times moved by at most 0.4 ns
+# (run_order by 0.03 ns), stress and RUN in the ramp by at most 7 mV (doc/timing.md)
+STEP = 0.5e-9
+RAMP_STEP = 50e-9
 # EN is judged as gone once below this, and RUN as off below it too
 OFF = 0.3
 # RUN on: within this of VIN
@@ -36,7 +42,6 @@ ON_MARGIN = 0.1
 # a force is applied once within this share of its swing of VIN, and released once within it of VBP
 APPLIED = 0.1
 RELEASED = 0.1
-
 
 
 def loads(netlist):
@@ -99,7 +104,34 @@ def releasing(data, vin, vbp, after):
     return max(waves.settled(time, data[f"v({net})"], vbp - 1.0, high, back) for net in ("fs1", "fs2")) - back
 
 
-def measure_all(found):
+def parts_to_run(found, everything):
+    """Which runs this point needs. A mismatch sample is judged only on the ramp's rows, the corner's own supply
+    on the timing and current rows, and either end of VIN on the stress row, which takes every run of the bench,
+    and on the ramp's row for every corner. signoff judges each row only on the points of its own conditions, so
+    the other runs are left out to keep CI short."""
+    if everything:
+        return {"enable", "held", "ramp", "stress"}
+    seed = found.get("SEED")
+    if seed is None:
+        raise MeasureError("run: SIGNOFF_SEED is not set; run the bench from signoff")
+    if seed:
+        if not seed.isdigit():
+            raise MeasureError(f"run: SIGNOFF_SEED is {seed!r}, not a sample number")
+        return {"ramp"}
+    own = bench.own_corner(LIMITS, found["CORNER"])
+    vdd, temp = found.vdd, found.temp
+    parts = set()
+    if temp == own["temp"] and vdd == own["vdd"]:
+        parts |= {"enable", "held"}
+    if temp == own["temp"] and vdd in STRESS_VDD:
+        parts |= {"enable", "held", "ramp", "stress"}
+    if not parts:
+        raise MeasureError(f"run: nothing to measure at {found['CORNER']}, {vdd} V, {temp} C")
+    return parts
+
+
+def measure_all(found, everything=False):
+    parts = parts_to_run(found, everything)
     netlist = bench.netlist_text(found)
     dut = bench.Dut(netlist, CELL, "xdut", OUTER)
     vin, vddl = found.vdd, found.vddl
@@ -112,44 +144,59 @@ def measure_all(found):
         stress = max(stress, dut.stress(data)[True][0])
 
     vectors = sorted(set(dut.vectors()) | {"v(en)", "v(run)", "v(fs1)", "v(fs2)"})
-    for name, slow in (("step", False), ("slow", True)):
-        lines = supplies(vin) + [f"ven en 0 {step_en(vddl, slow)}", dut.line()] + load_lines
-        fall = SLOW if slow else EDGE
-        data = bench.simulate(found, f"run_{name}", "\n".join(lines), vectors,
-                              f"tran {STEP:g} {FALL + fall + RISE + AFTER:g} 0 {STEP:g}")
-        off, order = disabling(until(data, FALL + fall + RISE), vin, vbp)
-        figures[f"{name}_off_ns"] = off * 1e9
-        figures[f"{name}_order_ns"] = order * 1e9
-        figures[f"{name}_on_ns"] = enabling(data, vin, FALL + fall) * 1e9
-        figures[f"{name}_release_ns"] = releasing(data, vin, vbp, FALL + fall) * 1e9
-        keep(data)
-    figures["off_ns"] = max(figures["step_off_ns"], figures["slow_off_ns"])
-    figures["order_ns"] = min(figures["step_order_ns"], figures["slow_order_ns"])
-    figures["on_ns"] = max(figures["step_on_ns"], figures["slow_on_ns"])
-    figures["release_ns"] = max(figures["step_release_ns"], figures["slow_release_ns"])
+    if "enable" in parts:
+        for name, slow in (("step", False), ("slow", True)):
+            lines = supplies(vin) + [f"ven en 0 {step_en(vddl, slow)}", dut.line()] + load_lines
+            fall = SLOW if slow else EDGE
+            data = bench.simulate(found, f"run_{name}", "\n".join(lines), vectors,
+                                  f"tran {STEP:g} {FALL + fall + RISE + AFTER:g} 0 {STEP:g}")
+            off, order = disabling(until(data, FALL + fall + RISE), vin, vbp)
+            figures[f"{name}_off_ns"] = off * 1e9
+            figures[f"{name}_order_ns"] = order * 1e9
+            figures[f"{name}_on_ns"] = enabling(data, vin, FALL + fall) * 1e9
+            figures[f"{name}_release_ns"] = releasing(data, vin, vbp, FALL + fall) * 1e9
+            keep(data)
+        figures["off_ns"] = max(figures["step_off_ns"], figures["slow_off_ns"])
+        figures["order_ns"] = min(figures["step_order_ns"], figures["slow_order_ns"])
+        figures["on_ns"] = max(figures["step_on_ns"], figures["slow_on_ns"])
+        figures["release_ns"] = max(figures["step_release_ns"], figures["slow_release_ns"])
 
     # current from VIN with EN held low and high; the cell has no VDDL pin, so EN low is the same circuit with
     # VDDL present or absent
-    body = "\n".join(supplies(vin) + ["vinput en 0 dc 0", dut.line()] + load_lines)
-    held = bench.held(found, "run_held", body, ["i(vvin)"] + vectors, vddl)
-    figures["disabled_na"] = abs(float(held["i(vvin)"][0])) * 1e9
-    figures["running_ua"] = abs(float(held["i(vvin)"][1])) * 1e6
-    keep(held)
+    if "held" in parts:
+        body = "\n".join(supplies(vin) + ["vinput en 0 dc 0", dut.line()] + load_lines)
+        held = bench.held(found, "run_held", body, ["i(vvin)"] + vectors, vddl)
+        figures["disabled_na"] = abs(float(held["i(vvin)"][0])) * 1e9
+        figures["running_ua"] = abs(float(held["i(vvin)"][1])) * 1e6
+        keep(held)
 
     # VIN ramps from 0 with EN and VDDL at 0 V; VBR from the bias cell, VBP from a source in place of the floor clamp
-    bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VBR": "vbr", "VSS": "0"})
-    lines = [bench.vin_ramp(vin), bench.floor("vbp"), "ven en 0 0", bias.line(), dut.line()] + load_lines
-    ramp = bench.simulate(found, "run_ramp", "\n".join(lines), sorted(set(vectors) | {"v(vin)", "v(vbp)"}),
-                          bench.ramp_analysis())
-    judged = bench.judged("run_ramp", ramp["v(vin)"])
-    figures["ramp_run_v"] = float(ramp["v(run)"][judged].max())
-    swing = (ramp["v(vin)"] - ramp["v(vbp)"])[judged]
-    figures["ramp_force_pct"] = max(float(numpy.max((ramp["v(vin)"] - ramp[f"v({net})"])[judged] / swing)) * 100
-                                    for net in ("fs1", "fs2"))
-    keep(ramp)
-    figures["hv_stress_v"] = stress
+    if "ramp" in parts:
+        bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VBR": "vbr", "VSS": "0"})
+        lines = [bench.vin_ramp(vin), bench.floor("vbp"), "ven en 0 0", bias.line(), dut.line()] + load_lines
+        ramp = bench.simulate(found, "run_ramp", "\n".join(lines), sorted(set(vectors) | {"v(vin)", "v(vbp)"}),
+                              bench.ramp_analysis(RAMP_STEP))
+        figures.update(ramp_figures(ramp))
+        keep(ramp)
+
+    if "stress" in parts:
+        figures["hv_stress_v"] = stress
     return figures
 
 
+def ramp_figures(ramp):
+    """The highest RUN, and the largest distance of either force below VIN as a share of VIN - VBP, from VIN at
+    bench.JUDGED_FROM on."""
+    _, (vin, vbp, run, fs1, fs2) = waves.aligned(ramp["time"], *(ramp[f"v({net})"] for net in
+                                                                  ("vin", "vbp", "run", "fs1", "fs2")))
+    judged = bench.judged("run_ramp", vin)
+    swing = (vin - vbp)[judged]
+    force = max(float(numpy.max((vin - wave)[judged] / swing)) * 100 for wave in (fs1, fs2))
+    return {"ramp_run_v": float(run[judged].max()), "ramp_force_pct": force}
+
+
 if __name__ == "__main__":
-    sys.exit(bench.main(measure_all, "run"))
+    everything = sys.argv[1:] == ["--all"]
+    if sys.argv[1:] and not everything:
+        sys.exit("usage: run.py [--all]")
+    sys.exit(bench.main(lambda found: measure_all(found, everything), "run"))

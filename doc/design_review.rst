@@ -371,10 +371,12 @@ the fix in the plan and what covers each one here.
        over 1 us, run_on, run_ramp_low, run_ramp_force, the currents and
        run_stress), met in ``signoff run signoff/primitives.toml`` on the
        cells of commit e6ba418 (doc/timing.md), with the measurements tested
-       in tests/test_timing_benches.py. run_ramp_force is missed below about
-       1.2 V of VIN, and RUN rises over 0.3 V in the ramp at the hot corners;
-       both are listed in signoff/pending. The rest stays open:
-       unpowered_stress needs the disabled bench on cc_tile8.
+       in tests/test_timing_benches.py. run_ramp_force was missed below
+       about 1.2 V of VIN, and RUN rose over 0.3 V in the ramp at the hot
+       corners; both were mended with two decaps and a shorter keeper in
+       cc_run, and row run_ramp_low_corners holds RUN in the ramp at every
+       corner (doc/timing.md). The rest stays open: unpowered_stress needs
+       the disabled bench on cc_tile8.
    * - T4
      - The bottom shifter's lv devices see VOUT.
      - major

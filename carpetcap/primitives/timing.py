@@ -19,8 +19,9 @@ NONOVERLAP = {
 RUN = {
     "enable": (6.0, 0.45, 2), "cascode_n": (2.0, 0.45, 1), "cascode_p": (2.0, 0.4, 1),
     # the weak pull-up that decides the cell while EN is low or absent, and the keeper that completes it; both
-    # must lose to the enable path at sf_cold
-    "pull_up": (0.5, 35.0, 1), "keeper": (0.5, 40.0, 1),
+    # must lose to the enable path at sf_cold. The keeper conducts only while Y is low, so it costs no running
+    # current, and it is short because its gate area ties Y to VIN on a ramp
+    "pull_up": (0.5, 35.0, 1), "keeper": (0.5, 8.0, 1),
     # MPR holds Y high while running and must lose to MNW when EN falls; MNY, which only finishes Y's low level,
     # must lose to MPR
     "sense_p": (1.0, 0.4, 1), "pull_down": (6.0, 0.45, 2), "hold_n": (0.5, 20.0, 1),
@@ -33,6 +34,9 @@ RUN = {
     # RUN's PMOS cascode has its gate on VBR, not VBP, so that it stays off while VIN is below about three
     # thresholds and the force is not yet up; it then has only VIN / 3 of gate drive and is wide
     "run_c": (24.0, 0.4, 4),
+    # MOS decap from X to VIN and from Y to VBP, so that on a VIN ramp X follows VIN and Y stays at VBP before any
+    # device has a threshold of gate drive; the well of Y's decap is on VBP, so it is accumulated at any Y
+    "decap_x": (5.0, 5.0, 1), "decap_y": (6.0, 6.0, 1),
 }
 
 
@@ -155,8 +159,9 @@ def run_cell(layout, sizes=None, name="cc_run"):
     Y down to VBP once the force is on. RUN is driven by a cascoded stage: a PMOS pair gated by FORCE_S2 and VBR,
     and an NMOS pair gated by VBR and by NX.
 
-    While VIN ramps with EN and VDDL at 0 V, MNZ (gate on VIN) pulls Y towards VBP, MQX's well is on VIN so that it
-    does not hold X near VSS, and RUN's PMOS cascode on VBR stays off until VIN is about three thresholds."""
+    While VIN ramps with EN and VDDL at 0 V, decaps hold X at VIN and Y at VBP until the devices take over: MNZ
+    (gate on VIN) pulls Y towards VBP and MPW holds X. Y low raises the forces, so MRU is off before MRC, whose
+    gate on VBR leaves it VIN / 3 of drive, conducts. MQX's well is on VIN so that it does not hold X near VSS."""
     size = sized(sizes, RUN, "sizes")
     device = maker(size)
     lower = [
@@ -175,9 +180,11 @@ def run_cell(layout, sizes=None, name="cc_run"):
     upper = [
         device("MPW", HV_P, "X", "VBP", "VIN", "VIN", "pull_up"),
         device("MPK", HV_P, "X", "Y", "VIN", "VIN", "keeper"),
+        device("MDX", HV_P, "VIN", "X", "VIN", "VIN", "decap_x"),
         device("MQX", HV_P, "DX", "VBP", "X", "VIN", "cascode_p"),
         device("MPR", HV_P, "Y", "X", "VIN", "VIN", "sense_p"),
         device("MQY", HV_P, "DY", "VBP", "Y", "Y", "cascode_p"),
+        device("MDY", HV_P, "VBP", "Y", "VBP", "VBP", "decap_y"),
         device("MPF", HV_P, "FORCE_S2", "Y", "VIN", "VIN", "force_p"),
         device("MPO", HV_P, "FB", "FORCE_S2", "VIN", "VIN", "order_p"),
         device("MPS", HV_P, "FORCE_S1", "FB", "VIN", "VIN", "force_p"),
@@ -185,4 +192,6 @@ def run_cell(layout, sizes=None, name="cc_run"):
         device("MRC", HV_P, "RUN", "VBR", "R1", "VIN", "run_c"),
     ]
     ports = ["EN", "RUN", "FORCE_S1", "FORCE_S2", "VIN", "VBR", "VBP", "VSS"]
-    return row_cell(layout, name, ports, [lower, upper])
+    # FB beside FORCE_S2 is kicked below VBP as the force is released, which adds to the stress of FORCE_S1's
+    # inverter
+    return row_cell(layout, name, ports, [lower, upper], apart=[("FORCE_S2", "FB")])

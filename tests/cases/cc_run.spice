@@ -11,10 +11,12 @@ XMNS FORCE_S1 FB VBP VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMRD R2 NX VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 XMRN RUN VBR R2 VSS sg13_hv_nmos w=6u l=0.45u ng=1
 XMPW X VBP VIN VIN sg13_hv_pmos w=0.5u l=35u ng=1
-XMPK X Y VIN VIN sg13_hv_pmos w=0.5u l=40u ng=1
+XMPK X Y VIN VIN sg13_hv_pmos w=0.5u l=8u ng=1
+XMDX VIN X VIN VIN sg13_hv_pmos w=5u l=5u ng=1
 XMQX DX VBP X VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMPR Y X VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMQY DY VBP Y Y sg13_hv_pmos w=2u l=0.4u ng=1
+XMDY VBP Y VBP VBP sg13_hv_pmos w=6u l=6u ng=1
 XMPF FORCE_S2 Y VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2
 XMPO FB FORCE_S2 VIN VIN sg13_hv_pmos w=0.5u l=3u ng=1
 XMPS FORCE_S1 FB VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2

@@ -29,3 +29,5 @@ Commit ff710e5 cut the top shifters' and the bias cell's benches for the 2-core 
 | force_ramp, tt sample 1 | 6.0 | 1.9 |
 
 `signoff sim` of the six benches over all their 100 runs took 572 CPU s on commit ff710e5 (295 s on 2 cores), against 2169 CPU s in the last full sign-off run: ls_toggle 262 s, ls 130 s, force_ramp 60 s, vbn 57 s, ls_hold 45 s and force 14 s.
+
+The run bench was cut by count after a30298d (doc/timing.md, "Time steps and the run bench's share of CI"). Each of its 45 points now runs only what its rows need, so the 30 mismatch samples run the VIN ramp alone, and the EN runs and the ramp take larger time steps. Rerun two folders at a time, one on each of two cores, the bench alone took 607 CPU s over a sign-off at commit 64785c7 (13.5 s a point) and 104 CPU s after the change (1.7 s a sample, 2.3 to 3.6 s at the other points). The stage table has no run for this yet.

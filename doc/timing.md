@@ -5,7 +5,7 @@ Two cells stand between the logic and the shifters. Every unit has a cc_nonoverl
 | Cell | Ports | Devices |
 |---|---|---|
 | cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv |
-| cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv |
+| cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 23 sg13_hv (two of them decaps) |
 
 ## cc_nonoverlap
 
@@ -34,7 +34,7 @@ The cell was first drawn for the 157 fF input of the earlier top shifters, with 
 
 A weak PMOS (MPW, gate on VBP) holds X on VIN unless MNE pulls it down through an NMOS cascode on VBR and a PMOS cascode on VBP. While running, X low turns on MPR, which holds Y on VIN, and NX, under the cascodes, sits at VSS. When EN falls, NX rises first, because the pull-up charges it through the cascodes, and turns on MNW, which pulls Y down through two cascodes against MPR. Y low forces FORCE_S2 through an inverter between VIN and VBP and turns on a keeper that takes X to VIN. FORCE_S1 follows through two slow inverters, so S2 is forced open before S1 is forced closed. RUN comes from a cascoded stage: two PMOS gated by FORCE_S2 and VBR, and two NMOS gated by VBR and NX. No device has more than VIN - VBP across its gate: X and Y stop a PMOS threshold above VBP, and MNY, gated by FORCE_S2, takes Y down to VBP once the force is on.
 
-Three devices are there for the VIN ramp with EN and VDDL at 0 V. MNZ pulls Y to VBP with its gate on VIN, the one device that has its full gate drive while VIN passes a threshold, so that the cell comes up disabled. MQX has its well on VIN rather than on X, because a well on X holds X near VSS while VIN ramps. RUN's PMOS cascode has its gate on VBR, not VBP, so that it stays off until VIN is about three thresholds and the force is up; it then has only VIN / 3 of gate drive and is 24 um wide. The weak devices set the currents: the pull-up and MNZ are long (35 and 80 um), and they draw current only while the cell runs.
+The VIN ramp with EN and VDDL at 0 V is decided before any device has a threshold of gate drive, so the cell holds its disabled state there with two MOS decaps. MDX (5 x 5 um, gate on X, well on VIN) makes X follow VIN, which keeps MPR off, and MDY (6 x 6 um, gate on Y, in a well of its own on VBP, so it is accumulated at any Y) holds Y at VBP. Y low turns on MPF, so both forces are within 10 % of VIN from VIN = 0.42 to 0.65 V on at 125 C, 0.80 to 0.83 V at tt and 0.85 to 0.91 V at -40 C (1.03 V at the ss, -40 C crossing), and MRU is off before RUN's PMOS cascode can conduct. Once VIN has a threshold, MNZ (gate on VIN) holds Y at VBP and MPW holds X at VIN. The keeper MPK is 0.5 x 8 um, short because the gate area of a long keeper ties Y to VIN on a ramp. It conducts only while Y is low, so it costs no running current, and it still loses to MNE at sf_cold. MQX has its well on VIN rather than on X, because a well on X holds X near VSS while VIN ramps. RUN's PMOS cascode has its gate on VBR, not VBP, so it has only VIN / 3 of gate drive while running and is 24 um wide. The weak devices set the currents: the pull-up and MNZ are long (35 and 80 um), and they draw current only while the cell runs. FB is routed apart from FORCE_S2, because FORCE_S2 falling at enable kicks FB below VBP and adds to the stress of FORCE_S1's inverter.
 
 ## Results
 
@@ -56,9 +56,9 @@ Three devices are there for the VIN ramp with EN and VDDL at 0 V. MNZ pulls Y to
 
 The noc gaps are the time from the last output of the phase that ends falling through VDDL/2 to the first output of the next phase rising through it. noc_wait is measured from the PHASE rise that lets the unit out of the safe code, so a positive figure means no output moved before it. run_off holds with EN falling in 1 ns; with EN and VDDL falling together over 1 us the cell is disabled before EN reaches 0.3 V at every corner but fs_hot (99 ns after it there), because MNE stops conducting at its threshold. In the VIN ramp RUN stays under 0.039 V in all 30 mismatch samples at tt (run_ramp_low).
 
-Two weaknesses stand open.
-- run_ramp_force is missed: 100 % in all 30 samples at tt, and in single runs at every corner of the lock. With EN and VDDL at 0 V, both forces stay near 0 V until VIN passes about 1.2 V on the 10 us ramp, and follow VIN from there. Below that no hv device of the cell has a threshold of gate drive, and Y, which decides the forces, sits where the capacitances put it. MNZ, the well of MQX on VIN and RUN's cascode on VBR (then called VBN) were added for this ramp and took RUN from 1.3 to 2.1 V down to under 0.04 V at tt; the forces still come late. It stands in signoff/pending.
-- In single runs at the hot corners RUN reaches 0.34 V (slow_hot, 3.0 V), 0.51 V (slow_hot, 3.6 V) and 0.41 V (fs_hot, 3.6 V) in the ramp, over the 0.3 V that run_ramp_low holds at tt. The row runs its 30 samples at tt only, so this stands in signoff/pending under its own key, carpetcap:corners:run_ramp_low.
+Two weaknesses stood open at that commit, and both are mended in "RUN in the VIN ramp" below.
+- run_ramp_force is missed: 100 % in all 30 samples at tt, and in single runs at every corner of the lock. With EN and VDDL at 0 V, both forces stay near 0 V until VIN passes about 1.2 V on the 10 us ramp, and follow VIN from there. Below that no hv device of the cell has a threshold of gate drive, and Y, which decides the forces, sits where the capacitances put it. MNZ, the well of MQX on VIN and RUN's cascode on VBR (then called VBN) were added for this ramp and took RUN from 1.3 to 2.1 V down to under 0.04 V at tt; the forces still came late.
+- In single runs at the hot corners RUN reaches 0.34 V (slow_hot, 3.0 V), 0.51 V (slow_hot, 3.6 V) and 0.41 V (fs_hot, 3.6 V) in the ramp, over the 0.3 V that run_ramp_low holds at tt. The row runs its 30 samples at tt only, so the hot corners were not judged.
 
 run_off has 18 ns of margin at fs_hot, and run_stress 0.05 V at fast_cold.
 
@@ -87,7 +87,49 @@ The noc cell's energy from VDDL fell with its load, to 521 fJ per transition at 
 | ff, 125 C, 3.0 V, VDDL 1.32 V | 1.06 | 1.14 | 1.32 | 0.99 | 159 | 4.3 | 24 | 20 | 3.22 | **1.12** |
 | tt, VDDL 1.08 V, VIN 3.6 V | 1.36 | 1.53 | 1.76 | 1.74 | 120 | 3.6 | 26 | 21 | 3.23 | 0.070 |
 
-RUN in the ramp at ff and 125 C stays the open item carpetcap:corners:run_ramp_low.
+RUN in the ramp at ff and 125 C was mended later (RUN in the VIN ramp, below).
+
+### RUN in the VIN ramp
+
+With the cells of commit 64785c7 RUN rose well over 0.3 V during the ramp at the hot corners: 0.81 and 1.26 V at slow_hot (VIN 3.0 and 3.6 V), 1.08 and 1.23 V at fs_hot, and 1.12 V at the ff, 125 C crossing (`signoff sim signoff/primitives.toml run` at every corner of the lock, 30 samples at tt, and a scratch run of the same bench on the same extracted netlist at ff, 125 C). run_ramp_low ran its samples only at tt, where RUN stayed under 0.065 V.
+
+The path was traced in the ramp deck of the slow_hot run at 3.0 V, rerun with the drain current of every device saved. Between VIN = 0.75 and 1.27 V the force was not yet up (FORCE_S2 at most 0.28 V), so MRU was fully on, and MRC, with VIN / 3 of gate drive, passed 97 nA at VIN = 0.90 V, 355 nA at 1.05 V and 1.1 uA at 1.20 V at 125 C. The pull-down passed 1 to 6 nA, because NX sat at 0.15 to 0.32 V, VBR less a threshold of MNC. RUN's load of 782 fF charged to 0.81 V by VIN = 1.28 V. At VIN = 1.20 V the load took 1092 nA against 1120 nA through MRC and 3 nA through MRN, so no junction path of note is involved, and MRC's well on VIN adds nothing either, because its source R1 sat at VIN. Once the force rose, MRU was off, but RUN kept its charge until NX reached about 0.55 V at VIN = 1.7 V and MRD took it down.
+
+The force came late because Y sat at about 0.6 VIN. The gate of the keeper MPK (0.5 x 40 um over the VIN well) and that of MPF tied Y to VIN, and X lagged VIN by 0.3 to 0.4 V, because MPW is weak, so MPR leaked Y upwards. In the scratch run at ff, 125 C MPR passed 27 to 77 nA at VIN = 0.5 to 1.0 V against 3 to 54 nA through MNZ. The same late force is what run_ramp_force had recorded at every corner.
+
+Scratch variants of the extracted netlist of commit 64785c7 at ss, fs and ff at 125 C showed what each part of the mend does. A decap on Y alone (100 fF, or 6 x 6 um with the short keeper) brings the force up early at ss and fs, but at ff X still lags, MPR flips Y back and RUN reaches 1.13 to 1.19 V. A decap on X alone leaves 0.66 to 0.91 V at ff, and the short keeper alone 0.31 to 1.17 V over the three. A longer MPR (1 x 2 um) with the Y decap also held RUN, but it took run_on to 182 to 207 ns at fs_hot and slow_hot. The decaps with the short keeper hold RUN under 0.03 V at all three, and also on ramps of 1 us and 100 us to 3.6 V (at most 0.034 V at tt and at ss, fs and ff at 125 C), where the cell of commit 64785c7 reached 2.06 to 2.37 V on the 1 us ramp.
+
+`signoff sim signoff/primitives.toml run` on the cells of this change, every corner of the lock with its 30 samples at tt (time steps of 0.5 ns and 50 ns, see below), against the run of commit 64785c7:
+
+| Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| run_off (ns) | at most 200 | 119 / 82 | 166 / 117 | 123 / 60 | 97 / 67 | 181 / 116 |
+| run_order (ns) | at least 1 | 3.5 / 3.5 | 4.6 / 4.4 | 2.9 / 2.9 | 2.7 / 2.7 | 4.7 / 4.6 |
+| run_on (ns) | at most 200 | 29 / 30 | 41 / 43 | 20 / 21 | 23 / 24 | 35 / 36 |
+| run_release (ns) | at most 200 | 21 / 21 | 27 / 28 | 16 / 16 | 17 / 18 | 25 / 25 |
+| run_ramp_low_corners, VIN 3.0 V (V) | at most 0.3 | 0.054 / 0.027 | 0.81 / 0.025 | 0.034 / 0.027 | 0.039 / 0.033 | 1.08 / 0.019 |
+| run_ramp_low_corners, VIN 3.6 V (V) | at most 0.3 | 0.070 / 0.027 | 1.26 / 0.026 | 0.039 / 0.028 | 0.041 / 0.034 | 1.23 / 0.019 |
+| run_disabled_current (nA) | at most 50 | 0.0013 | 0.43 | 0.0013 | 0.0002 | 1.17 |
+| run_running_current (uA) | at most 5 | 2.52 | 1.78 | 3.39 | 2.97 | 1.99 |
+| run_stress (V) | at most 3.3 | 3.25 / 3.09 | 3.22 / 3.10 | 3.25 / 3.08 | 3.24 / 3.09 | 3.24 / 3.10 |
+
+Each cell gives the figure of commit 64785c7 before the slash and the new one after it, and the currents did not change. The ramp's row at commit 64785c7 is the figure of its runs at VIN 3.0 and 3.6 V, which that commit judged for stress only. In the 30 samples at tt RUN stays under 0.028 V (run_ramp_low, 0.065 V before), and the forces are never more than 0.14 % of their swing below VIN (run_ramp_force, 100 % before), so that row is met now. run_off fell by 30 to 63 ns, because FORCE_S2 now reaches 90 % of VIN before the keeper has taken X up, where at commit 64785c7 it waited for X (step runs at fs_hot). The stress now comes from FB's dip at enable (3.10 V at fs_hot, 3.6 V) rather than from Y's dip at disable. `signoff run signoff/primitives.toml` on the same cells gave the same run figures and SIGNOFF OPEN, with only rows that were already pending open.
+
+At the crossings (`signoff sim signoff/crossings.toml run --samples 0` on the same cells; the run bench takes `--all` there, because the crossings are not corners of the lock) RUN stays under 0.037 V in the ramp: 0.037 V at ss, -40 C, 0.014 V at ff, 125 C and 0.027 V at tt with VDDL at 1.08 V. Every other row holds there, with run_off at most 104 ns, run_order at least 3.0 ns, run_on at most 55 ns and stress at most 3.10 V. At 3.6 V, which the crossings do not run, scratch runs of the bench on the same netlist give 0.037 V at ss, -40 C and 0.016 V at ff, 125 C. At ss, -40 C the force still comes up only at VIN = 1.0 to 1.2 V, right where the ramp's figures start, so its ramp_force_pct is ill-conditioned there: 20 % with the 50 ns step and 80 to 85 % with 10 ns. The crossings are not judged, and run_ramp_force is judged at tt.
+
+### Time steps and the run bench's share of CI
+
+The run bench runs 45 times in a full sign-off: at each of the five corners, at the corner's own VIN and at 3.0 and 3.6 V for run_stress and run_ramp_low_corners, and for the 30 samples of run_ramp_low and run_ramp_force at tt. It runs only what the rows of each point need (`parts_to_run`). A sample, where signoff sets SIGNOFF_SEED, runs the ramp alone, and a point at the corner's own VIN runs the EN runs and the held currents. A point at 3.0 or 3.6 V runs everything, because run_stress takes every run of the bench. The EN runs take a largest step of 0.5 ns instead of 0.1 ns, and the ramp 50 ns instead of 10 ns. Against the finer steps, on the same netlist at tt, slow_hot and fast_cold, the timing figures moved by at most 0.4 ns (run_order by at most 0.03 ns), stress by at most 7 mV (lower), RUN in the ramp by at most 7 mV (0.807 to 0.800 V on the cell of commit 64785c7 at slow_hot) and ramp_force_pct by at most 0.12 points. A settled time is read at the first sample inside its band, so it can come late by one step, 0.5 ns.
+
+Each run folder of the two `signoff sim` runs above was rerun with the bench alone, two at a time on two cores:
+
+| Point | Runs | CPU s each, commit 64785c7 | CPU s each, now |
+|---|---|---|---|
+| tt sample | 30 | 13.6 | 1.7 |
+| tt at 3.3 V | 1 | 14.3 | 2.3 |
+| other corners at their own VIN | 4 | 12.6 | 3.5 |
+| every corner at 3.0 and 3.6 V | 10 | 13.3 | 3.6 |
+| total | 45 | 607 | 104 |
 
 ## Crossings
 
@@ -99,7 +141,7 @@ RUN in the ramp at ff and 125 C stays the open item carpetcap:corners:run_ramp_l
 | ff, 125 C, 3.0 V, VDDL 1.32 V | 1.13 | 1.14 | 1.32 | 0.99 | 160 | 5.8 | 25 | 2.15 | 3.22 | **1.07** |
 | tt, VDDL 1.08 V, VIN 3.6 V | 1.48 | 1.53 | 1.76 | 1.74 | 121 | 5.2 | 27 | 2.42 | 3.23 | 0.039 |
 
-Both cells work at every crossing and every row holds there but the ramp: at ff and 125 C RUN reaches 1.07 V while VIN ramps, the worst of the hot cases listed under carpetcap:corners:run_ramp_low (which path lifts RUN there has not been traced yet), and the forces come up late as everywhere (run_ramp_force).
+Both cells work at every crossing and every row holds there but the ramp: at ff and 125 C RUN reaches 1.07 V while VIN ramps, and the forces come up late as everywhere. Both were mended later (RUN in the VIN ramp, above).
 
 ## Energy and static current
 
