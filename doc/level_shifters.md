@@ -70,7 +70,7 @@ The rising output takes the longer path: MN1 pulls A1 down, MP2 and ML2 pull A2 
 
 ### Results
 
-`signoff sim signoff/primitives.toml ls_bottom` on the extracted cell. After is commit 4a6ab39. Before is the cell of commit 64785c7 under the bench of commit 4a6ab39. Delay, skew and edge are the worst of VOUT = 0.45 x 3.0 V and 0.55 x 3.6 V, stress the worst of both runs, energy at VOUT = VIN/2 over one whole period of the 50 MHz input, and IN is the extracted capacitance of the input net (gates, junctions and wiring) that the noc bench loads B1 and B2 with.
+`signoff sim signoff/primitives.toml ls_bottom` on the extracted cell. After is commit f6b0534. Before is the cell of commit 64785c7 under the bench of commit f6b0534. Delay, skew and edge are the worst of VOUT = 0.45 x 3.0 V and 0.55 x 3.6 V, stress the worst of both runs, energy at VOUT = VIN/2 over one whole period of the 50 MHz input, and IN is the extracted capacitance of the input net (gates, junctions and wiring) that the noc bench loads B1 and B2 with.
 
 | Figure | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The rising output takes the longer path: MN1 pulls A1 down, MP2 and ML2 pull A2 
 | before | | 34.2 | | | | |
 | static current (nA), after | | 0.03 | 0.29 | 0.02 | 0.006 | 1.47 |
 
-The cell is 24.18 x 18.46 um (446 um2, 495 um2 before), and DRC, LVS and extraction pass on it (`signoff run signoff/primitives.toml --only drc,lvs,pex` on commit 4a6ab39). Per unit and period the two bottom shifters now take 4 x 155.5 fJ = 0.62 pJ at tt, against 1.12 pJ before and the 0.4 pJ of the architecture's budget. With the lighter IN the noc bench still meets every noc row at every corner (working tree of commit 4a6ab39): noc_gap_tt is 1.16 ns, the smallest gap 0.76 ns at fast_cold, and the non-overlap cell's energy from VDDL fell to 489 fJ per transition at tt and 606 fJ at fast_cold.
+The cell is 24.18 x 18.46 um (446 um2, 495 um2 before), and DRC, LVS and extraction pass on it (`signoff run signoff/primitives.toml --only drc,lvs,pex` on commit f6b0534). Per unit and period the two bottom shifters now take 4 x 155.5 fJ = 0.62 pJ at tt, against 1.12 pJ before and the 0.4 pJ of the architecture's budget. With the lighter IN the noc bench still meets every noc row at every corner (working tree of commit f6b0534): noc_gap_tt is 1.16 ns, the smallest gap 0.76 ns at fast_cold, and the non-overlap cell's energy from VDDL fell to 489 fJ per transition at tt and 606 fJ at fast_cold.
 
 ### Energy of the bottom shifter
 
@@ -181,7 +181,7 @@ Printed by the ls bench over one whole period at the nominal biases, as half of 
 | cc_level_shifter, latched through 3 V (commit d910787) | tt | 2477 | -737 | 48 | 1788 |
 | | fast_cold | 2892 | -871 | 60 | 2081 |
 | cc_level_shifter_safe_high, latched through 3 V | tt | 2155 | -561 | 48 | 1642 |
-| cc_level_shifter_bottom, current-limited latch (commit 4a6ab39) | tt | | | 11.7 (and 143.9 from VOUT) | 155.5 |
+| cc_level_shifter_bottom, current-limited latch (commit f6b0534) | tt | | | 11.7 (and 143.9 from VOUT) | 155.5 |
 | | fast_cold | | | 14.5 (and 174.5 from VOUT) | 189.0 |
 | cc_level_shifter_bottom, latch without limiters (commit 64785c7) | tt | | | 17.0 (and 262.3 from VOUT) | 279.3 |
 
@@ -235,7 +235,7 @@ The first signed top shifter (commit d910787) latched through a 3 V swing, betwe
 
 No cell stops working at a crossing, and every row holds there but the energy, which is over 400 fJ at two of them as at three corners of the lock. VBN stays between 1.486 and 1.801 V with 16 shifters toggling at every crossing.
 
-The bottom shifter of commit 4a6ab39 at the crossings (`signoff sim signoff/crossings.toml ls_bottom --out build/crossings/ls_bottom`, single runs), with the cell of commit 64785c7 under the same bench for comparison:
+The bottom shifter of commit f6b0534 at the crossings (`signoff sim signoff/crossings.toml ls_bottom --out build/crossings/ls_bottom`, single runs), with the cell of commit 64785c7 under the same bench for comparison:
 
 | Crossing | delay (ns) | skew (ns) | edge (ns) | hv / lv stress (V) | lsb_energy (fJ) | lsb_energy_check (x) | static (nA) | before: delay, energy, static |
 |---|---|---|---|---|---|---|---|---|

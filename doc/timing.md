@@ -131,6 +131,31 @@ Each run folder of the two `signoff sim` runs above was rerun with the bench alo
 | every corner at 3.0 and 3.6 V | 10 | 13.3 | 3.6 |
 | total | 45 | 607 | 104 |
 
+### The non-overlap cell on the energy budget
+
+With the 10 fF input of the pulse-triggered shifters the non-overlap cell was redrawn as described under cc_nonoverlap, and the bottom shifter's IN fell from 34 to 12 fF with its own redraw (doc/level_shifters.md). Row noc_energy holds the energy per transition from VDDL at 300 fJ at every corner, and row noc_phase_check compares the energy that charging PHASE draws from the phase generator's driver with PHASE's extracted capacitance. PHASE's energy is taken as the net charge into PHASE while it is high, times VDDL, since while PHASE is low its driver's NMOS carries every current to ground. `signoff run signoff/primitives.toml` on commit 5d34a0e (the clean-clone CI run of doc/ci_timing.md, 2 cores):
+
+| Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| noc_gap (ns) | at least 0.5 | 1.29 | 2.11 | 0.84 | 1.45 | 1.24 |
+| noc_gap_tt (ns) | 1.1 to 1.4 | 1.29 | | | | |
+| noc_enter_gap (ns) | at least 0.5 | 1.37 | 2.25 | 0.89 | 1.54 | 1.32 |
+| noc_leave_gap (ns) | at least 0.5 | 1.33 | 2.17 | 0.87 | 1.51 | 1.27 |
+| noc_wait (ns) | at least 0 | 1.21 | 2.04 | 0.79 | 1.70 | 1.05 |
+| noc_energy (fJ) | at most 300 | 194 | 156 | 241 | 155 | 249 |
+| noc_energy_check (x) | 0.8 to 1.5 | 0.92 | 0.92 | 0.95 | 0.91 | 0.98 |
+| noc_phase_check (x) | 0.8 to 1.5 | 0.87 | 0.87 | 0.88 | 0.87 | 0.88 |
+
+PHASE takes 24 fJ per transition at tt and 29 fJ at fast_cold, which the phase generator pays. Before the redraw the cell drew 521 fJ from VDDL at tt with the 34 fF bottom loads; the redrawn cell drew 226 fJ with those loads and 194 fJ with the new ones. The least margins are noc_energy at fs_hot (51 fJ) and noc_wait at fast_cold (0.79 ns). At the crossings (`signoff sim signoff/crossings.toml noc` on the same cells, single runs):
+
+| Crossing | gap (ns) | enter gap (ns) | leave gap (ns) | wait (ns) | energy (fJ) | energy check (x) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, VDDL 1.08 V | 1.77 | 1.88 | 1.86 | 2.11 | 154 | 0.90 |
+| ff, 125 C, VDDL 1.32 V | 1.08 | 1.15 | 1.10 | 0.91 | 269 | 1.06 |
+| tt, VDDL 1.08 V | 1.60 | 1.70 | 1.65 | 1.58 | 156 | 0.91 |
+
+Every noc row holds at the crossings. The noc bench now runs 6.5 periods with one running period after each entry into phase 1 and takes steps of 20 ps in place of 5 ps. At tt the gaps moved by 0.4 ps and the energy by 0.04 fJ against 5 ps steps on the same netlist, and a run takes 14 s in place of about 100 s.
+
 ## Crossings
 
 `signoff sim signoff/crossings.toml noc run --samples 0` on the cells of commit e6ba418, outside CI, single runs on 2026-12-25:
@@ -145,7 +170,7 @@ Both cells work at every crossing and every row holds there but the ramp: at ff 
 
 ## Energy and static current
 
-The noc bench prints the energy per transition from VDDL over two running periods, as half of the charge drawn per period times VDDL, with the four loads included: 734 fJ at tt and 899 fJ at fast_cold in the run above (591 fJ at slow_hot). The hand check takes every node that switches while running (extracted wiring, gates and junctions from the process specification) and the four loads, charged to VDDL once a period: 750 fJ at tt, so the simulated figure is 0.98 of it; over the corners the ratio is 0.97 to 1.01 (row noc_energy_check, held between 0.8 and 1.5). Eight units at 15 MHz draw 8 x 2 x 15 MHz x 734 fJ = 0.18 mW from VDDL at tt.
+The noc bench prints the energy per transition from VDDL over one running period, as half of the charge drawn in the period times VDDL, with the four loads included: 194 fJ at tt and 241 fJ at fast_cold in the run of commit 5d34a0e (156 fJ at slow_hot). The hand check takes every node that switches while running (extracted wiring, gates and junctions from the process specification) and the four loads, charged to VDDL once a period: 210 fJ at tt, so the simulated figure is 0.92 of it; over the corners the ratio is 0.91 to 0.98 (row noc_energy_check, held between 0.8 and 1.5). Eight units at 15 MHz draw 8 x 2 x 15 MHz x 194 fJ = 0.047 mW from VDDL at tt. Before the redraw the same figures were 734 fJ (e6ba418) and 521 fJ (5b6156e).
 
 cc_run draws from VIN 0.0002 to 1.2 nA with EN low (the cell has no VDDL pin, so this is also the case with VDDL absent) and 1.8 to 3.4 uA with EN high, over the corners of the lock (run_disabled_current, run_running_current). The running current flows through the weak pull-up MPW and through MNZ.
 
