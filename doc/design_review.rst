@@ -48,7 +48,10 @@ First review
      - The sizing study at six points, rows efficiency and efficiency_stretch
        of the load bench, and the prediction-against-signoff test. Not built
        yet. The switches' on-resistance at every corner, which the sizing
-       needs, is recorded in doc/switch_ron.md.
+       needs, is recorded in doc/switch_ron.md. doc/energy.md gives the
+       energy per unit and period from the signed cells and the prediction
+       it makes at the six points, 72.6 to 73.9 % without the drivers, which
+       are not drawn.
    * - R2
      - hv gates are overstressed at VIN = 3.6 V.
      - critical
