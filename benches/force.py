@@ -7,10 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import numpy  # noqa: E402
-
 from carpetcap import bench, waves  # noqa: E402
-from carpetcap.measure import MeasureError  # noqa: E402
 from carpetcap.primitives.shifters import FORCE_ABOVE_VBP, idle_levels, vbn_nominal, vbp_nominal  # noqa: E402
 
 # cell: (prefix of its figures, safe side)
@@ -33,14 +30,6 @@ BAND = 0.1
 def outer_nets(index):
     return {"IN": f"in{index}", "FORCE": f"force{index}", "OUT": f"out{index}", "VIN": "vin", "VTF": "vtf",
             "VBN": "vbn", "VBP": "vbp", "VDDL": f"vddl{index}", "VSS": "0"}
-
-
-def check_start(time, out, at, vtf, vin, starts_high, label):
-    """Fails unless the output is on the side it was set to at 'at': an operating point on the other side would
-    leave the force nothing to do."""
-    share = (float(numpy.interp(at, time, out)) - vtf) / (vin - vtf)
-    if (share > 0.5) != starts_high:
-        raise MeasureError(f"force: {label} is not on the side it was set to when FORCE rises")
 
 
 def measure_all(found):
@@ -73,7 +62,8 @@ def measure_all(found):
     figures = {}
     for index, (cell, name, _, starts_high) in enumerate(duts):
         prefix, safe = CELLS[cell]
-        check_start(data["time"], data[f"v(out{index})"], asserted, vtf, vin, starts_high, f"{cell} ({name})")
+        bench.check_side(data["time"], data[f"v(out{index})"], asserted, vtf, vin, starts_high,
+                         f"force: {cell} ({name}) when FORCE rises")
         band = BAND * (vin - vtf)
         low, high = (vtf - band, vtf + band) if safe == "low" else (vin - band, vin + band)
         reached = waves.settled(data["time"], data[f"v(out{index})"], low, high, asserted)

@@ -4,13 +4,10 @@
 import sys
 from pathlib import Path
 
-import numpy
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from carpetcap import bench, waves  # noqa: E402
-from carpetcap.measure import MeasureError  # noqa: E402
 from carpetcap.primitives.shifters import FORCE_ABOVE_VBP, idle_levels, vbn_nominal, vbp_nominal  # noqa: E402
 
 # cell: prefix of its figures
@@ -130,11 +127,8 @@ def unpowered(found, netlist):
 
         for index, (dut, high) in enumerate(duts):
             out = data[f"v(out{index})"]
-            # an operating point on the wrong side would hide a flip, so it voids the run
-            share = (float(numpy.interp(falling, data["time"], out)) - vtf) / (vin - vtf)
-            if (share > 0.5) != high:
-                raise MeasureError(f"ls_hold: {dut.cell} with the input {'high' if high else 'low'} ({name} fall) is "
-                                   f"on the wrong side when VDDL starts to fall")
+            bench.check_side(data["time"], out, falling, vtf, vin, high, f"ls_hold: {dut.cell} with the input "
+                             f"{'high' if high else 'low'} ({name} fall) when VDDL starts to fall")
             counts[dut.cell].append(waves.swing_crossings(data["time"], out, vtf, vin, falling, asserted))
     return totals(counts, "unpowered_edges")
 

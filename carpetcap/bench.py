@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy
+
 from . import measure, waves
 from .measure import MeasureError
 
@@ -226,3 +228,12 @@ def write_stress(path, rows):
 
 def vectors(duts):
     return sorted({vector for dut in duts for vector in dut.vectors()})
+
+
+def check_side(time, out, at, low, high, starts_high, label):
+    """Fails unless a latch's output is on the side it was set to at 'at', judged at the middle of low and high. An
+    operating point on the other side would hide a flip, or leave a force nothing to do, so it voids the run."""
+    share = (float(numpy.interp(at, time, out)) - low) / (high - low)
+    if (share > 0.5) != starts_high:
+        raise MeasureError(f"{label} is not on the side it was set to at {at:.4g} s")
+

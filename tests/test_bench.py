@@ -1,3 +1,4 @@
+import numpy
 import pytest
 
 from carpetcap import bench
@@ -78,3 +79,20 @@ def test_a_ramp_is_judged_from_its_level_and_fails_when_it_never_gets_there():
         bench.judged("ramp", supply * 0.4)
     assert bench.floor("vbp") == "bvbp vbp 0 v = max(0, v(vin) - 3)"
     assert bench.vin_ramp(3.3) == "vvin vin 0 pwl(0 0 1e-05 3.3)"
+
+
+# A latch's starting side, checked before a bench times a force or counts flips
+
+SIDE_TIME = numpy.linspace(0, 10e-9, 101)
+
+
+@pytest.mark.parametrize("level, starts_high", [(3.2, True), (1.7, False)])
+def test_a_latch_on_the_side_it_was_set_to_passes(level, starts_high):
+    bench.check_side(SIDE_TIME, numpy.full_like(SIDE_TIME, level), 5e-9, 1.65, 3.3, starts_high, "case")
+
+
+@pytest.mark.parametrize("level, starts_high", [(3.2, False), (1.7, True), (2.46, True), (2.49, False)])
+def test_a_latch_on_the_other_side_voids_the_run(level, starts_high):
+    # the middle of the swing from 1.65 V to 3.3 V is 2.475 V
+    with pytest.raises(MeasureError, match="not on the side"):
+        bench.check_side(SIDE_TIME, numpy.full_like(SIDE_TIME, level), 5e-9, 1.65, 3.3, starts_high, "case")
