@@ -388,8 +388,12 @@ the fix in the plan and what covers each one here.
      - lv pull-downs under hv NMOS cascodes with their gates on VDDL, and
        sg13_hv for every device that can see VOUT.
      - cc_level_shifter_bottom, rows lsb_delay, lsb_skew, lsb_hv_stress and
-       lsb_lv_stress at VOUT = 0.45 x 3.0 V and 0.55 x 3.6 V. The tile's
-       lv_stress row needs the load bench on cc_tile8.
+       lsb_lv_stress at VOUT = 0.45 x 3.0 V and 0.55 x 3.6 V. The cell now
+       has hv NMOS pull-downs gated from VDDL and current-limited hv PMOS
+       latches, its only lv devices are the input inverter on VDDL
+       (tests/test_shifters.py keeps every lv device off VOUT), and it holds
+       lsb_energy as well (doc/level_shifters.md). The tile's lv_stress row
+       needs the load bench on cc_tile8.
    * - T5
      - The startup bench never ends for a tile that does not start.
      - major
