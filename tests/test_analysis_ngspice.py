@@ -25,7 +25,7 @@ DECK = """\
 .lib "{models}/cornerMOShv.lib" mos_tt
 .temp 27
 {switches}
-xtop vin top vout g1 g2 0 cc_switch_top
+xtop vin top vout g1 g2 vin 0 cc_switch_top
 xbot vout bot 0 g3 g4 cc_switch_bottom
 cfly top bot {cap:g}
 vvin vin 0 {vin:g}

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 SWITCHES = {
-    "ron_top": ("cc_switch_top", "VIN TOP VOUT G1 G2 VSS", ("s1_ohm", "VIN TOP"), ("s2_ohm", "TOP VOUT")),
+    "ron_top": ("cc_switch_top", "VIN TOP VOUT G1 G2 RUN VSS", ("s1_ohm", "VIN TOP"), ("s2_ohm", "TOP VOUT")),
     "ron_bottom": ("cc_switch_bottom", "VOUT BOT VSS G3 G4", ("s3_ohm", "VOUT BOT"), ("s4_ohm", "BOT VSS")),
 }
 
