@@ -19,8 +19,8 @@ CELL = "cc_run"
 OUTER = {"EN": "en", "RUN": "run", "FORCE_S1": "fs1", "FORCE_S2": "fs2", "VIN": "vin", "VBR": "vbr", "VBP": "vbp",
          "VSS": "0"}
 TOP_SHIFTERS = ("cc_level_shifter", "cc_level_shifter_safe_high")
-# RUN drives the gate of every unit's blocking device, which is not drawn yet: S2's own gate stands in for it
-BLOCKING = ("cc_switch_top", "G2")
+# RUN drives the gate of every unit's blocking device
+BLOCKING = ("cc_switch_top", "RUN")
 UNITS = 8
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 STRESS_VDD = (3.0, 3.6)
@@ -45,7 +45,7 @@ RELEASED = 0.1
 
 
 def loads(netlist):
-    """Eight units' worth: each force line to the FORCE of one top shifter a unit, RUN to S2's gate."""
+    """Eight units' worth: each force line to the FORCE of one top shifter a unit, RUN to the blocking gate."""
     force = max(energy.node_capacitance(netlist, cell)["FORCE"] for cell in TOP_SHIFTERS)
     cell, port = BLOCKING
     return {"fs1": UNITS * force, "fs2": UNITS * force, "run": UNITS * energy.node_capacitance(netlist, cell)[port]}
