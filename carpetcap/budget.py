@@ -20,9 +20,10 @@ POINTS = [("tt_3v0", "tt", "tt", 27.0, 3.0), ("tt_3v6", "tt", "tt", 27.0, 3.6),
           ("slow_hot_3v0", "slow_hot", "ss", 125.0, 3.0), ("slow_hot_3v6", "slow_hot", "ss", 125.0, 3.6),
           ("fast_cold_3v0", "fast_cold", "ff", -40.0, 3.0), ("fast_cold_3v6", "fast_cold", "ff", -40.0, 3.6)]
 
-# switches of one unit: model, (width, length, fingers) as drawn in cc_switch_top and cc_switch_bottom
-SWITCHES = {"S1": ("sg13_hv_pmos", (60.0, 0.4, 12)), "S2": ("sg13_hv_nmos", (30.0, 0.45, 12)),
-            "S3": ("sg13_hv_pmos", (60.0, 0.4, 12)), "S4": ("sg13_hv_nmos", (20.0, 0.45, 8))}
+# switches of one unit: model, (width, length, fingers) as drawn in cc_switch_top and cc_switch_bottom. S2 is its
+# switching device alone, because the blocking device's gate sits on RUN and takes no charge per period.
+SWITCHES = {"S1": ("sg13_hv_pmos", (60.0, 0.4, 12)), "S2": ("sg13_hv_nmos", (50.0, 0.45, 10)),
+            "S3": ("sg13_hv_pmos", (60.0, 0.4, 12)), "S4": ("sg13_hv_nmos", (30.0, 0.45, 12))}
 
 # figures each line takes, by bench
 WANTED = {"ls": ("energy_fj", "high_energy_fj"), "ls_bottom": ("vout_fj", "vddl_fj"),
