@@ -8,7 +8,7 @@ EPSILON_OX = 3.9 * 8.854e-12
 
 DEVICES = {
     # switch: model, W um, L um, VGS on, spec Idsat A/um, spec Vt, Tox m, vsat m/s
-    "S4": ("sg13_hv_nmos", 20, 0.45, 1.65, 560e-6, 0.70, 7.5e-9, 1.0e5),  # IDSNHV045, VTNHV10x045, TGOX1PW
+    "S4": ("sg13_hv_nmos", 30, 0.45, 1.65, 560e-6, 0.70, 7.5e-9, 1.0e5),  # IDSNHV045, VTNHV10x045, TGOX1PW
     "S1": ("sg13_hv_pmos", 60, 0.40, 1.65, 240e-6, 0.65, 7.3e-9, 0.8e5),  # IDSPHV04, VTPHV10x04, TGOX1NW
 }
 DROP = 0.05
@@ -61,7 +61,7 @@ def simulated_ohm(tmp_path, name):
 
 def test_hand_value_of_s4():
     _, width, _, gate_on, idsat, threshold, tox, vsat = DEVICES["S4"]
-    assert hand_ohm(width, gate_on - threshold, idsat, threshold, tox, vsat) == pytest.approx(169.1, abs=0.5)
+    assert hand_ohm(width, gate_on - threshold, idsat, threshold, tox, vsat) == pytest.approx(112.7, abs=0.5)
 
 
 @pytest.mark.parametrize("ratio, inside", [(0.59, False), (0.61, True), (1.39, True), (1.41, False), (0.5, False), (2.0, False)])
