@@ -1,0 +1,8 @@
+.subckt cc_switch_top VIN TOP VOUT G1 G2 RUN VSS
+X0 TOP G1 VIN VIN sg13_hv_pmos w=5u l=0.4u
+X1 VIN G1 TOP VIN sg13_hv_pmos w=5u l=0.4u
+X2 mid G2 TOP VSS sg13_hv_nmos w=5u l=0.45u
+X3 TOP G2 mid VSS sg13_hv_nmos w=5u l=0.45u
+X4 mid RUN VOUT VSS sg13_hv_nmos w=10u l=0.45u
+X5 VOUT RUN mid VSS sg13_hv_nmos w=10u l=0.45u
+.ends cc_switch_top
