@@ -89,7 +89,8 @@ def farthest_from_tie(cell):
 
 @pytest.mark.parametrize("draw, name", PAIRS)
 def test_every_nmos_is_near_a_substrate_tie(draw, name):
-    assert farthest_from_tie(draw(new_layout()).cell) <= 20.0
+    layout = new_layout()
+    assert farthest_from_tie(draw(layout).cell) <= 20.0
 
 
 @pytest.mark.parametrize("draw, name, net", [(switch_top, "cc_switch_top", "VIN"),
