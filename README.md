@@ -8,8 +8,8 @@ The primitives so far:
 |---|---|---|
 | cc_cmim_unit | TOP BOT | one cap_cmim, 70 um square (Metal5 bottom plate, TopMetal1 top plate) |
 | cc_cmim_array | TOP BOT VSS | 2 x 2 unit cells in parallel, framed by 10 um dummy MIM strips on VSS |
-| cc_switch_top | VIN TOP VOUT G1 G2 VSS | S1 sg13_hv_pmos 60 um in an n-well on VIN, S2 sg13_hv_nmos 30 um |
-| cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 um in an n-well on VOUT, S4 sg13_hv_nmos 20 um with substrate ties |
+| cc_switch_top | VIN TOP VOUT G1 G2 RUN VSS | S1 sg13_hv_pmos 60 um in an n-well on VIN, S2 as an sg13_hv_nmos 50 um switching device in series with a 100 um blocking device gated by RUN |
+| cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 um in an n-well on VOUT, S4 sg13_hv_nmos 30 um with substrate ties |
 | cc_ptap_ring | VSS | closed p+ substrate guard ring around a 20 um box |
 | cc_nwell_ring | VIN | closed n-well ring with n+ ties around a 20 um box |
 | cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | pulse-triggered set/reset shifter from 1.2 V logic to an output between VTF and VIN, FORCE puts the output low |

@@ -8,8 +8,8 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 |---|---|---|---|---|---|
 | cc_cmim_unit | TOP BOT | cap_cmim 70 x 70 um | 71.2 x 71.2 | 5069 | 59.0 |
 | cc_cmim_array | TOP BOT VSS | 4 x cc_cmim_unit, 4 dummy cap_cmim on VSS | 170.8 x 170.8 | 29173 | 364.7 |
-| cc_switch_top | VIN TOP VOUT G1 G2 VSS | S1 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S2 sg13_hv_nmos 30 / 0.45 um in 12 fingers | 12.70 x 13.63 | 173.1 | 26.9 |
-| cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S4 sg13_hv_nmos 20 / 0.45 um in 8 fingers | 12.70 x 13.41 | 170.3 | 21.8 |
+| cc_switch_top | VIN TOP VOUT G1 G2 RUN VSS | S1 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S2 sg13_hv_nmos 50 / 0.45 um in 10 fingers in series with the blocking device, sg13_hv_nmos 100 / 0.45 um in 10 fingers | 12.70 x 26.86 | 341.1 | 50.8 |
+| cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S4 sg13_hv_nmos 30 / 0.45 um in 12 fingers | 12.70 x 13.41 | 170.3 | 24.6 |
 | cc_ptap_ring | VSS | none (p+ ties, 1 um wide, around a 20 um box) | 22.2 x 22.2 | 492.8 | 0 |
 | cc_nwell_ring | VIN | none (n+ ties in an n-well, 1 um wide, around a 20 um box) | 22.48 x 22.48 | 505.4 | 5.9 |
 | cc_level_shifter | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 5 sg13_lv, 24 sg13_hv | 36.01 x 38.65 | 1392 | 114.9 |
@@ -19,7 +19,7 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv | 40.34 x 51.29 | 2069 | 270.5 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv | 144.77 x 31.06 | 4497 | 325.2 |
 
-Areas and wiring capacitances of the first six cells are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the MIM cells and the rings are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two switch pairs of the same command on commit d9b8d8d, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -31,7 +31,7 @@ The extracted unit gives 7.376 pF at tt against 7.361 pF from the process specif
 
 ## Switch pairs
 
-Each pair stacks its hv PMOS over its hv NMOS, the NMOS flipped so that both drains meet on one Metal2 strap (TOP or BOT). The PMOS sits in an n-well tied to its source by an n+ tie along the top edge, and a p+ substrate tie runs along the bottom edge under the NMOS, so every NMOS lies well within the 20 um of LU.b. The cell boundary (prBoundary) keeps half of NW.b1 beyond the well, so two cells can abut without a well spacing error.
+Each pair stacks its hv PMOS over its hv NMOS, the NMOS flipped so that both drains meet on one Metal2 strap (TOP or BOT). The PMOS sits in an n-well tied to its source by an n+ tie along the top edge, and a p+ substrate tie runs along the bottom edge under the NMOS. In cc_switch_top, S2's blocking device sits under its switching device, unflipped, so that the two source buses are one Metal1 bus (the middle node), and VOUT is a second Metal2 strap over the blocking device. Every NMOS lies within the 20 um of LU.b (17.0 um at the far edge of S2's switching device, 3.5 um in cc_switch_bottom). The cell boundary (prBoundary) keeps half of NW.b1 beyond the well, so two cells can abut without a well spacing error.
 
 The on-resistance of the four switches at their split-rail operating points is in doc/switch_ron.md.
 

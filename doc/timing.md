@@ -117,6 +117,19 @@ Each cell gives the figure of commit 64785c7 before the slash and the new one af
 
 At the crossings (`signoff sim signoff/crossings.toml run --samples 0` on the same cells; the run bench takes `--all` there, because the crossings are not corners of the lock) RUN stays under 0.037 V in the ramp: 0.037 V at ss, -40 C, 0.014 V at ff, 125 C and 0.027 V at tt with VDDL at 1.08 V. Every other row holds there, with run_off at most 104 ns, run_order at least 3.0 ns, run_on at most 55 ns and stress at most 3.10 V. At 3.6 V, which the crossings do not run, scratch runs of the bench on the same netlist give 0.037 V at ss, -40 C and 0.016 V at ff, 125 C. At ss, -40 C the force still comes up only at VIN = 1.0 to 1.2 V, right where the ramp's figures start, so its ramp_force_pct is ill-conditioned there: 20 % with the 50 ns step and 80 to 85 % with 10 ns. The crossings are not judged, and run_ramp_force is judged at tt.
 
+### RUN loaded with the blocking devices
+
+cc_switch_top now holds S2's blocking device, so the run bench loads RUN with eight of its gates, 2.52 pF from the extracted cell, where eight 30 um S2 gates stood in with 0.78 pF (doc/switch_ron.md). `signoff sim signoff/primitives.toml run -j 2` on the cells of commit d9b8d8d, every corner of the lock with its 30 samples at tt, against the same command on commit efc3991 (before the slash):
+
+| Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| run_off (ns) | at most 200 | 81.5 / 94.5 | 116.5 / 141.0 | 60.3 / 69.7 | 66.9 / 77.4 | 116.5 / 121.5 |
+| run_order (ns) | at least 1 | 3.50 / 3.53 | 4.45 / 4.48 | 2.86 / 2.88 | 2.71 / 2.72 | 4.58 / 4.62 |
+| run_on (ns) | at most 200 | 29.7 / 63.7 | 42.6 / 94.0 | 20.5 / 41.4 | 23.6 / 47.8 | 36.3 / 79.8 |
+| run_release (ns) | at most 200 | 20.8 / 21.2 | 28.1 / 28.1 | 15.7 / 15.9 | 17.6 / 17.6 | 25.2 / 25.3 |
+
+Every run row holds. run_on roughly doubled, as RUN now rises into 3.2 times the load through the cascoded pull-up (its PMOS cascode has VIN / 3 of gate drive), and it keeps 106 ns of margin at slow_hot. run_off grew by 5 to 25 ns and keeps 59 ns at slow_hot. The heavier load also holds RUN lower in the VIN ramp, at most 0.0093 V over the 30 samples at tt (0.028 V before) and 0.011 V over the corners at 3.0 and 3.6 V (0.034 V before). run_stress rose from 3.097 to 3.104 V at fs_hot and 3.6 V, and the currents did not change (1.17 nA disabled at fs_hot, 3.39 uA running at fast_cold). The crossings were not rerun.
+
 ### Time steps and the run bench's share of CI
 
 The run bench runs 45 times in a full sign-off: at each of the five corners, at the corner's own VIN and at 3.0 and 3.6 V for run_stress and run_ramp_low_corners, and for the 30 samples of run_ramp_low and run_ramp_force at tt. It runs only what the rows of each point need (`parts_to_run`). A sample, where signoff sets SIGNOFF_SEED, runs the ramp alone, and a point at the corner's own VIN runs the EN runs and the held currents. A point at 3.0 or 3.6 V runs everything, because run_stress takes every run of the bench. The EN runs take a largest step of 0.5 ns instead of 0.1 ns, and the ramp 50 ns instead of 10 ns. Against the finer steps, on the same netlist at tt, slow_hot and fast_cold, the timing figures moved by at most 0.4 ns (run_order by at most 0.03 ns), stress by at most 7 mV (lower), RUN in the ramp by at most 7 mV (0.807 to 0.800 V on the cell of commit 64785c7 at slow_hot) and ramp_force_pct by at most 0.12 points. A settled time is read at the first sample inside its band, so it can come late by one step, 0.5 ns.
