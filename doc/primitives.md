@@ -19,7 +19,7 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv | 40.34 x 51.29 | 2069 | 270.5 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv | 144.77 x 31.06 | 4497 | 325.2 |
 
-Areas and wiring capacitances of the MIM cells and the rings are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two switch pairs of the same command on commit d9b8d8d, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the MIM cells and the rings are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two switch pairs of the same command on commit d46faee, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 

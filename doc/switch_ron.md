@@ -14,7 +14,7 @@ Each switch is on at its split-rail operating point with 50 mV across its channe
 | sf_cold | 3.6 | 107.7 | 79.9 | 107.7 | 61.2 | 357 | 22.3 |
 | fs_hot | 3.0 | 205.2 | 179.7 | 205.2 | 139.9 | 730 | 45.6 |
 
-These are from the extracted layouts of cc_switch_top and cc_switch_bottom (Magic, parasitics "c", so no wiring resistance) at commit d9b8d8d, made by
+These are from the extracted layouts of cc_switch_top and cc_switch_bottom (Magic, parasitics "c", so no wiring resistance) at commit d46faee, made by
 
     make all views
     signoff sim signoff/primitives.toml ron_top ron_bottom run -j 2 --out build/signoff/sw
@@ -69,7 +69,7 @@ The blocking gate is static, so it costs no gate charge per period (carpetcap/bu
 
 ### Off-state operating point
 
-benches/off_state.sp holds eight instances of the extracted cc_switch_top in the safe state at VIN = 3.6 V: RUN at 0 V, G1 and G2 at VIN - 3.0 V = 0.6 V (S1 closed, S2's switching device on the floor), each unit's TOP a node of its own held only by its devices, 1.5 kohm from VOUT to VSS and VSS at 0 V. benches/off_state.py copies the deck and the extracted netlist into a run folder, sets the deck to tt at 27 C and to ff at 125 C, runs `op` and reads the figures. It runs outside signoff and CI, and tests/test_off_state.py holds its reading of the output. At commit d9b8d8d:
+benches/off_state.sp holds eight instances of the extracted cc_switch_top in the safe state at VIN = 3.6 V: RUN at 0 V, G1 and G2 at VIN - 3.0 V = 0.6 V (S1 closed, S2's switching device on the floor), each unit's TOP a node of its own held only by its devices, 1.5 kohm from VOUT to VSS and VSS at 0 V. benches/off_state.py copies the deck and the extracted netlist into a run folder, sets the deck to tt at 27 C and to ff at 125 C, runs `op` and reads the figures. It runs outside signoff and CI, and tests/test_off_state.py holds its reading of the output. At commit d46faee:
 
     signoff extract signoff/primitives.toml cc_switch_top --to build/off_state/extracted
     python3 benches/off_state.py build/off_state/extracted/cc_switch_top.spice --out build/off_state
@@ -91,7 +91,7 @@ The source is the lower channel terminal of an NMOS and the higher one of a PMOS
 
 ## Hand check of the hv devices
 
-tests/test_ron_hand.py runs one operating point of the plain kit devices at tt (S4 as sg13_hv_nmos 30 um / 0.45 um at VGS = 1.65 V, S1 as sg13_hv_pmos 60 um / 0.4 um at VSG = 1.65 V, both with 50 mV across the channel and one finger). The hand estimate fits Idsat = W Cox vsat Vov^2 / (Vov + Esat L) to the specification's saturation current and threshold (IDSNHV045 560 uA/um and VTNHV10x045 0.70 V, IDSPHV04 240 uA/um and VTPHV10x04 0.65 V), with the hv gate oxide of the specification (7.5 nm and 7.3 nm) and vsat of 1e5 m/s for electrons and 8e4 m/s for holes, and takes it to deep triode. The figures below come from the test's own functions hand_ohm and simulated_ohm, run at commit d9b8d8d.
+tests/test_ron_hand.py runs one operating point of the plain kit devices at tt (S4 as sg13_hv_nmos 30 um / 0.45 um at VGS = 1.65 V, S1 as sg13_hv_pmos 60 um / 0.4 um at VSG = 1.65 V, both with 50 mV across the channel and one finger). The hand estimate fits Idsat = W Cox vsat Vov^2 / (Vov + Esat L) to the specification's saturation current and threshold (IDSNHV045 560 uA/um and VTNHV10x045 0.70 V, IDSPHV04 240 uA/um and VTPHV10x04 0.65 V), with the hv gate oxide of the specification (7.5 nm and 7.3 nm) and vsat of 1e5 m/s for electrons and 8e4 m/s for holes, and takes it to deep triode. The figures below come from the test's own functions hand_ohm and simulated_ohm, run at commit d46faee.
 
 | Switch | Hand (ohm) | ngspice (ohm) | Ratio |
 |---|---|---|---|

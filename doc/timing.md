@@ -119,7 +119,7 @@ At the crossings (`signoff sim signoff/crossings.toml run --samples 0` on the sa
 
 ### RUN loaded with the blocking devices
 
-cc_switch_top now holds S2's blocking device, so the run bench loads RUN with eight of its gates, 2.52 pF from the extracted cell, where eight 30 um S2 gates stood in with 0.78 pF (doc/switch_ron.md). `signoff sim signoff/primitives.toml run -j 2` on the cells of commit d9b8d8d, every corner of the lock with its 30 samples at tt, against the same command on commit efc3991 (before the slash):
+cc_switch_top now holds S2's blocking device, so the run bench loads RUN with eight of its gates, 2.52 pF from the extracted cell, where eight 30 um S2 gates stood in with 0.78 pF (doc/switch_ron.md). `signoff sim signoff/primitives.toml run -j 2` on the cells of commit d46faee, every corner of the lock with its 30 samples at tt, against the same command on commit efc3991 (before the slash):
 
 | Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
