@@ -42,35 +42,6 @@ def shifter_nets(index):
             "VBP": "vbp", "VDDL": "vddl", "VSS": "0"}
 
 
-# the diodes of each stack from VIN down: prefix, top and bottom as a share of VIN, and the gate net that tells
-# how many devices a diode has
-DIODES = (("U", 1.0, 2 / 3, "VBR"), ("M", 2 / 3, 1 / 3, "VBR"), ("L", 1 / 3, 0.0, "VBR"),
-          ("H", 1.0, 1 / 2, "VBN"), ("G", 1 / 2, 0.0, "VBN"))
-TAPS = {"VBR": 2 / 3, "VBM": 1 / 3, "VBN": 1 / 2}
-
-
-def hints(bias, vin):
-    """Node hints for the operating point: the diodes of each stack share VIN evenly between their devices."""
-    wanted = {net: vin * share for net, share in TAPS.items()}
-    for prefix, top, bottom, gate in DIODES:
-        # the top diode of the stack has its gates on the tap; extraction renames devices, not labelled nets
-        count = sum(1 for part in bias.parts
-                    if part.model == "sg13_hv_pmos" and part.gate.upper() == gate and part.drain != part.source)
-        if count < 1:
-            raise MeasureError(f"vbn: cc_vbn_bias holds no diode with its gates on {gate}")
-        for index in range(1, count):
-            wanted[f"{prefix}{index}"] = vin * (top - (top - bottom) * index / count)
-    # extraction keeps the names of labelled nets only; a hint on a net it renamed is left out
-    nodes = []
-    for net, volts in wanted.items():
-        try:
-            nodes.append(f"v({bias.node(net)})={volts:g}")
-        except MeasureError:
-            if net in ("VBN", "VBR"):
-                raise
-    return ".nodeset " + " ".join(nodes)
-
-
 def end_points(sweep):
     """Indices of VIN's two ends in the sweep; a sweep that does not run from one to the other fails."""
     if len(sweep) < 2 or abs(sweep[0] - VIN_ENDS[0]) > 1e-6 or abs(sweep[-1] - VIN_ENDS[1]) > 1e-6:
@@ -92,7 +63,8 @@ def measure_all(found):
     figures = {}
 
     # level and current at both ends of VIN
-    levels = bench.simulate(found, "vbn_dc", f"vvin vin 0 {VIN_ENDS[0]:g}\n{bias.line()}\n{hints(bias, VIN_ENDS[0])}",
+    levels = bench.simulate(found, "vbn_dc",
+                            f"vvin vin 0 {VIN_ENDS[0]:g}\n{bias.line()}\n{bench.bias_hints(bias, VIN_ENDS[0])}",
                             ["v(vbn)", "v(vbr)", "i(vvin)"],
                             f"dc vvin {VIN_ENDS[0]:g} {VIN_ENDS[1]:g} {SWEEP_STEP:g}", scale="v-sweep")
     ends = end_points(levels["v-sweep"])
@@ -115,8 +87,8 @@ def measure_all(found):
     # the bias alone at the corner's VIN, for the level at which the loaded run starts
     start = swept_level(levels["v-sweep"], levels["v(vbn)"], vin)
     if start is None:
-        alone = bench.simulate(found, "vbn_op", f"vvin vin 0 {vin:g}\n{bias.line()}\n{hints(bias, vin)}", ["v(vbn)"],
-                               f"dc vvin {vin:g} {vin:g} 1", scale="v-sweep")
+        alone = bench.simulate(found, "vbn_op", f"vvin vin 0 {vin:g}\n{bias.line()}\n{bench.bias_hints(bias, vin)}",
+                               ["v(vbn)"], f"dc vvin {vin:g} {vin:g} 1", scale="v-sweep")
         start = float(alone["v(vbn)"][0])
 
     # 16 top shifters on the one bias, all switching together

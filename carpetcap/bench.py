@@ -237,3 +237,31 @@ def check_side(time, out, at, low, high, starts_high, label):
     if (share > 0.5) != starts_high:
         raise MeasureError(f"{label} is not on the side it was set to at {at:.4g} s")
 
+
+# the diodes of each stack from VIN down: prefix, top and bottom as a share of VIN, and the gate net that tells
+# how many devices a diode has
+DIODES = (("U", 1.0, 2 / 3, "VBR"), ("M", 2 / 3, 1 / 3, "VBR"), ("L", 1 / 3, 0.0, "VBR"),
+          ("H", 1.0, 1 / 2, "VBN"), ("G", 1 / 2, 0.0, "VBN"))
+TAPS = {"VBR": 2 / 3, "VBM": 1 / 3, "VBN": 1 / 2}
+
+
+def bias_hints(bias, vin):
+    """Node hints for the operating point: the diodes of each stack share VIN evenly between their devices."""
+    wanted = {net: vin * share for net, share in TAPS.items()}
+    for prefix, top, bottom, gate in DIODES:
+        # the top diode of the stack has its gates on the tap; extraction renames devices, not labelled nets
+        count = sum(1 for part in bias.parts
+                    if part.model == "sg13_hv_pmos" and part.gate.upper() == gate and part.drain != part.source)
+        if count < 1:
+            raise MeasureError(f"vbn: cc_vbn_bias holds no diode with its gates on {gate}")
+        for index in range(1, count):
+            wanted[f"{prefix}{index}"] = vin * (top - (top - bottom) * index / count)
+    # extraction keeps the names of labelled nets only; a hint on a net it renamed is left out
+    nodes = []
+    for net, volts in wanted.items():
+        try:
+            nodes.append(f"v({bias.node(net)})={volts:g}")
+        except MeasureError:
+            if net in ("VBN", "VBR"):
+                raise
+    return ".nodeset " + " ".join(nodes)
