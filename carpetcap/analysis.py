@@ -352,32 +352,40 @@ def efficiency(converter, units, vin, current, frequency, per_period):
 
 
 GATE_DECK = """\
-* gate charge of one {model}, gate from {off:g} V to {on:g} V
+* gate charge of one {model}, gate from {off:g} V to {on:g} V and back, drain from {drain_off:g} V to {drain_on:g} V
 .lib "{models}/cornerMOS{family}.lib" mos_{process}
 .temp {temp:g}
-vgate g 0 pwl(0 {off:g} 1n {off:g} 2n {on:g})
-vdrain d 0 {drain:g}
+vgate g 0 pwl(0 {off:g} 1n {off:g} 2n {on:g} 6n {on:g} 7n {off:g} 12n {off:g})
+vdrain d 0 pwl(0 {drain_off:g} 3n {drain_off:g} 4n {drain_on:g} 9n {drain_on:g} 10n {drain_off:g} 12n {drain_off:g})
 vsource s 0 {source:g}
 vbody b 0 {body:g}
 xdut d g s b {model} w={width:g}u l={length:g}u ng={fingers}
 .control
 set num_threads=1
-tran 1p 4n 0 1p
-meas tran charge integ i(vgate) from=0.5n to=4n
+tran 1p 12n 0 1p
+meas tran charge integ i(vgate) from={high_from} to={high_to}
 .endc
 .end
 """
 
 
 def gate_charge(folder, model, size, off, on, drain, source, body, process="tt", temp=27.0):
-    """Charge (C) a gate takes from 'off' to 'on' with its other terminals held, from a short ngspice run of the
-    kit's device: the integral of the gate source's current."""
+    """Charge (C) a gate's driver gives it over one period, from a short ngspice run of the kit's device: the gate
+    steps from 'off' to 'on', the drain then moves as the switch closes, the gate steps back and the drain returns.
+    drain is a pair (while off, while on), or one level held throughout. The figure is the net charge the source
+    gives while the gate sits at its upper level, rising edge included, since a driver draws that from its upper
+    rail and hands everything else to its lower one; so the charge that a drain swing couples in through the
+    overlap while the gate is held high counts too. A net charge over the interval is immune to the step-to-step
+    ringing of an ideal source's current."""
     width, length, fingers = size
+    drain_off, drain_on = drain if isinstance(drain, tuple) else (drain, drain)
     family = "hv" if "_hv_" in model else "lv"
+    high_from, high_to = ("1n", "6n") if on > off else ("6n", "12n")
     deck = Path(folder) / f"gate_{model}.sp"
     deck.write_text(GATE_DECK.format(model=model, off=off, on=on, models=tech.kit_root() / "libs.tech" / "ngspice" /
-                                     "models", family=family, process=process, temp=temp, drain=drain, source=source,
-                                     body=body, width=width, length=length, fingers=fingers))
+                                     "models", family=family, process=process, temp=temp, drain_off=drain_off,
+                                     drain_on=drain_on, source=source, body=body, width=width, length=length,
+                                     fingers=fingers, high_from=high_from, high_to=high_to))
     text = measure.run_ngspice(deck, deck.with_suffix(".log"))
     # ngspice prints the integral with its limits after it: "charge = -5.7e-14 from= ... to= ..."
     found = re.findall(rf"^\s*charge\s*=\s*({measure.NUMBER})\s+from=", text, re.M)

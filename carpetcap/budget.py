@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import analysis
+from . import analysis, measure, tech
 from .measure import NUMBER, MeasureError
 
 # the sizing study's operating point
@@ -65,14 +65,17 @@ def run_figures(folder, bench, corner):
     return printed("\n".join(texts), WANTED[bench], f"{bench} at {corner}")
 
 
-def unit_energies(figures, gate_charges, plates, vin):
+def unit_energies(figures, gate_charges, plates, vin, junctions=None):
     """Energy (J) of one unit and period by line, from the energies per transition of the cells (fJ) and each
-    switch's gate charge (C) and plate's capacitance to substrate (F). Two top and two bottom shifters and the
-    non-overlap cell each switch twice a period; the split-rail gates and the plates swing VIN/2."""
+    switch's gate charge (C), plate's capacitance to substrate (F) and the charge each plate takes through its open
+    switches (C). Two top and two bottom shifters and the non-overlap cell each switch twice a period; the split-rail
+    gates and the plates swing VIN/2."""
     femto = 1e-15
     ls, bottom, noc = figures["ls"], figures["ls_bottom"], figures["noc"]
     swing = vin / 2
-    return {
+    junction_lines = {} if junctions is None else {
+        "switch junctions": sum(analysis.gate_loss(charge, 0.0, swing) for charge in junctions.values())}
+    lines = {
         "top shifters": 2 * (ls["energy_fj"] + ls["high_energy_fj"]) * femto,
         "bottom shifters": 2 * 2 * (bottom["vout_fj"] + bottom["vddl_fj"]) * femto,
         "non-overlap cell": 2 * noc["vddl_fj"] * femto,
@@ -80,6 +83,7 @@ def unit_energies(figures, gate_charges, plates, vin):
         "switch gates": sum(analysis.gate_loss(charge, 0.0, swing) for charge in gate_charges.values()),
         "plates": CELLS_PER_UNIT * sum(analysis.plate_loss(farad, swing) for farad in plates.values()),
     }
+    return lines | junction_lines
 
 
 def prediction(per_period, ohms, unit_farad, vin):
@@ -97,10 +101,12 @@ def least(results):
 
 
 def switch_charges(folder, process, temp, vin):
-    """Gate charge (C) of each switch between its split-rail levels, VOUT at VIN/2, from single-device runs."""
+    """Gate charge (C) a period of each switch between its split-rail levels, VOUT at VIN/2, from single-device runs
+    in which the plate on the drain moves as it does in the converter: (gate off, gate on, (drain while open, drain
+    while closed), source, body)."""
     half = vin / 2
-    levels = {"S1": (vin, half, vin, vin, vin), "S2": (half, vin, half, half, 0.0),
-              "S3": (half, 0.0, half, half, half), "S4": (0.0, half, 0.0, 0.0, 0.0)}
+    levels = {"S1": (vin, half, (half, vin), vin, vin), "S2": (half, vin, (vin, half), half, 0.0),
+              "S3": (half, 0.0, (0.0, half), half, half), "S4": (0.0, half, (half, 0.0), 0.0, 0.0)}
     charges = {}
     for name, (model, size) in SWITCHES.items():
         off, on, drain, source, body = levels[name]
@@ -108,9 +114,54 @@ def switch_charges(folder, process, temp, vin):
     return charges
 
 
+JUNCTION_DECK = """\
+* charge of the plates of one unit through the junctions and overlaps of their open switches
+.lib "{models}/cornerMOShv.lib" mos_{process}
+.temp {temp:g}
+{switches}
+xtop vin top vout g1 g2 vin 0 cc_switch_top
+xbot vout bot 0 g3 g4 cc_switch_bottom
+vvin vin 0 {vin:g}
+vvout vout 0 {half:g}
+vg1 g1 0 {vin:g}
+vg2 g2 0 {half:g}
+vg3 g3 0 {half:g}
+vg4 g4 0 0
+vtop top 0 pwl(0 {half:g} 1n {half:g} 2n {vin:g})
+vbot bot 0 pwl(0 0 1n 0 2n {half:g})
+.control
+set num_threads=1
+tran 1p 3n 0 1p
+meas tran top_charge integ i(vtop) from=0.5n to=3n
+meas tran bottom_charge integ i(vbot) from=0.5n to=3n
+.endc
+.end
+"""
+
+
+def plate_junctions(folder, process, temp, vin, views=Path(__file__).resolve().parents[1] / "views"):
+    """Charge (C) each plate takes through its open switches' junctions and overlaps as it swings by VIN/2: TOP
+    from VOUT to VIN, BOT from VSS to VOUT, with every gate off. In the converter it is charged through the
+    switches once a period and lost, as a plate's capacitance to substrate is."""
+    half = vin / 2
+    switches = "\n".join((Path(views) / f"{cell}.spice").read_text() for cell in ("cc_switch_top", "cc_switch_bottom"))
+    deck = Path(folder) / "junctions.sp"
+    deck.write_text(JUNCTION_DECK.format(models=tech.kit_root() / "libs.tech" / "ngspice" / "models",
+                                         process=process, temp=temp, switches=switches, vin=vin, half=half))
+    text = measure.run_ngspice(deck, deck.with_suffix(".log"))
+    charges = {}
+    for plate, name in (("TOP", "top_charge"), ("BOT", "bottom_charge")):
+        found = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s+from=", text, re.M)
+        if len(found) != 1:
+            raise BudgetError(f"plate_junctions: expected one {name} in {deck.with_suffix('.log')}, found {len(found)}")
+        charges[plate] = -float(found[0])
+    return charges
+
+
 # the architecture's budget per unit and period at tt and 3.3 V (J)
 BUDGET = {"top shifters": 1.0e-12, "bottom shifters": 0.4e-12, "non-overlap cell": 0.4e-12, "PHASE input": None,
-          "switch gates": 0.75e-12, "plates": 0.36e-12}
+          "switch gates": 0.75e-12, "plates": 0.36e-12, "switch junctions": None}
+UNBUDGETED = {"PHASE input": "with the phase generator", "switch junctions": "not in the plan"}
 DRIVERS = 0.3e-12
 TABLE_POINTS = ("tt_3v3", "fast_cold_3v6")
 
@@ -136,7 +187,8 @@ def gather(runs, cmim_runs, extracted, scratch):
         folder = Path(scratch) / name
         folder.mkdir(parents=True, exist_ok=True)
         charges = switch_charges(folder, process, temp, vin)
-        per_period = unit_energies(figures, charges, plates, vin)
+        junctions = plate_junctions(folder, process, temp, vin)
+        per_period = unit_energies(figures, charges, plates, vin, junctions)
         ohms = tuple(figures[bench][key] for bench, key in (("ron_top", "s1_ohm"), ("ron_top", "s2_ohm"),
                                                            ("ron_bottom", "s3_ohm"), ("ron_bottom", "s4_ohm")))
         gathered[name] = {"vin": vin, "per_period": per_period, "ohms": ohms, "farad": CELLS_PER_UNIT * cap,
@@ -171,7 +223,7 @@ def write(gathered, commit, out):
         f"{label(name)} (pJ)" for name in TABLE_POINTS) + " |"
     lines += [header, "|---|---|" + "---|" * len(TABLE_POINTS)]
     for line in BUDGET:
-        budget = picojoules(BUDGET[line]) if BUDGET[line] is not None else "with the phase generator"
+        budget = picojoules(BUDGET[line]) if BUDGET[line] is not None else UNBUDGETED[line]
         lines.append(f"| {line} | {budget} | " + " | ".join(
             picojoules(gathered[name]["per_period"][line]) for name in TABLE_POINTS) + " |")
     lines.append("| total without drivers | 3.00 | " + " | ".join(

@@ -37,6 +37,12 @@ def test_unit_energies_by_hand():
     # gate charge times the split-rail swing, and three cells of plates each swinging VIN/2 up and down
     assert lines["switch gates"] == pytest.approx(150e-15 * 1.65)
     assert lines["plates"] == pytest.approx(3 * 54e-15 * 1.65 ** 2)
+    assert "switch junctions" not in lines
+
+
+def test_unit_energies_with_the_plates_junctions_by_hand():
+    lines = budget.unit_energies(FIGURES, {"S1": 100e-15}, {"BOT": 44e-15}, 3.0, {"TOP": 60e-15, "BOT": 50e-15})
+    assert lines["switch junctions"] == pytest.approx(110e-15 * 1.5)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
@@ -69,3 +75,15 @@ def test_a_per_period_loss_just_either_side_of_seventy_percent(extra, below):
 
 def test_labels_name_corner_and_supply():
     assert budget.label("slow_hot_3v6") == "slow_hot, 3.6 V"
+
+
+def test_plate_junctions_without_their_figures_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget.measure, "run_ngspice", lambda deck, log: "top_charge = -6e-14 from= 5e-10 to= 3e-09\n")
+    with pytest.raises(BudgetError, match="bottom_charge"):
+        budget.plate_junctions(tmp_path, "tt", 27.0, 3.3)
+
+
+def test_plate_junctions_read_the_charge_each_source_gives(tmp_path, monkeypatch):
+    text = "top_charge = -6e-14 from= 5e-10 to= 3e-09\nbottom_charge = -5e-14 from= 5e-10 to= 3e-09\n"
+    monkeypatch.setattr(budget.measure, "run_ngspice", lambda deck, log: text)
+    assert budget.plate_junctions(tmp_path, "tt", 27.0, 3.3) == pytest.approx({"TOP": 6e-14, "BOT": 5e-14})
