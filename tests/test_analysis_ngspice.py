@@ -1,69 +1,23 @@
 """Comparison 2 of the charge bookkeeping: R_out of one 2:1 unit with the signed-off switches and ideal gate drive,
-simulated over a frequency sweep that reaches well into both limits, against R_SSL and R_FSL."""
-
-from pathlib import Path
+simulated over a frequency sweep that reaches well into both limits, against R_SSL and R_FSL, and its efficiency at
+the sizing point against the prediction."""
 
 import pytest
 
-from carpetcap import measure, tech, waves
-from carpetcap.analysis import series_parallel_2to1
-
-ROOT = Path(__file__).resolve().parents[1]
-MODELS = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+from carpetcap import budget, sizing
+from carpetcap.analysis import efficiency, gate_loss, series_parallel_2to1
 
 VIN = 3.3
 C = 22.3e-12
-# on-resistance at tt, split-rail gate drive, 50 mV across the channel (doc/switch_ron.md, commit 5ed3c38)
-OHMS = (146.7, 119.8, 146.7, 133.7)
+# on-resistance at tt, split-rail gate drive, 50 mV across the channel (doc/switch_ron.md, commit d46faee)
+OHMS = (146.7, 114.8, 146.7, 89.2)
 # VOUT held this far under VIN/2; the output current over it gives R_out
 DROP = 0.05
 TOLERANCE = 0.30
-PERIODS, AVERAGED = 40, 10
-
-DECK = """\
-* one 2:1 unit at {freq:g} Hz, ideal gate drive
-.lib "{models}/cornerMOShv.lib" mos_tt
-.temp 27
-{switches}
-xtop vin top vout g1 g2 vin 0 cc_switch_top
-xbot vout bot 0 g3 g4 cc_switch_bottom
-cfly top bot {cap:g}
-vvin vin 0 {vin:g}
-vvout vout 0 {vout:g}
-* phase 1 (S1, S3 closed) in the first half of the period, phase 2 (S2, S4) in the second, with dead time
-vg1 g1 0 pulse({vin:g} {mid:g} {dead:g} {edge:g} {edge:g} {on:g} {period:g})
-vg3 g3 0 pulse({mid:g} 0 {dead:g} {edge:g} {edge:g} {on:g} {period:g})
-vg2 g2 0 pulse({mid:g} {vin:g} {half_dead:g} {edge:g} {edge:g} {on:g} {period:g})
-vg4 g4 0 pulse(0 {mid:g} {half_dead:g} {edge:g} {edge:g} {on:g} {period:g})
-.ic v(top)={top:g} v(bot)={bot:g}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {step:g} {stop:g} 0 {step:g} uic
-wrdata rout.txt i(vvout)
-.endc
-.end
-"""
 
 
 def simulated_rout(tmp_path, freq):
-    period = 1 / freq
-    dead, edge = 0.01 * period, 0.002 * period
-    on = period / 2 - dead - 2 * edge
-    mid = VIN / 2
-    switches = "\n".join((ROOT / "views" / f"{cell}.spice").read_text() for cell in ("cc_switch_top", "cc_switch_bottom"))
-    deck = tmp_path / "rout.sp"
-    deck.write_text(DECK.format(freq=freq, models=MODELS, switches=switches, cap=C, vin=VIN, vout=mid - DROP, mid=mid,
-                                dead=dead, half_dead=period / 2 + dead, edge=edge, on=on, period=period,
-                                top=VIN, bot=mid, step=period / 400, stop=PERIODS * period))
-    measure.run_ngspice(deck, tmp_path / "rout.log")
-    data = waves.read(tmp_path / "rout.txt")
-    end = float(data["time"][-1])
-    # the source's current is positive into its plus terminal, so charge into VOUT from the unit counts positive
-    delivered = waves.charge(data["time"], data["i(vvout)"], end - AVERAGED * period, end) / (AVERAGED * period)
-    return DROP / delivered
+    return sizing.unit_rout(tmp_path, freq, DROP, VIN, C)
 
 
 def predicted_rout(freq):
@@ -115,8 +69,60 @@ def hand_gate_charge(model, size, off, on, threshold):
     return channel + overlap
 
 
+def test_a_moving_drain_adds_its_overlap_charge(tmp_path):
+    # S4 closing pulls its drain from VOUT to VSS while the gate is held high; the overlap gives the gate that swing
+    model, size, off, on, drain, source, body, _ = GATES["S4"]
+    held = gate_charge(tmp_path, model, size, off, on, drain, source, body)
+    moving = gate_charge(tmp_path, model, size, off, on, (on, drain), source, body)
+    overlap = MILLER[model] * size[0] * 1e-15 * on
+    assert 0.5 <= (moving - held) / overlap <= 2.0
+
+
 @pytest.mark.parametrize("switch", GATES)
 def test_gate_charge_against_hand(tmp_path, switch):
     model, size, off, on, drain, source, body, threshold = GATES[switch]
     simulated = abs(gate_charge(tmp_path, model, size, off, on, drain, source, body))
     assert 0.6 <= simulated / hand_gate_charge(model, size, off, on, threshold) <= 1.4
+
+
+# Efficiency of one unit at the sizing point: VOUT held low enough for the unit's share of 1 mA, every gate from an
+# ideal source whose net charge while high counts at its swing, as a driver between the domain's rails would draw it
+
+SIZING_DROP = 0.1
+POINTS = 5.0
+
+
+def close_in_points(simulated, predicted, points=POINTS):
+    return abs(simulated - predicted) * 100 <= points
+
+
+@pytest.mark.parametrize("simulated, predicted, inside", [(0.70, 0.749, True), (0.70, 0.751, False),
+                                                          (0.749, 0.70, True), (0.751, 0.70, False)])
+def test_efficiency_tolerance_in_points(simulated, predicted, inside):
+    assert close_in_points(simulated, predicted) == inside
+
+
+def test_efficiency_against_ngspice_at_the_sizing_point(tmp_path):
+    freq = sizing.DESIGN.frequency
+    data, window = sizing.unit_run(tmp_path, freq, SIZING_DROP, VIN, C)
+    time = data["time"]
+    current = sizing.mean(time, data["i(vvout)"], *window)
+    out = (VIN / 2 - SIZING_DROP) * current
+    taken = sizing.drawn(time, data["i(vvin)"], VIN, *window)
+    period = 1 / freq
+    dead, edge = 0.01 * period, 0.002 * period
+    on = period / 2 - dead - 2 * edge
+    # each gate's high interval: G1 and G3 are high while S1 and S3 are open, G2 and G4 while S2 and S4 are closed
+    highs = {"g1": (dead + edge + on, period + dead), "g3": (dead + edge + on, period + dead),
+             "g2": (period / 2 + dead, period / 2 + dead + edge + on),
+             "g4": (period / 2 + dead, period / 2 + dead + edge + on)}
+    taken += sum(sizing.driven_power(time, data[f"i(v{gate})"], VIN / 2, rise, fall, period, *window)
+                 for gate, (rise, fall) in highs.items())
+    simulated = out / taken
+
+    charges = budget.switch_charges(tmp_path, "tt", 27.0, VIN)
+    junctions = budget.plate_junctions(tmp_path, "tt", 27.0, VIN)
+    per_period = {"gates": sum(gate_loss(charge, 0.0, VIN / 2) for charge in charges.values()),
+                  "junctions": sum(gate_loss(charge, 0.0, VIN / 2) for charge in junctions.values())}
+    predicted, _, _ = efficiency(series_parallel_2to1(C, OHMS), 1, VIN, current, freq, per_period)
+    assert close_in_points(simulated, predicted), f"simulated {simulated:.4f}, predicted {predicted:.4f}"
