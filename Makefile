@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all gds netlist views signoff crossings energy test check clean
+.PHONY: all gds netlist views signoff crossings energy sizing test check clean
 
 all: gds netlist
 
@@ -29,6 +29,21 @@ energy: all
 	signoff sim signoff/primitives.toml cmim --corner tt,slow_hot,fast_cold --out build/energy_cmim
 	signoff extract signoff/primitives.toml cc_cmim_unit --to build/energy_extracted
 	$(PYTHON) -m carpetcap.budget --commit $$(git rev-parse --short HEAD)
+
+# doc/sizing_results.md and doc/sizing_rout.png, outside CI: the 8-unit tile at the six points, once with the
+# extracted cells and once with their schematics, 12 runs of about 15 minutes each, SIZING_JOBS at a time
+SIZING_JOBS ?= 6
+SIZING_POINTS := tt_3v0 tt_3v6 slow_hot_3v0 slow_hot_3v6 fast_cold_3v0 fast_cold_3v6
+SIZING_CELLS := cc_nonoverlap cc_level_shifter cc_level_shifter_safe_high cc_level_shifter_bottom cc_vbn_bias \
+	cc_run cc_switch_top cc_switch_bottom
+sizing: energy
+	for cell in $(SIZING_CELLS); do signoff extract signoff/primitives.toml $$cell --to build/sizing_cells || exit 1; done
+	printf '%s\n' $(SIZING_POINTS) | xargs -P $(SIZING_JOBS) -I{} sh -c \
+		'$(PYTHON) benches/sizing_tile.py {} --views build/sizing_cells --out build/sizing/extracted/{} && \
+		 $(PYTHON) benches/sizing_tile.py {} --out build/sizing/schematic/{}'
+	$(PYTHON) -m carpetcap.sizing --runs "extracted cells=build/sizing/extracted" \
+		"schematic cells=build/sizing/schematic" --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) benches/sizing_plot.py --runs build/sizing/extracted
 
 test:
 	$(PYTHON) -m pytest -q

@@ -36,9 +36,8 @@ def chain(name, node_in, node_out, stages, high, low):
     return lines
 
 
-def unit(k, design, vin, vout, vddl, caps):
-    """Unit k: its PHASE source, non-overlap cell, four shifters, four driver chains, switches and flying capacitor.
-    caps gives each capacitor's starting voltage (top minus bottom) and plate voltages."""
+def unit(k, design, vddl):
+    """Unit k: its PHASE source, non-overlap cell, four shifters, four driver chains, switches and flying capacitor."""
     period = 1 / design.frequency
     delay = sizing.entry(design, k) * period
     low, high = 0.0, vddl
@@ -58,12 +57,11 @@ def unit(k, design, vin, vout, vddl, caps):
         lines += chain(f"d{switch}_{k}", f"{source}_{k}", f"g{switch}_{k}", design.drivers[f"S{switch}"], high, low)
     lines += [f"xtop{k} vin top{k} vout g1_{k} g2_{k} run 0 cc_switch_top",
               f"xbot{k} vout bot{k} 0 g3_{k} g4_{k} cc_switch_bottom"]
-    volts = caps[k]
     for cell in range(design.cells_per_unit):
-        lines.append(f"xc{k}_{cell} top{k} bot{k} cap_cmim w={design.side:g}u l={design.side:g}u ic={volts:.6f}")
+        lines.append(f"xc{k}_{cell} top{k} bot{k} cap_cmim w={design.side:g}u l={design.side:g}u")
     # the plates' capacitance to substrate from the extracted cc_cmim_unit
-    lines += [f"cpt{k} top{k} 0 {design.cells_per_unit * design.plate_top:.6e}",
-              f"cpb{k} bot{k} 0 {design.cells_per_unit * design.plate_bottom:.6e}"]
+    scale = design.cells_per_unit * sizing.plate_scale(design)
+    lines += [f"cpt{k} top{k} 0 {scale * design.plate_top:.6e}", f"cpb{k} bot{k} 0 {scale * design.plate_bottom:.6e}"]
     return lines
 
 
@@ -119,7 +117,7 @@ def states_deck(design, where, views, start):
     bias = bench.Dut(netlist, "cc_vbn_bias", "xbias", {"VIN": "vin", "VBN": "vbn", "VBR": "vbr", "VSS": "0"})
     hints = [bench.bias_hints(bias, vin)]
     for phase, label in STATE_UNITS.items():
-        held = unit(label, design, vin, vout, vddl, {label: 0.0})
+        held = unit(label, design, vddl)
         held = [line for line in held if not line.startswith(("vph", "xc", "cpt", "cpb"))]
         top, bottom = (vin, vout) if phase == 1 else (vout, 0.0)
         held += [f"vph{label} ph{label} 0 {vddl if phase == 1 else 0.0:g}",
@@ -170,17 +168,17 @@ def starting_levels(states, design, start):
     return levels
 
 
-def deck(design, where, light, heavy, views, levels, start):
+def deck(design, where, light, heavy, views, levels):
     """The tile at one point from the starting levels, light load for the first design.settle periods, then a step
     to heavy with a 10 ns edge."""
     period = 1 / design.frequency
-    vin, vddl, vout = where["vin"], where["vddl"], start["vout"]
+    vddl = where["vddl"]
     lines = header(design, where, views, "sizing study tile")
     step_at = design.settle * period
-    lines += [f"xdecap vout 0 cap_cmim w={design.decap_side:g}u l={design.decap_side:g}u ic={vout:.6f}",
+    lines += [f"xdecap vout 0 cap_cmim w={design.decap_side:g}u l={design.decap_side:g}u",
               f"iload vout 0 pwl(0 {light:g} {step_at:.6e} {light:g} {step_at + sizing.STEP_EDGE:.6e} {heavy:g})"]
     for k in range(design.units):
-        lines += unit(k, design, vin, vout, vddl, start["caps"])
+        lines += unit(k, design, vddl)
     entries = [f"v({node})={volts:.6g}" for node, volts in sorted(levels.items())]
     for first in range(0, len(entries), 8):
         lines.append(".ic " + " ".join(entries[first:first + 8]))
@@ -218,7 +216,7 @@ def main(argv=None):
     measure.run_ngspice(states, folder / "states.log", minutes=30)
     levels = starting_levels(read_states(folder / "states.raw"), design, start)
     path = folder / "tile.sp"
-    path.write_text(deck(design, point, sizing.LIGHT, sizing.HEAVY, args.views, levels, start))
+    path.write_text(deck(design, point, sizing.LIGHT, sizing.HEAVY, args.views, levels))
     if args.deck_only:
         return 0
     measure.run_ngspice(path, folder / "tile.log", minutes=24 * 60)

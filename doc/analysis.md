@@ -27,6 +27,16 @@ A run of the sweep on 2026-12-25 (the test's `simulated_rout`, code of commit 4c
 | 150 | 74.7 | 273.5 | 283.5 | 276.1 | 0.974 |
 | 600 | 18.7 | 273.5 | 274.1 | 270.3 | 0.986 |
 
-The root-sum-square R_out is 8 % high near the corner frequency, where the two limits are equal, as expected of that approximation. ## Efficiency prediction
+The root-sum-square R_out is 8 % high near the corner frequency, where the two limits are equal, as expected of that approximation. The sweep's deck and its reading now live in `carpetcap.sizing.unit_run` and `unit_rout`, which the test and the sizing study's plot share.
 
-`efficiency(converter, units, vin, current, frequency, per_period)` takes VOUT as the unloaded ratio times VIN less the current through R_out, the conduction loss as current^2 R_out, and every other loss as an energy per period of one unit: `gate_loss` (a gate's charge times its swing between its two rails, since the charge drawn from the upper rail is handed to the lower one), `plate_loss` (a parasitic plate capacitance times its swing squared) and `transition_loss` (a cell's measured energies per transition by rail, twice a period, with the energy returned into VTF, which is VOUT in operation, counting as delivered). Tests check each against a hand figure. `gate_charge` runs one kit device in ngspice with its gate stepped between two levels and its other terminals held, and integrates the gate source's current: at tt S4 (20 um, 0 to 1.65 V) takes 57.7 fC and S1 (60 um, 3.3 to 1.65 V) 151.6 fC, 0.82 and 0.84 of the hand figure of the channel above threshold and both overlaps (tests/test_analysis_ngspice.py, held between 0.6 and 1.4). `plate_capacitance` reads a net's capacitance to the substrate from an extracted subcircuit: the extracted cc_cmim_unit of `signoff run signoff/primitives.toml` on the cells of commit e6ba418 (tt) holds 44.0 fF from BOT and 10.0 fF from TOP to the substrate, the 44 fF the architecture expects from the kit's RF MIM model. Not built yet: the gate charges of the driver stages, which are not drawn, and the comparison of the prediction with a simulation within 5 points at the sizing point; they stand in signoff/pending under carpetcap:analysis:bookkeeping.
+## Efficiency prediction
+
+`efficiency(converter, units, vin, current, frequency, per_period)` takes VOUT as the unloaded ratio times VIN less the current through R_out, the conduction loss as current^2 R_out, and every other loss as an energy per period of one unit: `gate_loss` (a charge times the swing between its two rails, since the charge drawn from the upper rail is handed to the lower one), `plate_loss` (a parasitic plate capacitance times its swing squared) and `transition_loss` (a cell's measured energies per transition by rail, twice a period, with the energy returned into VTF, which is VOUT in operation, counting as delivered). Tests check each against a hand figure.
+
+`gate_charge` runs one kit device in ngspice through a whole period: the gate steps from off to on, the drain then moves as the plate does when the switch closes, the gate steps back and the drain returns. The figure is the net charge the gate's source gives while the gate sits at its upper level, rising edge included, because a driver draws exactly that from its upper rail and hands everything else to its lower one. The charge that the drain's swing couples in through the overlap while the gate is held high is therefore counted. A net charge over an interval also ignores the step-to-step ringing in an ideal source's current, which made a sum of the positive current read twice the gate charge in a first try. At tt S4 (30 um) takes 86.1 fC with its drain held and 98.3 fC with BOT moving from VOUT to VSS, and S1 (60 um) 151.6 and 168.2 fC. The extra is held between 0.5 and 2 times the overlap capacitance of the process specification's figure times the drain's swing, and the held figures between 0.6 and 1.4 times the hand figure of the channel above threshold and both overlaps (tests/test_analysis_ngspice.py).
+
+`carpetcap.budget.plate_junctions` adds a line the plan had left out: the charge each plate takes through the junctions and overlaps of its open switches as it swings by VIN/2 (TOP from VOUT to VIN with S1 and S2 open, BOT from VSS to VOUT with S3 and S4 open), from a short run of the signed-off switch cells. At tt and 3.3 V it is 63.4 fC on TOP and 52.1 fC on BOT, 0.19 pJ per unit and period. `plate_capacitance` reads a net's capacitance to the substrate from an extracted subcircuit: the extracted cc_cmim_unit of `signoff run signoff/primitives.toml` on the cells of commit e6ba418 (tt) holds 44.0 fF from BOT and 10.0 fF from TOP to the substrate, the 44 fF the architecture expects from the kit's RF MIM model.
+
+The prediction's last check is against ngspice at the sizing point (tests/test_analysis_ngspice.py): one unit of the signed-off switch cells at tt, 3.3 V and 15 MHz with an ideal 22.3 pF capacitor and ideal split-rail gate sources, and VOUT held 0.1 V under VIN/2, which draws about the unit's share of 1 mA. The simulated efficiency counts VIN's power and each gate source's net charge while it is high times its swing (`carpetcap.sizing.driven_power`). The prediction takes the simulated current, the on-resistances of doc/switch_ron.md at tt, the four switches' gate charges and the plates' junction charge. The two must agree within 5 points. At commit 90a231a they gave 86.6 % simulated and 86.9 % predicted; without the junction line the prediction read 88.0 %, and with the gate sources' charge summed over positive current alone the simulation read 83.1 %.
+
+The gate charges of the driver stages (`carpetcap.sizing.driver_charges`) and the shifters' bench load corrected to the first driver stage (`carpetcap.sizing.load_correction`) come with the sizing study (doc/sizing.md). The phase generator is not drawn yet, so its energy is not in the prediction; signoff/pending lists it under carpetcap:analysis:bookkeeping.
