@@ -24,8 +24,9 @@ crossings: all
 	for bench in ls ls_toggle ls_hold ls_bottom vbn force noc run; do signoff sim signoff/crossings.toml $$bench --out build/crossings/$$bench || exit 1; done
 
 # doc/energy.md from the cells of the checked-out commit, outside CI
+ENERGY_JOBS ?= 2
 energy: all
-	signoff sim signoff/energy.toml ls ls_bottom noc ron_top ron_bottom -j 2 --out build/energy
+	signoff sim signoff/energy.toml ls ls_bottom noc ron_top ron_bottom -j $(ENERGY_JOBS) --out build/energy
 	signoff sim signoff/primitives.toml cmim --corner tt,slow_hot,fast_cold --out build/energy_cmim
 	signoff extract signoff/primitives.toml cc_cmim_unit --to build/energy_extracted
 	$(PYTHON) -m carpetcap.budget --commit $$(git rev-parse --short HEAD)

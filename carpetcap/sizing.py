@@ -39,19 +39,19 @@ class Design:
 DESIGN = Design(
     units=8,
     frequency=15e6,
-    side=70.0,
+    side=73.0,
     cells_per_unit=3,
     switches={"S1": (60.0, 0.4, 12), "S2": (50.0, 0.45, 10), "S2B": (100.0, 0.45, 20), "S3": (60.0, 0.4, 12),
               "S4": (30.0, 0.45, 12)},
     drivers={"S1": ((0.5, 1.0), (1.2, 2.4), (4.0, 8.0)), "S2": ((0.8, 1.6), (3.0, 6.0)),
              "S3": ((0.5, 1.0), (1.5, 3.0), (5.0, 10.0)), "S4": ((0.8, 1.6), (3.0, 6.0))},
     decap_side=116.0,
-    plate_top=10.0e-15,
-    plate_bottom=44.0e-15,
+    plate_top=10.39e-15,
+    plate_bottom=47.46e-15,
 )
 
 # side (um) of the extracted cell whose plates the design gives; other sides scale with the area
-PLATE_SIDE = 70.0
+PLATE_SIDE = 73.0
 
 
 def plate_scale(design):
@@ -306,11 +306,13 @@ def area(design, cells):
     if missing:
         raise MeasureError(f"sizing: no area for {missing[0]}")
     pitch = design.side + MIM_GAP
+    inner_width = design.units * pitch - MIM_GAP
+    inner_height = design.cells_per_unit * pitch - MIM_GAP
     frame = MIM_GAP + DUMMY_WIDTH + DUMMY_REACH
-    array_width = design.units * pitch - MIM_GAP + 2 * frame
-    array_height = design.cells_per_unit * pitch - MIM_GAP + 2 * frame
+    array_width, array_height = inner_width + 2 * frame, inner_height + 2 * frame
     active = design.units * design.cells_per_unit * design.side ** 2
-    dummies = 2 * DUMMY_WIDTH * (array_width + array_height - 2 * (DUMMY_REACH + DUMMY_WIDTH))
+    # side strips run the whole frame's height, the others fit between them, as cc_cmim_array draws them
+    dummies = DUMMY_WIDTH * (2 * (inner_height + 2 * (MIM_GAP + DUMMY_WIDTH)) + 2 * inner_width)
     foot = (sum(cells[cell] for cell in FOOT) + driver_area(design)) / UTILISATION
     foot_height = foot / pitch
     height = array_height + foot_height + BUS_HEIGHT

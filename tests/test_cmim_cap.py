@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from carpetcap import measure
+from carpetcap.primitives.mim import UNIT_SIDE
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -53,7 +54,7 @@ def figures(done):
 # Hand value
 
 def test_unit_size_from_view():
-    assert cmim_cap.unit_size((ROOT / "views" / "cc_cmim_unit.spice").read_text()) == (70.0, 70.0)
+    assert cmim_cap.unit_size((ROOT / "views" / "cc_cmim_unit.spice").read_text()) == (UNIT_SIDE, UNIT_SIDE)
 
 
 def test_unit_size_needs_exactly_one_device():
@@ -118,20 +119,20 @@ def test_deviation_refuses_bad_reference(expected):
 
 def test_ideal_capacitor_reads_back(tmp_path):
     found = figures(run(tmp_path, CASES / "cmim_ideal.spice"))
-    assert found["cap_pf"] == pytest.approx(7.361, rel=1e-3)
-    assert found["hand_pf"] == pytest.approx(7.3612, rel=1e-9)
+    assert found["cap_pf"] == pytest.approx(8.005, rel=1e-3)
+    assert found["hand_pf"] == pytest.approx(1.5e-3 * 73 * 73 + 40e-6 * 4 * 73, rel=1e-9)
     assert found["cap_error_pct"] < 0.1
 
 
 def test_corner_cap_setting_is_used(tmp_path):
-    bcs = cmim_cap.hand_pf(70, 70, "bcs")
+    bcs = cmim_cap.hand_pf(UNIT_SIDE, UNIT_SIDE, "bcs")
     assert figures(run(tmp_path, ideal(tmp_path, bcs), "slow_hot"))["cap_error_pct"] < 0.1
     assert figures(run(tmp_path, ideal(tmp_path, bcs), "tt"))["cap_error_pct"] > 9
 
 
 @pytest.mark.parametrize("scale, passes", [(1.0505, False), (0.9495, False), (1.0495, True), (0.9505, True)])
 def test_limit_edge_both_sides(tmp_path, scale, passes):
-    typical = cmim_cap.hand_pf(70, 70, "typ")
+    typical = cmim_cap.hand_pf(UNIT_SIDE, UNIT_SIDE, "typ")
     error = figures(run(tmp_path, ideal(tmp_path, typical * scale)))["cap_error_pct"]
     assert error == pytest.approx(abs(scale - 1) * 100, abs=0.01)
     assert (error <= row_max()) == passes

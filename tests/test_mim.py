@@ -33,8 +33,9 @@ def test_unit_mim_area_matches_netlist():
 def test_array_dummies_stay_in_mim_budget():
     layout = new_layout()
     primitive = cmim_array(layout)
-    dummies = 2 * 10 * 166 + 2 * 142 * 10
-    assert area(primitive.cell, "MIM") == pytest.approx(4 * 4900 + dummies)
+    # 2 x 2 cells of 73 um with 2 um gaps, dummies 10 um wide: the side strips 172 um long, the others 148 um
+    dummies = 2 * 10 * 172 + 2 * 148 * 10
+    assert area(primitive.cell, "MIM") == pytest.approx(4 * 73 * 73 + dummies)
 
 
 @pytest.mark.parametrize("width, length, parameter", [

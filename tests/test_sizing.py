@@ -136,11 +136,16 @@ CELLS = {cell: 1000.0 for cell in sizing.FOOT + sizing.END}
 def test_mim_area_by_hand():
     design = dataclasses.replace(DESIGN, units=2, cells_per_unit=1, side=50.0)
     found = sizing.area(design, CELLS)
-    # array 2 x 1 cells of 50 um with a 2 um gap, framed by dummies of 10 um
+    # array 2 x 1 cells of 50 um with a 2 um gap, framed by dummies of 10 um: side strips 74 um, the others 102 um
+    assert found["mim_um2"] == pytest.approx(2 * 2500 + 10 * (2 * 74 + 2 * 102))
     frame = 2.0 + 10.0 + 2.4
-    width, height = 102.0 + 2 * frame, 50.0 + 2 * frame
-    assert found["mim_um2"] == pytest.approx(2 * 2500 + 2 * 10 * (width + height - 2 * 12.4))
-    assert found["array_um2"] == pytest.approx(width * height)
+    assert found["array_um2"] == pytest.approx((102.0 + 2 * frame) * (50.0 + 2 * frame))
+
+
+def test_mim_area_of_the_drawn_array():
+    # cc_cmim_array, 2 x 2 cells of 73 um: 4 x 5329 um2 and dummies 2 x 10 x 172 + 2 x 148 x 10 (tests/test_mim.py)
+    design = dataclasses.replace(DESIGN, units=2, cells_per_unit=2, side=73.0)
+    assert sizing.area(design, CELLS)["mim_um2"] == pytest.approx(4 * 5329 + 2 * 10 * 172 + 2 * 148 * 10)
 
 
 def test_area_without_a_cell_fails():

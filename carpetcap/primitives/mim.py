@@ -11,7 +11,7 @@ VIA_SIZE = nm(RULES["TV1.a"])
 VIA_SPACE = nm(0.84)  # twice TV1.b, as the kit's own cell uses
 VIA_MARGIN = nm(RULES["MIM.d"] + RULES["TV1.d"] - 0.2)  # leaves TopMetal1 0.2 um inside the MIM
 PLATE_MARGIN = nm(RULES["MIM.c"])
-UNIT_SIDE = 70.0  # three units make a flying capacitor of about 22 pF
+UNIT_SIDE = 73.0  # three units make a flying capacitor of about 24 pF (doc/sizing.md)
 GAP = nm(2.0)  # MIM to MIM, active or dummy; holds two MIM.c plus the wide-metal space Mn.f
 
 

@@ -1,4 +1,4 @@
-* Ideal 7.361 pF in place of the extracted unit cell
+* Ideal 8.005 pF in place of the extracted unit cell
 .subckt cc_cmim_unit TOP BOT
-C1 TOP BOT 7.361p
+C1 TOP BOT 8.005p
 .ends cc_cmim_unit
