@@ -216,9 +216,11 @@ def write(gathered, commit, out):
         "50 fF from VIN, VTF (counted negative where charge returns into it, which is VOUT in operation) and VDDL, the "
         "bottom shifters' from VOUT and VDDL, the non-overlap cell's from VDDL, and the charge that its PHASE input "
         "takes from the phase generator's driver. The switch gates are the single-device gate charges of S1 to S4 "
-        "between their split-rail levels times that swing (VIN/2), and the plates are the extracted capacitance to "
-        "substrate of the three MIM cells of a unit, bottom and top plate, each swinging VIN/2. The tapered drivers "
-        "and the phase generator's own logic are not drawn yet and are left out.", ""]
+        "between their split-rail levels, with the drain moving as the plate does, times that swing (VIN/2). The "
+        "plates are the extracted capacitance to substrate of the three MIM cells of a unit, bottom and top plate, "
+        "each swinging VIN/2, and the switch junctions are the charge each plate takes through its open switches "
+        "over the same swing. The tapered drivers and the phase generator's own logic are not drawn yet and are left "
+        "out here; doc/sizing.md adds the sketched drivers.", ""]
     header = "| Line, per unit and period | Budget at tt, 3.3 V (pJ) | " + " | ".join(
         f"{label(name)} (pJ)" for name in TABLE_POINTS) + " |"
     lines += [header, "|---|---|" + "---|" * len(TABLE_POINTS)]
