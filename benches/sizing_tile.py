@@ -195,7 +195,8 @@ def main(argv=None):
     parser.add_argument("point", choices=[p["name"] for p in sizing.POINTS])
     parser.add_argument("--out", required=True, help="run folder, one per point")
     parser.add_argument("--deck-only", action="store_true")
-    parser.add_argument("--views", default=str(ROOT / "views"), help="folder of the cells' netlists")
+    parser.add_argument("--views", type=lambda text: Path(text).resolve(), default=ROOT / "views",
+                        help="folder of the cells' netlists")
     parser.add_argument("--periods", type=int, help="stop after this many periods (a timing run)")
     parser.add_argument("--side", type=float, help="MIM cell side (um), instead of the design's")
     parser.add_argument("--frequency", type=float, help="switching frequency (Hz), instead of the design's")
