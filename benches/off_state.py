@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from carpetcap import measure, waves  # noqa: E402
-from carpetcap.measure import NUMBER, MeasureError  # noqa: E402
+from carpetcap import budget, measure, waves  # noqa: E402
+from carpetcap.measure import MeasureError  # noqa: E402
 
 DECK = ROOT / "benches" / "off_state.sp"
 CELL = "cc_switch_top"
@@ -23,7 +23,6 @@ CORNER_LINES = (".lib cornerMOShv.lib mos_tt", ".temp 27")
 # each device of the cell by the port on its gate
 GATES = {"G1": "s1", "G2": "s2", "RUN": "s2b"}
 OUTER = {"VIN": "vin", "VOUT": "vout", "G1": "g1", "G2": "g2", "RUN": "run", "VSS": "0"}
-LINE = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
 
 
 def at_corner(text, process, temp):
@@ -37,21 +36,10 @@ def at_corner(text, process, temp):
 
 def printed(text, names):
     """{name: value} of the named vectors in ngspice's print output; a missing, repeated or garbled one fails."""
-    found = {}
-    for line in text.splitlines():
-        name = line.split("=", 1)[0].strip()
-        if name not in names:
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise MeasureError(f"off_state: can't read {line.strip()!r}")
-        if name in found:
-            raise MeasureError(f"off_state: {name} is printed twice")
-        found[name] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"off_state: no value for {missing[0]}")
-    return found
+    try:
+        return budget.printed(text, names, "off_state")
+    except budget.BudgetError as problem:
+        raise MeasureError(str(problem)) from None
 
 
 def unit_nets(unit, ports, nets):

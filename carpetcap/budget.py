@@ -28,7 +28,7 @@ SWITCHES = {"S1": ("sg13_hv_pmos", (60.0, 0.4, 12)), "S2": ("sg13_hv_nmos", (50.
 # figures each line takes, by bench
 WANTED = {"ls": ("energy_fj", "high_energy_fj"), "ls_bottom": ("vout_fj", "vddl_fj"),
           "noc": ("vddl_fj", "phase_fj"), "ron_top": ("s1_ohm", "s2_ohm"), "ron_bottom": ("s3_ohm", "s4_ohm")}
-LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+LINE = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
 
 
 class BudgetError(ValueError):

@@ -37,7 +37,7 @@ def test_print_output_is_read():
     assert off_state.printed(text, ["i(vvin)", "v(vout)"]) == {"i(vvin)": -1.60588e-11, "v(vout)": 2.289263e-08}
 
 
-@pytest.mark.parametrize("text, problem", [("i(vvin) = -1.6e-11\n", "no value for v\\(vout\\)"),
+@pytest.mark.parametrize("text, problem", [("i(vvin) = -1.6e-11\n", "no figure v\\(vout\\)"),
                                            ("i(vvin) = nan\nv(vout) = 0\n", "can't read"),
                                            ("i(vvin) = 1\ni(vvin) = 2\nv(vout) = 0\n", "printed twice")])
 def test_missing_garbled_or_repeated_print_fails(text, problem):
