@@ -89,22 +89,12 @@ def test_gate_charge_against_hand(tmp_path, switch):
 # ideal source whose net charge while high counts at its swing, as a driver between the domain's rails would draw it
 
 SIZING_DROP = 0.1
-POINTS = 5.0
 
 
-def close_in_points(simulated, predicted, points=POINTS):
-    return abs(simulated - predicted) * 100 <= points
-
-
-@pytest.mark.parametrize("simulated, predicted, inside", [(0.70, 0.749, True), (0.70, 0.751, False),
-                                                          (0.749, 0.70, True), (0.751, 0.70, False)])
-def test_efficiency_tolerance_in_points(simulated, predicted, inside):
-    assert close_in_points(simulated, predicted) == inside
-
-
-def test_efficiency_against_ngspice_at_the_sizing_point(tmp_path):
-    freq = sizing.DESIGN.frequency
-    data, window = sizing.unit_run(tmp_path, freq, SIZING_DROP, VIN, C)
+def sizing_point_efficiencies(tmp_path):
+    """(simulated, predicted) efficiency of one unit at the sizing point."""
+    freq, farad = sizing.DESIGN.frequency, sizing.unit_farad(sizing.DESIGN, "tt")
+    data, window = sizing.unit_run(tmp_path, freq, SIZING_DROP, VIN, farad)
     time = data["time"]
     current = sizing.mean(time, data["i(vvout)"], *window)
     out = (VIN / 2 - SIZING_DROP) * current
@@ -124,5 +114,10 @@ def test_efficiency_against_ngspice_at_the_sizing_point(tmp_path):
     junctions = budget.plate_junctions(tmp_path, "tt", 27.0, VIN)
     per_period = {"gates": sum(gate_loss(charge, 0.0, VIN / 2) for charge in charges.values()),
                   "junctions": sum(gate_loss(charge, 0.0, VIN / 2) for charge in junctions.values())}
-    predicted, _, _ = efficiency(series_parallel_2to1(C, OHMS), 1, VIN, current, freq, per_period)
-    assert close_in_points(simulated, predicted), f"simulated {simulated:.4f}, predicted {predicted:.4f}"
+    predicted, _, _ = efficiency(series_parallel_2to1(farad, OHMS), 1, VIN, current, freq, per_period)
+    return simulated, predicted
+
+
+def test_efficiency_against_ngspice_at_the_sizing_point(tmp_path):
+    simulated, predicted = sizing_point_efficiencies(tmp_path)
+    assert sizing.close_in_points(simulated, predicted), f"simulated {simulated:.4f}, predicted {predicted:.4f}"
