@@ -45,13 +45,14 @@ First review
        the schematic study). The sizing is redone with real level shifters and
        non-overlap cells before layout, and the prediction counts every loss,
        with CLK as charge times VDDL.
-     - The sizing study at six points, rows efficiency and efficiency_stretch
-       of the load bench, and the prediction-against-signoff test. Not built
-       yet. The switches' on-resistance at every corner, which the sizing
-       needs, is recorded in doc/switch_ron.md. doc/energy.md gives the
-       energy per unit and period from the signed cells and the prediction
-       it makes at the six points, 72.6 to 73.9 % without the drivers, which
-       are not drawn.
+     - The sizing study at six points (doc/sizing.md): with the extracted
+       cells, sketched drivers, 15 MHz and 73 um MIM cells the worst point
+       is fast_cold at 3.6 V, 72.4 % predicted and 71.4 % simulated, so the
+       row holds with 1.4 points to spare and the stretch row (78 %) does
+       not. doc/energy.md gives the energy per unit and period line by line.
+       Rows efficiency and efficiency_stretch of the load bench and the
+       prediction-against-signoff test come with cc_tile8 and are listed in
+       signoff/pending.
    * - R2
      - hv gates are overstressed at VIN = 3.6 V.
      - critical
@@ -338,9 +339,13 @@ the fix in the plan and what covers each one here.
      - S2 becomes a switching device and a blocking device in series, the
        blocking gate on RUN (VIN running, VSS safe). Locked row
        disabled_current (1 uA).
-     - Not built yet. cc_switch_top is redrawn with both devices in the
-       sizing issue, and disabled_current needs the disabled bench on
-       cc_tile8. Listed in signoff/pending.
+     - cc_switch_top holds both devices (50 um switching, 100 um blocking),
+       with ron_s2 taken across both and met at every corner (233 ohm at
+       slow_hot). Eight extracted cells in the safe state at 3.6 V pass
+       15 pA at tt and 32 nA at ff, 125 C into 1.5 kohm, with at most
+       3.00 V on any gate (doc/switch_ron.md, off-state operating point).
+       disabled_current still needs the disabled bench on cc_tile8, which
+       signoff/pending lists.
    * - T2
      - Start-up from the safe state breaks startup_peak.
      - critical

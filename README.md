@@ -33,7 +33,7 @@ Run the tests (build, sign-off, pytest):
 
     make check
 
-`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters', the bias cell's, the non-overlap cell's and the run cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. `make energy` runs the shifters', the non-overlap cell's and the switches' benches at the six points of the sizing study (`signoff/energy.toml`) and writes doc/energy.md, the energy per unit and period line by line and the efficiency it predicts; it is not part of CI either. The shifters and the bias are described in doc/level_shifters.md.
+`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters', the bias cell's, the non-overlap cell's and the run cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. `make energy` runs the shifters', the non-overlap cell's and the switches' benches at the six points of the sizing study (`signoff/energy.toml`) and writes doc/energy.md, the energy per unit and period line by line and the efficiency it predicts; it is not part of CI either. `make sizing` runs `make energy` and then the sizing study: the 8-unit tile of `benches/sizing_tile.py` at the six points, once with the extracted cells and once with their schematics, against the prediction of `carpetcap.sizing`, and writes doc/sizing_results.md and doc/sizing_rout.png (about an hour on 6 cores, outside CI; `python3 -m pip install -e '.[study]'` brings matplotlib for the plot). The chosen sizing and its reasons are in doc/sizing.md. The shifters and the bias are described in doc/level_shifters.md.
 
 ## Sign-off
 

@@ -37,6 +37,6 @@ The root-sum-square R_out is 8 % high near the corner frequency, where the two l
 
 `carpetcap.budget.plate_junctions` adds a line the plan had left out: the charge each plate takes through the junctions and overlaps of its open switches as it swings by VIN/2 (TOP from VOUT to VIN with S1 and S2 open, BOT from VSS to VOUT with S3 and S4 open), from a short run of the signed-off switch cells. At tt and 3.3 V it is 63.4 fC on TOP and 52.1 fC on BOT, 0.19 pJ per unit and period. `plate_capacitance` reads a net's capacitance to the substrate from an extracted subcircuit: the extracted cc_cmim_unit of `signoff run signoff/primitives.toml` on the cells of commit e6ba418 (tt) holds 44.0 fF from BOT and 10.0 fF from TOP to the substrate, the 44 fF the architecture expects from the kit's RF MIM model.
 
-The prediction's last check is against ngspice at the sizing point (tests/test_analysis_ngspice.py): one unit of the signed-off switch cells at tt, 3.3 V and 15 MHz with an ideal 22.3 pF capacitor and ideal split-rail gate sources, and VOUT held 0.1 V under VIN/2, which draws about the unit's share of 1 mA. The simulated efficiency counts VIN's power and each gate source's net charge while it is high times its swing (`carpetcap.sizing.driven_power`). The prediction takes the simulated current, the on-resistances of doc/switch_ron.md at tt, the four switches' gate charges and the plates' junction charge. The two must agree within 5 points. At commit 90a231a they gave 86.6 % simulated and 86.9 % predicted; without the junction line the prediction read 88.0 %, and with the gate sources' charge summed over positive current alone the simulation read 83.1 %.
+The prediction's last check is against ngspice at the sizing point (tests/test_analysis_ngspice.py): one unit of the signed-off switch cells at tt, 3.3 V and 15 MHz with an ideal 24.0 pF capacitor (three 73 um cells at typical cap) and ideal split-rail gate sources, and VOUT held 0.1 V under VIN/2, which draws about the unit's share of 1 mA. The simulated efficiency counts VIN's power and each gate source's net charge while it is high times its swing (`carpetcap.sizing.driven_power`). The prediction takes the simulated current, the on-resistances of doc/switch_ron.md at tt, the four switches' gate charges and the plates' junction charge. The two must agree within 5 points. At commit ddc0f05 they gave 87.1 % simulated and 87.3 % predicted. A first run with 22.3 pF, on the working tree of commit 90a231a, gave 86.6 and 86.9 %; without the junction line the prediction read 88.0 %, and with the gate sources' charge summed over positive current alone the simulation read 83.1 %.
 
 The gate charges of the driver stages (`carpetcap.sizing.driver_charges`) and the shifters' bench load corrected to the first driver stage (`carpetcap.sizing.load_correction`) come with the sizing study (doc/sizing.md). The phase generator is not drawn yet, so its energy is not in the prediction; signoff/pending lists it under carpetcap:analysis:bookkeeping.

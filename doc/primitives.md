@@ -6,8 +6,8 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 
 | Cell | Ports | Devices | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
-| cc_cmim_unit | TOP BOT | cap_cmim 70 x 70 um | 71.2 x 71.2 | 5069 | 59.0 |
-| cc_cmim_array | TOP BOT VSS | 4 x cc_cmim_unit, 4 dummy cap_cmim on VSS | 170.8 x 170.8 | 29173 | 364.7 |
+| cc_cmim_unit | TOP BOT | cap_cmim 73 x 73 um | 74.2 x 74.2 | 5506 | 63.1 |
+| cc_cmim_array | TOP BOT VSS | 4 x cc_cmim_unit, 4 dummy cap_cmim on VSS | 176.8 x 176.8 | 31258 | 385.9 |
 | cc_switch_top | VIN TOP VOUT G1 G2 RUN VSS | S1 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S2 sg13_hv_nmos 50 / 0.45 um in 10 fingers in series with the blocking device, sg13_hv_nmos 100 / 0.45 um in 10 fingers | 12.70 x 26.86 | 341.1 | 50.8 |
 | cc_switch_bottom | VOUT BOT VSS G3 G4 | S3 sg13_hv_pmos 60 / 0.40 um in 12 fingers, S4 sg13_hv_nmos 30 / 0.45 um in 12 fingers | 12.70 x 13.41 | 170.3 | 24.6 |
 | cc_ptap_ring | VSS | none (p+ ties, 1 um wide, around a 20 um box) | 22.2 x 22.2 | 492.8 | 0 |
@@ -19,7 +19,7 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv | 40.34 x 51.29 | 2069 | 270.5 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv | 144.77 x 31.06 | 4497 | 325.2 |
 
-Areas and wiring capacitances of the MIM cells and the rings are the figures of `signoff run signoff/primitives.toml` on commit 3c21fc1, those of the two switch pairs of the same command on commit d46faee, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the MIM cells are the figures of `signoff run signoff/primitives.toml -j 8` on commit 1c3a7d3, those of the rings of the same command on commit 3c21fc1, those of the two switch pairs of the same command on commit d46faee, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -27,7 +27,7 @@ The unit cell is a MIM square on a Metal5 bottom plate that reaches 0.6 um beyon
 
 The array places unit cells 2 um apart, joins their bottom plates on Metal5 and their top plates with 10 um TopMetal1 straps across the gaps. A frame of four dummy MIM strips, 10 um wide and 2 um from the active cells, gives every cell the same edge. Each dummy has both plates on VSS through a TopVia1 row on its own Metal5 ring, and the schematic holds them as capacitors with both terminals on VSS.
 
-The extracted unit gives 7.376 pF at tt against 7.361 pF from the process specification (doc/switch_ron.md).
+The unit cell is 73 um square since the sizing study (doc/sizing.md). The extracted unit gives 8.021 pF at tt against 8.005 pF from the process specification (doc/switch_ron.md).
 
 ## Switch pairs
 

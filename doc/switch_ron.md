@@ -25,30 +25,27 @@ Each bench takes a switch's current at its own source pin (VIN for S1, VOUT for 
 
 ## MIM unit capacitance
 
+The unit cell is 73 um square since the sizing study (doc/sizing.md), three of them to a flying capacitor of 24.0 pF at typical cap.
+
 | Corner | Cap setting | Hand value (pF) | Extracted (pF) | Deviation (%) |
 |---|---|---|---|---|
-| tt | typical | 7.3612 | 7.3762 | 0.20 |
-| slow_hot | bcs | 6.6262 | 6.6437 | 0.26 |
-| fast_cold | wcs | 8.0962 | 8.1093 | 0.16 |
-| sf_cold | typical | 7.3612 | 7.3745 | 0.18 |
-| fs_hot | typical | 7.3612 | 7.3789 | 0.24 |
+| tt | typical | 8.0052 | 8.0208 | 0.20 |
+| slow_hot | bcs | 7.2058 | 7.2241 | 0.25 |
+| fast_cold | wcs | 8.8045 | 8.8181 | 0.15 |
+| sf_cold | typical | 8.0052 | 8.0190 | 0.17 |
+| fs_hot | typical | 8.0052 | 8.0238 | 0.23 |
 
-These are from the extracted layout of cc_cmim_unit (Magic, parasitics "c"), made on 2026-12-25 at commit 5ed3c38 by
+These are from the extracted layout of cc_cmim_unit (Magic, parasitics "c"), from `signoff run signoff/primitives.toml -j 8` on commit 1c3a7d3, which passed DRC, LVS and extraction of cc_cmim_unit and cc_cmim_array. Row cmim_cap (at most 5 %) was met at every corner, with 0.25 % at slow_hot as the worst. The 70 um cell of commit 5ed3c38 gave 0.16 to 0.26 % in the same bench.
 
-    python3 -m carpetcap.build cc_cmim_unit --gds build/gds --spice build/spice
-    signoff sim signoff/primitives.toml cmim -j 2 --out build/signoff/cmim
+The hand value is the process specification's area capacitance (1.5 fF/um2) times 73 um x 73 um plus its perimeter capacitance (40 aF/um) along 292 um. The kit's cornerCAP.lib scales the area term by 0.9 for cap bcs and by 1.1 for cap wcs and leaves the perimeter term alone, so the hand value does the same with the corner's own cap setting. The bench reads the 73 um from the package's own subcircuit of the signed-off cell.
 
-Row cmim_cap (at most 5 %) was met at every corner, with 0.26 % at slow_hot as the worst.
-
-The hand value is the process specification's area capacitance (1.5 fF/um2) times 70 um x 70 um plus its perimeter capacitance (40 aF/um) along 280 um. The kit's cornerCAP.lib scales the area term by 0.9 for cap bcs and by 1.1 for cap wcs and leaves the perimeter term alone, so the hand value does the same with the corner's own cap setting. The bench reads the 70 um from the package's own subcircuit of the signed-off cell.
-
-The bench drives TOP with 1 V at 1 MHz, holds BOT at 0 V and takes C = |I| / (2 pi f V) from the current into TOP. The extracted figure therefore holds the MIM itself, the wiring capacitance from TOP to BOT (5.0 fF) and the top plate's capacitance to the substrate (10.0 fF), which make up most of the 0.2 % over the hand value. The bottom plate's 44 fF to the substrate is not in the figure, because BOT and the substrate are both at 0 V. In the converter that capacitance is charged through the bottom switches and counts as a loss, not as flying capacitance.
+The bench drives TOP with 1 V at 1 MHz, holds BOT at 0 V and takes C = |I| / (2 pi f V) from the current into TOP. The extracted figure therefore holds the MIM itself, the wiring capacitance from TOP to BOT and the top plate's capacitance to the substrate (10.4 fF), which make up most of the 0.2 % over the hand value. The bottom plate's 47.5 fF to the substrate (`signoff extract signoff/primitives.toml cc_cmim_unit` on the same commit) is not in the figure, because BOT and the substrate are both at 0 V. In the converter that capacitance is charged through the bottom switches and counts as a loss, not as flying capacitance.
 
 ## The budget behind 420 ohm
 
 The undershoot row leaves the tile at most 105 ohm of output resistance at slow_hot. Whatever the sizing does with capacitance and frequency, the fast-switching limit R_FSL = (R1 + R2 + R3 + R4) / 2N can never exceed that on its own. With N = 8 the four switches may add up to 1680 ohm, and each row takes an equal quarter, 420 ohm. The bound catches a switch that lost half its fingers at slow_hot, and it stays true when the sizing moves.
 
-It is a necessary bound, not a sizing target. With today's R_SSL of 104 ohm at slow_hot (8 x 22.3 pF at 15 MHz, cap bcs) and the two limits combined as R_out = sqrt(R_SSL^2 + R_FSL^2), R_FSL may only be 14.5 ohm. The drawn switches give R_FSL = 52.5 ohm at slow_hot and R_out = sqrt(104^2 + 52.5^2) = 116 ohm, over the 105 ohm budget (58.8 ohm and 119 ohm with the switches of commit 5ed3c38). The schematic study measured 108 ohm with the earlier switches at the same point, so the square-root sum is somewhat pessimistic. Either the switches get about 3.6 times their present width and gate charge, or R_SSL comes down to sqrt(105^2 - 52.5^2) = 91 ohm, which takes 1.14 times the present C·f. This is the input to the sizing study, which is listed in signoff/pending.
+It is a necessary bound, not a sizing target. With today's R_SSL of 104 ohm at slow_hot (8 x 22.3 pF at 15 MHz, cap bcs) and the two limits combined as R_out = sqrt(R_SSL^2 + R_FSL^2), R_FSL may only be 14.5 ohm. The drawn switches give R_FSL = 52.5 ohm at slow_hot and R_out = sqrt(104^2 + 52.5^2) = 116 ohm, over the 105 ohm budget (58.8 ohm and 119 ohm with the switches of commit 5ed3c38). The schematic study measured 108 ohm with the earlier switches at the same point, so the square-root sum is somewhat pessimistic. Either the switches get about 3.6 times their present width and gate charge, or R_SSL comes down to sqrt(105^2 - 52.5^2) = 91 ohm, which takes 1.14 times the present C·f. The sizing study (doc/sizing.md) took the second way with 73 um MIM cells, 1.09 times the capacitance: R_SSL is 96.4 ohm at cap bcs, the root-sum-square 110 ohm, and the 8-unit tile with the extracted cells measured 100.7 ohm at slow_hot and 3.0 V.
 
 ## The blocking device of S2
 
