@@ -519,9 +519,14 @@ and the S1 and S2 path, all in ngspice.
        0.3 points.
      - The claim is removed, and the energy budget closes at 15 MHz through
        the shifter and non-overlap lines.
-     - The claim is gone from the plan and the energy budget closes at
-       15 MHz. The area row of cc_tile8 and the signoff DRC of MIM.gR come
-       with the tile and are not built yet.
+     - The claim is gone from the plan. The sizing study (doc/sizing.md)
+       keeps 15 MHz and spends the headroom on 73 um MIM cells, 144,800 um2
+       of MIM with the dummy frame. Its estimate of the tile is 286,600 um2,
+       because the cells at the foot of each column (6,257 um2 a unit) and
+       the bias and run cells (26,251 um2) need far more than the plan's
+       50,000 um2, so the area row is out of reach until those cells shrink
+       (signoff/pending, carpetcap:study:sizing). The area row of cc_tile8
+       and the signoff DRC of MIM.gR come with the tile.
 
 This round did not reach the bias cell's settling with the new cascodes during
 a VIN ramp, marginal pulses in a VDDL brown-out with EN high, the force
