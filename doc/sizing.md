@@ -30,7 +30,7 @@ The prediction (`carpetcap.sizing.point_prediction`) takes R_SSL and R_FSL from 
 | drivers | the gate charge of every driver stage after the first |
 | shifter load | a negative line: the shifter figures are taken into the 50 fF of their benches, and here they drive the first driver stage |
 
-The phase generator is not drawn, so its own energy is missing from both the prediction and the simulation.
+The phase generator is not drawn, so its own energy is missing from both the prediction and the simulation. The prediction of the first attempt (70 um cells) was computed while its runs were still going and before their figures were read, and it gave 69.8 to 71.5 % at the six points. The schematic runs then read about 5 points more, and looking for the gap found two things the prediction had wrong: the shifters' bench load, which the shifter load line now corrects, and the schematic cells' missing wiring, which is why the extracted set is the one judged. The predictions in doc/sizing_results.md were computed by the report's generator after the last runs, by code that does not read them.
 
 The simulation (benches/sizing_tile.py) is the 8-unit tile at schematic level: every unit has its cc_nonoverlap, both top shifters, two bottom shifters, the four sketched driver chains, cc_switch_top, cc_switch_bottom, three cap_cmim cells with their extracted plate capacitance to the substrate, and the tile has one cc_vbn_bias and one cc_run. PHASE of unit k comes from an ideal VDDL source shifted by (k + 1/2)/8 of a period, because the phase generator is not drawn. VBP comes from a source at VIN - 3.0 V and VTF is VOUT, as the floor clamp is not drawn either. The decap is one cap_cmim of 116 um (20 pF at typical cap). The study runs each point twice, once with the extracted netlists of the cells (`signoff extract`, wiring capacitance included) and once with their schematics from views/. The extracted set is the one judged against the binding quantities.
 
