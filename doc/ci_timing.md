@@ -1,14 +1,14 @@
 # CI stages
 
-`.ci/run` installs the package with its test extra and then runs `make check`, which prints the time of each stage. The table holds six runs on clean clones with an empty HOME, held to 2 cores with `taskset -c 0,1`, the size CI is planned for.
+`.ci/run` installs the package with its test extra and then runs `make check`, which prints the time of each stage. The table holds seven runs on clean clones with an empty HOME, held to 2 cores with `taskset -c 0,1`, the size CI is planned for.
 
-| Stage | commit 3c21fc1, 6 cells (s) | commit a7566a6, 10 cells (s) | commit 45fd8c4, 10 cells (s) | commit 2e40e28, 12 cells (s) | commit a30298d, 12 cells (s) | commit 5d34a0e, 12 cells (s) |
-|---|---|---|---|---|---|---|
-| install (`pip install -e '.[test]'`) | 7 | 5 | 5 | 5 | 4 | 4 |
-| build (`make all`) | 1 | 1 | 1 | 2 | 1 | 1 |
-| signoff (`signoff run signoff/primitives.toml`) | 14 | 649 | 723 | 1265 | 1509 | 369 |
-| pytest | 17 (104 tests) | 14 (197 tests) | 14 (201 tests) | 19 (240 tests) | 26 (343 tests) | 23 (443 tests) |
-| total | about 40 | 669 | 743 | about 1290 | about 1540 | about 400 |
+| Stage | commit 3c21fc1, 6 cells (s) | commit a7566a6, 10 cells (s) | commit 45fd8c4, 10 cells (s) | commit 2e40e28, 12 cells (s) | commit a30298d, 12 cells (s) | commit 5d34a0e, 12 cells (s) | commit e8d075c, 12 cells (s) |
+|---|---|---|---|---|---|---|---|
+| install (`pip install -e '.[test]'`) | 7 | 5 | 5 | 5 | 4 | 4 | 5 |
+| build (`make all`) | 1 | 1 | 1 | 2 | 1 | 1 | 1 |
+| signoff (`signoff run signoff/primitives.toml`) | 14 | 649 | 723 | 1265 | 1509 | 369 | 425 |
+| pytest | 17 (104 tests) | 14 (197 tests) | 14 (201 tests) | 19 (240 tests) | 26 (343 tests) | 23 (443 tests) | 28 (507 tests) |
+| total | about 40 | 669 | 743 | about 1290 | about 1540 | about 400 | about 460 |
 
 Nearly all of the sign-off stage is the shifters' benches: the ls bench runs 20 times (five corners, each at its own supply, at 125 C and at VIN 3.0 and 3.6 V), force_ramp 30 mismatch samples, and vbn five corners with 16 shifters switching for 12 periods. On all 8 cores of the machine the same sign-off takes about 3 minutes (20 CPU minutes). Between a7566a6 and 45fd8c4 the top shifters and the bias cell were redrawn (doc/level_shifters.md), and the sign-off stage grew by 74 s. The 45fd8c4 run shared the machine with schematic simulations on the other six cores. Between 45fd8c4 and 2e40e28 cc_level_shifter gained its K stage, the vbn toggle run a start from 0 V, and cc_nonoverlap and cc_run came with the noc bench (five corners) and the run bench (15 points and 30 mismatch samples of its VIN ramp); the sign-off stage grew by 542 s. The 2e40e28 run shared the machine with short pytest and single-device runs on the other six cores. The tile's benches are not built yet, and the plan expects them to take most of the 60 minutes, so the shifters' share will have to shrink before they come.
 
@@ -34,19 +34,21 @@ The run bench was cut by count after a30298d (doc/timing.md, "Time steps and the
 
 Between a30298d and 5d34a0e every bench was cut by count as above, and the noc bench runs 6.5 periods with 20 ps steps in place of 7.5 periods with 5 ps (doc/timing.md). The redrawn non-overlap cell, bottom shifter and run cell came in the same range. The sign-off stage fell from 1509 s to 369 s on 2 cores, with every row, corner and mismatch sample kept and three rows added (noc_energy, noc_phase_check and lsb_energy with its check, and run_ramp_low_corners at both ends of VIN). The 5d34a0e run had the machine's other six cores idle. Each bench's share, as the sum of the wall times of its runs (from the times of the files in each run folder, to the second), was:
 
-| Bench | Runs | cells of 0717a29, 8 cores (s) | commit 5d34a0e, 2 cores (s) |
-|---|---|---|---|
-| ls_toggle | 35 | 903 | 231 |
-| ls | 20 | 437 | 118 |
-| run | 45 | 574 | 115 |
-| noc | 5 | 502 | 53 |
-| vbn | 5 | 215 | 48 |
-| force_ramp | 30 | 188 | 48 |
-| ls_hold | 5 | 375 | 41 |
-| ls_bottom | 5 | 55 | 36 |
-| force | 5 | 51 | 11 |
-| cmim, ron_top, ron_bottom | 15 | 2 | 4 |
-| total | 170 | 3302 | 705 |
+| Bench | Runs | cells of 0717a29, 8 cores (s) | commit 5d34a0e, 2 cores (s) | commit e8d075c, 2 cores (s) |
+|---|---|---|---|---|
+| ls_toggle | 35 | 903 | 231 | 286 |
+| ls | 20 | 437 | 118 | 133 |
+| run | 45 | 574 | 115 | 113 |
+| noc | 5 | 502 | 53 | 59 |
+| vbn | 5 | 215 | 48 | 54 |
+| force_ramp | 30 | 188 | 48 | 60 |
+| ls_hold | 5 | 375 | 41 | 48 |
+| ls_bottom | 5 | 55 | 36 | 46 |
+| force | 5 | 51 | 11 | 16 |
+| cmim, ron_top, ron_bottom | 15 | 2 | 4 | 2, cmim alone |
+| total | 170 | 3302 | 705 | 817, without ron_top and ron_bottom |
 
 The 0717a29 column is the last full sign-off in the main work tree before the cuts (cells of commit 0717a29), run on all 8 cores, where eight runs at once are slower each than two. ls_toggle is now the largest share, at about 6.6 s a run.
+
+Between 5d34a0e and e8d075c no bench was cut or lengthened. S2 gained its blocking device and the MIM cell grew to 73 um (doc/sizing.md), the run bench loads RUN with eight blocking gates, and pytest gained the sizing study's tests and the one-unit efficiency comparison (64 tests more). The sign-off stage took 425 s on 2 cores, 56 s more than at 5d34a0e, with the machine's other six cores idle but for short commands. The benches whose decks and cells did not change took 10 to 25 % longer as well (ls_toggle 286 s against 231 s), and we found no cause in the runs; the share of each is in the last column above. On all 8 cores a clean-clone run of commit 65cfb5a, which differs from e8d075c in one document, took 120 s of sign-off and 27 s of pytest.
 
