@@ -173,6 +173,20 @@ def point_of(name):
     raise BudgetError(f"no point {name}")
 
 
+def point_energies(runs, name, process, temp, vin, plates, folder):
+    """One point's energy lines {line: J}, on-resistances (S1, S2 across both devices, S3, S4) and switch gate
+    charges, from the cells' runs of signoff/energy.toml and the single-device decks run in folder."""
+    figures = {bench: run_figures(runs, bench, name) for bench in WANTED}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    charges = switch_charges(folder, process, temp, vin)
+    junctions = plate_junctions(folder, process, temp, vin)
+    per_period = unit_energies(figures, charges, plates, vin, junctions)
+    ohms = tuple(figures[bench][key] for bench, key in (("ron_top", "s1_ohm"), ("ron_top", "s2_ohm"),
+                                                       ("ron_bottom", "s3_ohm"), ("ron_bottom", "s4_ohm")))
+    return per_period, ohms, charges
+
+
 def gather(runs, cmim_runs, extracted, scratch):
     """Everything the document needs, point by point: the cells' figures, gate charges, plates and MIM value."""
     plates = {plate: analysis.plate_capacitance(Path(extracted).read_text(), "cc_cmim_unit", plate)
@@ -180,17 +194,10 @@ def gather(runs, cmim_runs, extracted, scratch):
     gathered = {}
     for name in [point[0] for point in POINTS] + ["tt_3v3"]:
         _, corner, process, temp, vin = point_of(name)
-        figures = {bench: run_figures(runs, bench, name) for bench in WANTED}
         cap = printed((Path(cmim_runs) / "spec" / "cmim" / corner / "command.log").read_text()
                       if (Path(cmim_runs) / "spec" / "cmim" / corner / "command.log").is_file() else "",
                       ("cap_pf",), f"cmim at {corner}")["cap_pf"] * 1e-12
-        folder = Path(scratch) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        charges = switch_charges(folder, process, temp, vin)
-        junctions = plate_junctions(folder, process, temp, vin)
-        per_period = unit_energies(figures, charges, plates, vin, junctions)
-        ohms = tuple(figures[bench][key] for bench, key in (("ron_top", "s1_ohm"), ("ron_top", "s2_ohm"),
-                                                           ("ron_bottom", "s3_ohm"), ("ron_bottom", "s4_ohm")))
+        per_period, ohms, charges = point_energies(runs, name, process, temp, vin, plates, Path(scratch) / name)
         gathered[name] = {"vin": vin, "per_period": per_period, "ohms": ohms, "farad": CELLS_PER_UNIT * cap,
                           "charges": charges, "plates": plates}
     return gathered

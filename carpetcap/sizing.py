@@ -65,12 +65,10 @@ UNDERSHOOT_WINDOW = 500e-9
 # periods averaged for each figure
 WINDOW = 2
 
-# the six points: name, process, temperature, VIN, VDDL
-POINTS = [{"name": f"{corner}_{str(vin).replace('.', 'v')}", "corner": corner, "process": process, "temp": temp,
-           "vin": vin, "vddl": vddl}
-          for corner, process, temp, vddl in (("tt", "tt", 27.0, 1.2), ("slow_hot", "ss", 125.0, 1.08),
-                                              ("fast_cold", "ff", -40.0, 1.32))
-          for vin in (3.0, 3.6)]
+# the six points of signoff/energy.toml, each with its corner's logic supply
+VDDL = {"tt": 1.2, "slow_hot": 1.08, "fast_cold": 1.32}
+POINTS = [{"name": name, "corner": corner, "process": process, "temp": temp, "vin": vin, "vddl": VDDL[corner]}
+          for name, corner, process, temp, vin in budget.POINTS]
 
 # area capacitance of cap_cmim (F/um2) and perimeter capacitance (F/um) from the process specification, and
 # the area factor of the cap corner that each process is paired with
@@ -402,19 +400,12 @@ def worst(values, lowest=False):
     return pick(values, key=lambda name: values[name])
 
 
-def point_prediction(design, where, energy_runs, ron_runs, plates, scratch):
+def point_prediction(design, where, runs, plates, scratch):
     """The prediction at one point and the energy lines it takes, from the cells' runs of signoff/energy.toml."""
     name, vin = where["name"], where["vin"]
-    figures = {bench: budget.run_figures(energy_runs, bench, name) for bench in ("ls", "ls_bottom", "noc")}
-    ron = {bench: budget.run_figures(ron_runs, bench, name) for bench in ("ron_top", "ron_bottom")}
-    ohms = (ron["ron_top"]["s1_ohm"], ron["ron_top"]["s2_ohm"], ron["ron_bottom"]["s3_ohm"],
-            ron["ron_bottom"]["s4_ohm"])
     folder = Path(scratch) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    charges = budget.switch_charges(folder, where["process"], where["temp"], vin)
-    junctions = budget.plate_junctions(folder, where["process"], where["temp"], vin)
     scaled = {plate: farad * plate_scale(design) for plate, farad in plates.items()}
-    per_period = budget.unit_energies(figures, charges, scaled, vin, junctions)
+    per_period, ohms, _ = budget.point_energies(runs, name, where["process"], where["temp"], vin, scaled, folder)
     later, first = driver_charges(folder, design, where)
     per_period["drivers"] = driver_energy(later, vin)
     per_period["shifter load"] = load_correction(first, vin)
@@ -522,7 +513,6 @@ def main(argv=None):
                         help="sets of benches/sizing_tile.py runs, one folder per point inside each; the first set "
                              "is judged against the binding quantities")
     parser.add_argument("--energy", default="build/energy", help="signoff sim --out folder of signoff/energy.toml")
-    parser.add_argument("--ron", default="build/energy", help="the same for the ron benches")
     parser.add_argument("--extracted", default="build/energy_extracted/cc_cmim_unit.spice")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--scratch", default="build/sizing_scratch")
@@ -532,7 +522,7 @@ def main(argv=None):
     try:
         text = Path(args.extracted).read_text()
         plates = {plate: analysis.plate_capacitance(text, "cc_cmim_unit", plate) for plate in ("TOP", "BOT")}
-        predictions = {where["name"]: point_prediction(DESIGN, where, args.energy, args.ron, plates, args.scratch)
+        predictions = {where["name"]: point_prediction(DESIGN, where, args.energy, plates, args.scratch)
                        for where in POINTS}
         sets = []
         for entry in args.runs:
