@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all gds netlist views signoff crossings energy sizing test check clean
+.PHONY: all gds netlist views signoff crossings pulses energy sizing test check clean
 
 all: gds netlist
 
@@ -21,7 +21,11 @@ signoff: all
 
 # once per design change, outside CI
 crossings: all
-	for bench in ls ls_toggle ls_hold ls_bottom vbn force noc run; do signoff sim signoff/crossings.toml $$bench --out build/crossings/$$bench || exit 1; done
+	for bench in ls ls_toggle ls_hold ls_bottom vbn force noc noc_en run; do signoff sim signoff/crossings.toml $$bench --out build/crossings/$$bench || exit 1; done
+
+# the top shifters' shortest input pulse at the corners of the lock, for doc/level_shifters.md; outside CI
+pulses: all
+	signoff sim signoff/pulses.toml ls_pulse -j 5 --out build/pulses
 
 # doc/energy.md from the cells of the checked-out commit, outside CI
 ENERGY_JOBS ?= 2

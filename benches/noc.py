@@ -33,7 +33,8 @@ RUNNING = ((1.0, 2.0), (4.0, 5.0))
 ENERGY = (1.0, 2.0)
 
 # nets that do not switch while the unit runs: the supplies, the inputs (driven by sources) and the flip-flop
-STILL = {"VDDL", "VSS", "PHASE", "EN", "M", "MB", "MX", "MY", "Q", "QB", "QX", "QZ", "QW", "QU", "QV"}
+STILL = {"VDDL", "VSS", "PHASE", "EN", "M", "MB", "MX", "MY", "Q", "QB", "QX", "QZ", "QW", "QU", "QV", "QD", "QDB", "QDS",
+         "QD_N", "T2G_H", "T2G_L", "T2G_U", "T2G_V"}
 
 PHASE1 = ("t1", "b1")
 PHASE2 = ("t2", "b2")

@@ -202,12 +202,13 @@ class Dut:
                 return self.names[name]
         raise MeasureError(f"{self.cell}: no net {net}")
 
-    def nodeset(self, levels):
-        """A .nodeset line for those of the given {net: volts} that the cell has."""
+    def nodeset(self, levels, card=".nodeset"):
+        """A .nodeset line (or .ic, which holds the nets while the operating point is found) for those of the given
+        {net: volts} that the cell has."""
         present = {net: volts for net, volts in levels.items() if net in self.names or net.lower() in self.names}
         if not present:
             raise MeasureError(f"{self.cell}: none of the hinted nets {', '.join(levels)} is in the cell")
-        return ".nodeset " + " ".join(f"v({self.node(net)})={volts:g}" for net, volts in present.items())
+        return f"{card} " + " ".join(f"v({self.node(net)})={volts:g}" for net, volts in present.items())
 
     def vectors(self):
         return sorted({f"v({name})" for name in self.names.values() if name != "0"})

@@ -271,3 +271,260 @@ def test_release_fails_when_a_force_stays_applied():
     data["v(fs2)"] = numpy.where(data["time"] > run.FALL + 50e-9, 3.3, 0.3)
     with pytest.raises(MeasureError):
         run.releasing(data, 3.3, 0.3, run.FALL + run.EDGE)
+
+
+# The EN bench's parts: overlap of two shifter outputs, the gap of a pair, the time to the safe code
+
+import ls_pulse  # noqa: E402
+import noc_en  # noqa: E402
+
+
+def level(at_rise, at_fall, high=1.0):
+    """A wave that rises at at_rise and falls at at_fall, 0.1 ns edges centred on each; None leaves out an edge."""
+    wave = numpy.zeros_like(TIME)
+    if at_rise is not None:
+        wave = wave + edge(at_rise, True, high)
+    if at_fall is not None:
+        wave = wave - edge(at_fall, True, high)
+    return wave
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_overlap_is_the_shared_time_in_either_order(order):
+    first = noc_en.above(TIME, level(10e-9, 20e-9), 0.0, 1.0)
+    second = noc_en.above(TIME, level(18e-9, 30e-9), 0.0, 1.0)
+    if order:
+        first, second = second, first
+    assert noc_en.overlap(first, second) == pytest.approx(2e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("apart, expected", [(-1e-12, 1e-12), (1e-12, 0.0)])
+def test_overlap_just_either_side_of_none(apart, expected):
+    first = noc_en.above(TIME, level(10e-9, 20e-9), 0.0, 1.0)
+    second = noc_en.above(TIME, level(20e-9 + apart, 30e-9), 0.0, 1.0)
+    assert noc_en.overlap(first, second) == pytest.approx(expected, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("after, expected", [(14e-9, 6e-9), (25e-9, 0.0), (5e-9, 10e-9)])
+def test_overlap_counts_only_after_its_start(after, expected):
+    first = noc_en.above(TIME, level(10e-9, 20e-9), 0.0, 1.0)
+    second = noc_en.above(TIME, level(5e-9, 30e-9), 0.0, 1.0)
+    assert noc_en.overlap(first, second, after) == pytest.approx(expected, abs=2e-12)
+
+
+def test_overlap_counts_an_output_that_stays_on_to_the_end_of_the_run():
+    stuck = noc_en.above(TIME, level(10e-9, None), 0.0, 1.0)
+    assert stuck == [(pytest.approx(10e-9, abs=2e-12), TIME[-1])]
+    assert noc_en.overlap(stuck, noc_en.above(TIME, level(40e-9, None), 0.0, 1.0)) == pytest.approx(60e-9, abs=2e-12)
+
+
+def test_overlap_judges_against_the_middle_of_the_rails():
+    # an output that swings from 1.65 V to 3.15 V passes the middle of 1.65 V to 3.3 V, 2.475 V, off the middle of
+    # its own edge
+    wave = 1.65 + level(10e-9, 20e-9, 1.5)
+    assert noc_en.above(TIME, wave, 1.65, 3.3) == [(pytest.approx(10e-9 + 0.1e-9 * (0.825 / 1.5 - 0.5), abs=2e-12),
+                                                    pytest.approx(20e-9 - 0.1e-9 * (0.825 / 1.5 - 0.5), abs=2e-12))]
+    with pytest.raises(MeasureError):
+        noc_en.above(TIME, wave, 3.3, 1.65)
+
+
+@pytest.mark.parametrize("rise, expected", [(20.49e-9, 0.49e-9), (20.51e-9, 0.51e-9)])
+def test_pair_gap_just_either_side_of_half_a_nanosecond(rise, expected):
+    one, two = level(None, 20e-9), level(rise, None)
+    one = one + 1.0
+    assert noc_en.pair_gap(TIME, one, two, 0.5, 5e-9) == pytest.approx(expected, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pair_gap_is_negative_while_the_other_is_still_high_in_either_order(order):
+    # the first output rises at 20 ns while the second, high until then, falls only at 20.6 ns
+    one, two = level(20e-9, None), 1.0 + level(None, 20.6e-9)
+    if order:
+        one, two = two, one
+    assert noc_en.pair_gap(TIME, one, two, 0.5, 5e-9) == pytest.approx(-0.6e-9, abs=2e-12)
+
+
+def test_pair_gap_takes_the_worst_change():
+    # T1 falls at 20 ns, T2 rises at 21.5 ns, falls at 40 ns, and T1 rises back at 40.7 ns
+    one = 1.0 - edge(20e-9, True) + edge(40.7e-9, True)
+    two = edge(21.5e-9, True) - edge(40e-9, True)
+    assert noc_en.pair_gap(TIME, one, two, 0.5, 5e-9) == pytest.approx(0.7e-9, abs=2e-12)
+
+
+def test_pair_gap_of_a_pair_that_never_rises_is_inf():
+    assert noc_en.pair_gap(TIME, numpy.ones_like(TIME), numpy.zeros_like(TIME), 0.5, 5e-9) == float("inf")
+
+
+def en_case(vin=3.3, vddl=1.2, gap=1.3e-9, wait=6e-9):
+    """Waves of a fall case as the repaired cell gives them: PHASE falls, the top pair enters phase 2, EN falls
+    1.5 ns later and after the wait the top pair returns to the safe code; shifters 1 ns behind their inputs."""
+    time = numpy.linspace(0, 60e-9, 60001)
+    step = lambda at: numpy.clip((time - at) / 0.1e-9 + 0.5, 0, 1)
+    at = noc_en.edge_at(False)
+    en, t2_fall = at + 1.5e-9, at + 1.5e-9 + wait
+    waves_of = {"phase": vddl * (step(noc_en.FIRST) - step(at)), "en": vddl * (1 - step(en)),
+                "t1": vddl * (1 - step(at + 0.3e-9) + step(t2_fall + gap)),
+                "t2": vddl * (step(at + 0.3e-9 + gap) - step(t2_fall)),
+                "b1": vddl * (step(noc_en.FIRST + 2e-9) - step(at + 0.3e-9)),
+                "b2": vddl * (1 - step(noc_en.FIRST + 0.5e-9) + step(at + 0.3e-9 + gap)),
+                "fs1": numpy.full_like(time, 0.3), "fs2": numpy.full_like(time, 0.3)}
+    data = {"time": time}
+    data.update({f"v({net})": wave for net, wave in waves_of.items()})
+    shifted = {"s1": ("t1", vin / 2, vin), "s2": ("t2", vin / 2, vin), "s3": ("b1", 0.0, vin / 2),
+               "s4": ("b2", 0.0, vin / 2)}
+    for output, (net, low, high) in shifted.items():
+        share = numpy.interp(time - 1e-9, time, waves_of[net] / vddl)
+        data[f"v({output})"] = low + (high - low) * share
+    return data
+
+
+def test_case_figures_of_a_clean_case():
+    figures = noc_en.case_figures(en_case(), "x", False, 3.3, 1.2)
+    assert figures["x_s1s2_overlap_ns"] == 0 and figures["x_s3s4_overlap_ns"] == 0
+    assert figures["x_gap_ns"] == pytest.approx(1.3, abs=0.01)
+    assert figures["x_output_gap_ns"] == pytest.approx(1.3, abs=0.01)
+    # the last output to reach the safe code is S1's, 1 ns behind T1, which rises a gap after T2 falls
+    assert figures["x_safe_ns"] == pytest.approx(6 + 1.3 + 1 + 0.04, abs=0.02)
+
+
+def test_case_figures_count_an_overlap_of_the_shifter_outputs():
+    data = en_case()
+    # S2's shifter loses its falling edge and stays on VIN
+    data["v(s2)"] = numpy.where(data["time"] > noc_en.edge_at(False) + 2e-9, 3.3, data["v(s2)"])
+    figures = noc_en.case_figures(data, "x", False, 3.3, 1.2)
+    assert figures["x_s1s2_overlap_ns"] > 30
+    assert figures["x_output_gap_ns"] < -30
+    assert figures["x_safe_ns"] == pytest.approx(60 - (noc_en.edge_at(False) + 1.5e-9) * 1e9, abs=0.1)
+
+
+def test_case_figures_refuse_a_force_inside_the_window():
+    data = en_case()
+    data["v(fs2)"] = numpy.where(data["time"] > 30e-9, 3.3, 0.3)
+    with pytest.raises(MeasureError, match="fs2 moved"):
+        noc_en.case_figures(data, "x", False, 3.3, 1.2)
+
+
+def test_case_figures_refuse_a_start_off_the_case():
+    data = en_case()
+    data["v(t2)"] = 1.2 - data["v(t2)"]
+    with pytest.raises(MeasureError, match="t2 in case x"):
+        noc_en.case_figures(data, "x", False, 3.3, 1.2)
+
+
+def test_case_figures_ignore_the_operating_point_before_the_first_edges():
+    data = en_case()
+    # both top latches start high from the operating point and are set by PHASE's first rise
+    start = data["time"] < noc_en.FIRST + 2e-9
+    data["v(s1)"] = numpy.where(start, 3.3, data["v(s1)"])
+    data["v(s2)"] = numpy.where(start, 3.3, data["v(s2)"])
+    assert noc_en.case_figures(data, "x", False, 3.3, 1.2)["x_s1s2_overlap_ns"] == 0
+
+
+def test_case_figures_fail_on_a_missing_wave():
+    data = en_case()
+    del data["v(s3)"]
+    with pytest.raises(KeyError):
+        noc_en.case_figures(data, "x", False, 3.3, 1.2)
+
+
+@pytest.mark.parametrize("settle, expected", [(19.9e-9, 19.9e-9), (20.1e-9, 20.1e-9)])
+def test_safe_time_just_either_side_of_a_limit(settle, expected):
+    high, low = 1.0 - edge(5e-9, True) + edge(settle, True), edge(8e-9, True) - edge(settle - 1e-9, True)
+    outputs = [(high, 0.0, 1.0, True), (low, 0.0, 1.0, False)]
+    # a wave with a 0.1 ns edge is within 10 % of its rail 0.04 ns after its middle; the time is read at the first
+    # sample inside the band, so within one 10 ps step
+    assert noc_en.safe_time(TIME, outputs, 0.0) == pytest.approx(expected + 0.04e-9, abs=11e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_safe_time_waits_for_the_last_output_in_either_order(order):
+    outputs = [(edge(12e-9, True), 0.0, 1.0, True), (edge(30e-9, True), 0.0, 1.0, True)]
+    if order:
+        outputs = outputs[::-1]
+    assert noc_en.safe_time(TIME, outputs, 10e-9) == pytest.approx(20.04e-9, abs=11e-12)
+
+
+def test_safe_time_of_a_run_that_ends_off_the_safe_code_is_the_run_itself():
+    outputs = [(numpy.zeros_like(TIME), 0.0, 1.0, True)]
+    assert noc_en.safe_time(TIME, outputs, 10e-9) == pytest.approx(TIME[-1] - 10e-9)
+
+
+def test_the_en_cases_hold_the_issue_offsets_after_both_edges_and_one_before():
+    found = noc_en.cases()
+    assert len(found) == 2 * len(noc_en.OFFSETS)
+    after = sorted(round(offset * 1e9, 3) for _, rising, offset in found if not rising and offset > 0)
+    assert after == [1.5, 2.0, 3.0, 4.0]
+    assert len({name for name, _, _ in found}) == len(found)
+    assert all("." not in name for name, _, _ in found)
+
+
+def test_phase_source_makes_the_case_edge_last_and_in_its_sense():
+    for rising in (False, True):
+        text = noc_en.phase_source(rising, 1.2)
+        values = [float(word) for word in text[4:-1].split()]
+        times, levels = values[0::2], values[1::2]
+        assert times[-1] == pytest.approx(noc_en.edge_at(rising) + noc_en.SOURCE_EDGE)
+        assert levels[-1] == (1.2 if rising else 0.0) and levels[-3] == (0.0 if rising else 1.2)
+
+
+def test_overlap_and_safe_time_against_ngspice_meas(tmp_path):
+    # two outputs that share 0.8 ns above their middle, the second reaching its safe level last
+    body = "\n".join(["va a 0 pulse(0 1 5n 0.1n 0.1n 10n 100n)", "vb b 0 pulse(0 1 14.3n 0.1n 0.1n 10n 100n)",
+                      "ra a 0 1k", "rb b 0 1k"])
+    meas = ["meas tran a_off when v(a)=0.5 fall=1", "meas tran b_on when v(b)=0.5 rise=1",
+            "meas tran b_safe when v(b)=0.1 fall=1"]
+    text, data = simulate(tmp_path, "en_meas", body, ["v(a)", "v(b)"], "tran 5p 40n 0 5p", meas)
+    by_meas = {name: measure.figure(text, name) for name in ("a_off", "b_on", "b_safe")}
+    ours = noc_en.overlap(noc_en.above(data["time"], data["v(a)"], 0.0, 1.0),
+                          noc_en.above(data["time"], data["v(b)"], 0.0, 1.0))
+    assert ours == pytest.approx(by_meas["a_off"] - by_meas["b_on"], abs=2e-12)
+    assert ours == pytest.approx(0.8e-9, abs=5e-12)
+    safe = noc_en.safe_time(data["time"], [(data["v(a)"], 0.0, 1.0, False), (data["v(b)"], 0.0, 1.0, False)], 0.0)
+    assert safe == pytest.approx(by_meas["b_safe"], abs=6e-12)
+
+
+# The short-pulse bench's parts
+
+def pulse_results(widths, stuck=(), single=()):
+    return [(width, 1 if width in single else (1 if width in stuck else 2), width not in stuck) for width in widths]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_shortest_pulse_taken_in_either_order(order):
+    results = pulse_results([0.5, 1.0, 1.5, 2.0, 2.5], stuck=[0.5, 1.0])
+    if order:
+        results = results[::-1]
+    assert ls_pulse.shortest(results) == (1.5, 1.0)
+
+
+def test_shortest_pulse_counts_a_lost_edge_below_a_taken_one():
+    # 2.0 ns is taken, 2.5 ns is lost again: only what every longer pulse gives counts
+    results = [(1.5, 2, True), (2.0, 2, True), (2.5, 1, False), (3.0, 2, True)]
+    assert ls_pulse.shortest(results) == (3.0, 2.5)
+
+
+def test_an_ignored_pulse_is_neither_taken_nor_stuck():
+    assert ls_pulse.shortest([(0.25, 0, True), (0.5, 2, True)]) == (0.5, 0.0)
+
+
+def test_shortest_pulse_fails_when_even_the_longest_is_lost():
+    with pytest.raises(MeasureError):
+        ls_pulse.shortest([(1.0, 2, True), (6.0, 1, False)])
+
+
+def test_pulse_judge_reads_edges_and_the_level_after_each_pulse():
+    slots = [(10e-9, 1e-9), (40e-9, 2e-9)]
+    # the first pulse gives both edges, the second only the first
+    out = level(11e-9, 12.5e-9) + level(41e-9, None)
+    results = ls_pulse.judge(TIME, out, 0.0, 1.0, False, slots)
+    assert results == [(pytest.approx(1.0), 2, True), (pytest.approx(2.0), 1, False)]
+
+
+def test_pulse_second_delay_reads_the_late_edge_and_fails_on_a_lost_one():
+    slots = [(10e-9, 1e-9), (40e-9, 2e-9)]
+    out = level(11e-9, 13.5e-9) + level(41e-9, None)
+    assert ls_pulse.second_delay(TIME, out, 0.0, 1.0, slots, 1.0) == pytest.approx(2.5, abs=0.002)
+    with pytest.raises(MeasureError, match="two output edges"):
+        ls_pulse.second_delay(TIME, out, 0.0, 1.0, slots, 2.0)
+    with pytest.raises(MeasureError, match="no pulse"):
+        ls_pulse.second_delay(TIME, out, 0.0, 1.0, slots, 3.0)

@@ -7,14 +7,31 @@ from .shifters import HV_N, HV_P, LV_N, LV_P, maker, sized
 # (width, length, fingers) in um
 NONOVERLAP = {
     "logic_n": (0.36, 0.13, 1), "logic_p": (0.5, 0.13, 1),
-    "gate_n": (0.5, 0.13, 1), "gate_p": (0.5, 0.13, 1), "stack_n": (0.7, 0.13, 1), "stack_p": (0.7, 0.13, 1),
+    "gate_n": (0.36, 0.13, 1), "gate_p": (0.36, 0.13, 1), "stack_n": (0.5, 0.13, 1), "stack_p": (0.5, 0.13, 1),
     # each output drives one shifter's IN, about 10 fF with its wiring
-    "out_n": (0.5, 0.13, 1), "out_p": (1.0, 0.13, 1),
+    "out_n": (0.36, 0.13, 1), "out_p": (0.7, 0.13, 1),
     # the delay that sets the gap: a narrow, long pull-up, which charges the next NAND's input slowly and
     # draws little charge itself
-    "delay_n": (0.36, 0.13, 1), "delay_p": (0.36, 1.3, 1),
+    "delay_n": (0.36, 0.13, 1), "delay_p": (0.36, 1.5, 1),
     "delay_stages": 1,
+    # the wait after EN falls: QD is a starved inverter of QB into a MOS capacitor, whose slow fall sets the wait
+    # (a risen T2 falls about 7 ns after EN at tt and 12 ns at slow_hot). The starving device has its gate on VDDL
+    # and the capacitor its plates on VSS, and no node of the wait moves while the unit runs, so it costs no energy
+    # per period
+    "wait_n": (0.36, 1.5, 1), "wait_cap": (3.5, 3.5, 1), "wait_p": (0.5, 0.13, 1),
+    # EN's pull-up of QB and Q's inverter, wide so that Q falls sharply when EN falls; neither moves while the
+    # unit runs
+    "clear_p": (1.0, 0.13, 1), "q_n": (0.7, 0.13, 1), "q_p": (1.0, 0.13, 1),
+    # the keeper of T2's gate node, which conducts only during the wait, and the device that ends the wait
+    "keep_n": (0.5, 0.13, 1), "keep_p": (0.5, 0.13, 1), "release_p": (0.7, 0.13, 1),
 }
+
+# The non-overlap cell's parts in lines of two rows, bottom up. Each pair's loop (gate 1, delay 2, delay 1, gate 2)
+# is folded into a line, so that no link spans more than two parts, and the flip-flop sits between the pairs, which
+# keeps PHASE, PB, Q and QB short. The wait's starved inverter and capacitor have a line of their own, because
+# beside the flip-flop they widened the cell and lengthened every net that switches
+ROW_ORDER = (("T1_gate", "T2_delay", "T1_delay", "T2_gate"), ("flip_flop", "wait_logic"),
+             ("B1_gate", "B2_delay", "B1_delay", "-B2_gate"), ("wait",))
 
 RUN = {
     "enable": (6.0, 0.45, 2), "cascode_n": (2.0, 0.45, 1), "cascode_p": (2.0, 0.4, 1),
@@ -57,7 +74,13 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
     bottom pair for B1 = PHASE high and Q, so that with Q low S1 and S4 are closed and S2 and S3 open. Each output
     is a gate of what its side asks for and of the other output of its pair, inverted through a slow stage, with an
     inverter after it, so an output rises only once the other has fallen at the cell's pin and the delay has
-    passed. The gap holds on every change of a pair, into and out of the safe code, whatever the loads."""
+    passed.
+
+    EN is asynchronous to PHASE, and a top shifter loses the second edge of a pulse shorter than its own delay
+    chain. So Q low reaches T1 and B2 only after a wait, as QDB, and a T2 that has risen falls for it only after
+    the same wait, as QDS falls; B1 falls with Q at once. During the wait no output starts a change, whatever PHASE
+    does, and a keeper settles T2's gate node if Q cut its change short. The gap holds on every change of a pair,
+    into and out of the safe code, whatever the loads."""
     size = _stages(sizes, NONOVERLAP, "sizes")
     device = maker(size)
     lower, upper = [], []
@@ -83,13 +106,27 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
                   device("MNQQ", LV_N, "QB", "Q", "QZ", "VSS", "logic_n"),
                   device("MNQB", LV_N, "QW", "PB", "QX", "VSS", "logic_n"),
                   device("MNQH", LV_N, "QB", "Q", "QW", "VSS", "logic_n")])
-    upper.extend([device("MPQE", LV_P, "QB", "EN", "VDDL", "VDDL", "logic_p"),
+    upper.extend([device("MPQE", LV_P, "QB", "EN", "VDDL", "VDDL", "clear_p"),
                   device("MPQM", LV_P, "QU", "M", "VDDL", "VDDL", "logic_p"),
                   device("MPQP", LV_P, "QV", "PHASE", "VDDL", "VDDL", "logic_p"),
                   device("MPQQ", LV_P, "QU", "Q", "QV", "VDDL", "logic_p"),
                   device("MPQB", LV_P, "QB", "PB", "QU", "VDDL", "logic_p"),
                   device("MPQH", LV_P, "QB", "Q", "QU", "VDDL", "logic_p")])
-    inverter("Q", "Q", "QB")
+    inverter("Q", "Q", "QB", "q")
+    parts = {"flip_flop": (lower, upper)}
+    lower, upper = [], []
+
+    # QD follows Q up at once and down only after the wait; QDB and QDS are its sharp inverse and copy. None of
+    # them moves while the unit runs
+    upper.append(device("MPWA", LV_P, "QD", "QB", "VDDL", "VDDL", "wait_p"))
+    lower.extend([device("MNWA", LV_N, "QD_N", "QB", "VSS", "VSS", "logic_n"),
+                  device("MNWL", LV_N, "QD", "VDDL", "QD_N", "VSS", "wait_n"),
+                  device("MNWC", LV_N, "VSS", "QD", "VSS", "VSS", "wait_cap")])
+    parts["wait"] = (lower, upper)
+    lower, upper = [], []
+    inverter("WB", "QDB", "QD")
+    inverter("WS", "QDS", "QDB")
+    parts["wait_logic"] = (lower, upper)
 
     def nand3(label, out, a, b, c):
         # a is the earliest input, next to VSS, c the latest, next to the output
@@ -108,35 +145,54 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
                       device(f"MP{label}A", LV_P, out, a, f"{label}_B", "VDDL", "stack_p"),
                       device(f"MP{label}C", LV_P, out, c, "VDDL", "VDDL", "gate_p")])
 
-    # Each output is asked for by PHASE and Q: T1 by PHASE high or Q low, T2 by PHASE low and Q, B1 by PHASE high
-    # and Q, B2 by PHASE low or Q low. T2 and B2 take PB, which may fall after Q has risen when the unit leaves the
-    # safe code; T1 is high then and holds T2 off through its delay, and B2 only falls
-    asks = {"T1": (oai21, "PHASE", "QB"), "T2": (nand3, "Q", "PB"), "B1": (nand3, "Q", "PHASE"),
-            "B2": (oai21, "PB", "QB")}
-    # the flip-flop's rows between the two pairs', which keeps PHASE, PB, Q and QB short
-    rows = []
-    flip_flop = [lower, upper]
+    def held(label, out, output):
+        # T2's gate: out = not (PB Q T1K) while the unit runs. Once Q has fallen, PB falling no longer pulls out
+        # up, and only QDS falling does, so T2 stays high for the wait. During the wait a latch keeper holds the
+        # gate node on the side it has reached, so that a change cut short by Q settles at once and not half-way;
+        # it lets go as the wait ends, so that the release does not fight it
+        lower.extend([device(f"MN{label}A", LV_N, f"{label}_A", "PB", "VSS", "VSS", "stack_n"),
+                      device(f"MN{label}B", LV_N, f"{label}_B", "Q", f"{label}_A", "VSS", "stack_n"),
+                      device(f"MN{label}C", LV_N, out, "T1K", f"{label}_B", "VSS", "stack_n"),
+                      device(f"MN{label}H", LV_N, out, output, f"{label}_H", "VSS", "keep_n"),
+                      device(f"MN{label}L", LV_N, f"{label}_H", "QB", f"{label}_L", "VSS", "keep_n"),
+                      device(f"MN{label}M", LV_N, f"{label}_L", "QDS", "VSS", "VSS", "keep_n")])
+        # QB next to VDDL, because it does not move while the unit runs
+        upper.extend([device(f"MP{label}Q", LV_P, f"{label}_P", "QB", "VDDL", "VDDL", "stack_p"),
+                      device(f"MP{label}A", LV_P, out, "PB", f"{label}_P", "VDDL", "stack_p"),
+                      device(f"MP{label}C", LV_P, out, "T1K", "VDDL", "VDDL", "gate_p"),
+                      device(f"MP{label}W", LV_P, out, "QDS", "VDDL", "VDDL", "release_p"),
+                      device(f"MP{label}H", LV_P, out, output, f"{label}_U", "VDDL", "keep_p"),
+                      device(f"MP{label}L", LV_P, f"{label}_U", "Q", f"{label}_V", "VDDL", "keep_p"),
+                      device(f"MP{label}M", LV_P, f"{label}_V", "QDB", "VDDL", "VDDL", "keep_p")])
+
+    # Each output is asked for by PHASE and Q: T1 by PHASE high or (after the wait) Q low, T2 by PHASE low and Q,
+    # B1 by PHASE high and Q, B2 by PHASE low or (after the wait) Q low, and each only while the other output's K
+    # is high. T2 and B2 take PB, which may fall after Q has risen when the unit leaves the safe code; T1 is high
+    # then and holds T2 off through its delay, and B2 only falls
+    gates = {"T1": lambda label, out: oai21(label, out, "PHASE", "QDB", "T2K"),
+             "T2": lambda label, out: held(label, out, "T2"),
+             "B1": lambda label, out: nand3(label, out, "PHASE", "Q", "B2K"),
+             "B2": lambda label, out: oai21(label, out, "PB", "QDB", "B1K")}
     for pair in ("T", "B"):
-        parts = {}
-        for side, other in ((1, 2), (2, 1)):
+        for side in (1, 2):
             out = f"{pair}{side}"
-            gate, first, second = asks[out]
             lower, upper = [], []
-            gate(f"{out}G", f"{out}X", first, second, f"{pair}{other}K")
+            gates[out](f"{out}G", f"{out}X")
             inverter(f"{out}O", out, f"{out}X", "out")
-            parts[side, "gate"] = (lower, upper)
+            parts[f"{out}_gate"] = (lower, upper)
             lower, upper = [], []
             node = out
             for stage in range(size["delay_stages"]):
                 after = f"{out}K" if stage == size["delay_stages"] - 1 else f"{out}K{stage}"
                 inverter(f"{out}D{stage}", after, node, "delay")
                 node = after
-            parts[side, "delay"] = (lower, upper)
-        # the loop gate 1, delay 1, gate 2, delay 2 folded into a line, so that no link spans more than two parts
-        order = [parts[1, "gate"], parts[2, "delay"], parts[1, "delay"], tuple(part[::-1] for part in parts[2, "gate"])]
-        rows += [sum((part[0] for part in order), []), sum((part[1] for part in order), [])]
-        if pair == "T":
-            rows += flip_flop
+            parts[f"{out}_delay"] = (lower, upper)
+
+    # two rows for each line of parts, bottom up; a part named with a leading '-' is mirrored
+    rows = []
+    for line in ROW_ORDER:
+        chosen = [tuple(row[::-1] for row in parts[key[1:]]) if key.startswith("-") else parts[key] for key in line]
+        rows += [sum((part[0] for part in chosen), []), sum((part[1] for part in chosen), [])]
     # nets that swing opposite kept a pitch apart, because their coupling is charged twice over
     outputs = ("T1", "T2", "B1", "B2")
     apart = [("PHASE", "PB")] + [(out, f"{out}X") for out in outputs] + [(out, f"{out}K") for out in outputs]

@@ -16,7 +16,7 @@ The primitives so far:
 | cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | the same with FORCE putting the output high |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 1.2 V logic to an output between VSS and VOUT |
 | cc_vbn_bias | VIN VBN VBR VSS | VBN = VIN / 2 for the top shifters' sink cascodes and VBR = 2 VIN / 3 for cc_run, with their own decoupling |
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | a unit's two phases for the top pair and the bottom pair, with gaps, the safe code while EN is low, and phase 1 first after EN rises |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | a unit's two phases for the top pair and the bottom pair, with gaps, the safe code a short wait after EN falls, whatever PHASE does, and phase 1 first after EN rises |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | RUN and the top shifters' forces from EN, on VIN, disabled whenever EN is low or VDDL is absent |
 
 Each primitive is a Python function of its sizes (see `carpetcap/primitives/`). A size the kit cannot take is refused with a `SizeError` that names the parameter, and nothing is drawn.
@@ -33,7 +33,7 @@ Run the tests (build, sign-off, pytest):
 
     make check
 
-`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters', the bias cell's, the non-overlap cell's and the run cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. `make energy` runs the shifters', the non-overlap cell's and the switches' benches at the six points of the sizing study (`signoff/energy.toml`) and writes doc/energy.md, the energy per unit and period line by line and the efficiency it predicts; it is not part of CI either. `make sizing` runs `make energy` and then the sizing study: the 8-unit tile of `benches/sizing_tile.py` at the six points, once with the extracted cells and once with their schematics, against the prediction of `carpetcap.sizing`, and writes doc/sizing_results.md and doc/sizing_rout.png (about an hour on 6 cores, outside CI; `python3 -m pip install -e '.[study]'` brings matplotlib for the plot). The chosen sizing and its reasons are in doc/sizing.md. The shifters and the bias are described in doc/level_shifters.md.
+`make views` copies the netlists into `views/`, where they are committed, and `make signoff` runs the sign-off alone. `make crossings` runs the shifters', the bias cell's, the non-overlap cell's and the run cell's benches once at the crossing corners of `signoff/crossings.toml` (ss at -40 C, ff at 125 C at 3.0 V, VDDL 1.08 V against VIN 3.6 V); it is not part of CI. `make pulses` runs the top shifters' short-pulse bench at the corners of the lock (`signoff/pulses.toml`), for doc/level_shifters.md, outside CI too. `make energy` runs the shifters', the non-overlap cell's and the switches' benches at the six points of the sizing study (`signoff/energy.toml`) and writes doc/energy.md, the energy per unit and period line by line and the efficiency it predicts; it is not part of CI either. `make sizing` runs `make energy` and then the sizing study: the 8-unit tile of `benches/sizing_tile.py` at the six points, once with the extracted cells and once with their schematics, against the prediction of `carpetcap.sizing`, and writes doc/sizing_results.md and doc/sizing_rout.png (about an hour on 6 cores, outside CI; `python3 -m pip install -e '.[study]'` brings matplotlib for the plot). The chosen sizing and its reasons are in doc/sizing.md. The shifters and the bias are described in doc/level_shifters.md.
 
 ## Sign-off
 

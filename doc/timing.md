@@ -4,7 +4,7 @@ Two cells stand between the logic and the shifters. Every unit has a cc_nonoverl
 
 | Cell | Ports | Devices |
 |---|---|---|
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 79 sg13_lv (one of them a MOS capacitor) |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 23 sg13_hv (two of them decaps) |
 
 ## cc_nonoverlap
@@ -12,15 +12,19 @@ Two cells stand between the logic and the shifters. Every unit has a cc_nonoverl
 | Port | Level |
 |---|---|
 | PHASE | VDDL logic from the phase generator: high in phase 1 (S1 and S3 closed), low in phase 2 (S2 and S4 closed) |
-| EN | VDDL logic; low puts the unit in its safe code at once |
+| EN | VDDL logic; low puts the unit in its safe code after the wait (7 ns at tt) |
 | T1, T2 | high while S1, S2 is to be closed; each drives the IN of one top shifter (about 10 fF after extraction since the top shifters are pulse-triggered, 157 fF before) |
 | B1, B2 | high while S3, S4 is to be closed; each drives the IN of one bottom shifter (about 34 fF) |
 
-In the safe code S1 and S4 are closed and S2 and S3 open, so T1 and B2 are high. A flip-flop clocked by PHASE rising takes EN, and EN low clears it at once. Its output Q gates the phases: the top pair asks for T2 = PHASE low and Q, and the bottom pair for B1 = PHASE high and Q. EN falling therefore gives the safe code at once from either phase, and EN rising takes effect only as PHASE next enters phase 1, where leaving the safe code moves only the bottom pair (B2 falls, B1 rises). PHASE enters both gating gates directly, so Q rising just after PHASE cannot glitch them, and the slave latch holds Q through a consensus term while PHASE has fallen and its inverse has not yet risen.
+In the safe code S1 and S4 are closed and S2 and S3 open, so T1 and B2 are high. A flip-flop clocked by PHASE rising takes EN, and EN low clears it at once. Its output Q gates the phases: the top pair asks for T2 = PHASE low and Q, and the bottom pair for B1 = PHASE high and Q. EN rising takes effect only as PHASE next enters phase 1, where leaving the safe code moves only the bottom pair (B2 falls, B1 rises). PHASE enters the gating gates directly, so Q rising just after PHASE cannot glitch them, and the slave latch holds Q through a consensus term while PHASE has fallen and its inverse has not yet risen.
 
-Each output is one gate and an inverter. The gate takes what its side asks for, straight from PHASE (or from PB, PHASE inverted) and Q, and the other output of its pair after one slow inverter (K). T1 and B2 are OAI gates, (PHASE or QB) and K, (PB or QB) and K, and T2 and B1 are three-input NANDs, PB, Q and K, PHASE, Q and K. An output can therefore rise only after the other output of its pair has fallen at the cell's pin and K has risen behind it, so the gap holds on every change of the pair, into and out of the safe code, whatever the load. The slow inverter's pull-up sets the gap: an lv PMOS 0.36 um wide and 1.3 um long, which charges the gate input it drives slowly and draws little charge itself. T2 and B2 take PB, which can fall after Q has risen when the unit leaves the safe code in phase 1. T2 cannot glitch then, because T1 is high and holds T2's K low, and B2 only falls.
+Each output is one gate and an inverter. The gate takes what its side asks for and the other output of its pair after one slow inverter (K). T1 and B2 are OAI gates, (PHASE or QDB) and K, (PB or QDB) and K, B1 is a three-input NAND of PHASE, Q and K, and T2 a NAND of PB, Q and K whose pull-up is described below. An output can therefore rise only after the other output of its pair has fallen at the cell's pin and K has risen behind it, so the gap holds on every change of the pair, into and out of the safe code, whatever the load. The slow inverter's pull-up sets the gap: an lv PMOS 0.36 um wide and 1.5 um long, which charges the gate input it drives slowly and draws little charge itself. T2 and B2 take PB, which can fall after Q has risen when the unit leaves the safe code in phase 1. T2 cannot glitch then, because T1 is high and holds T2's K low, and B2 only falls.
 
-The cell was first drawn for the 157 fF input of the earlier top shifters, with two cross-coupled NORs, output buffers of 24 and 72 um and two-stage delays, and drew 521 fJ per transition from VDDL at tt. With the pulse-triggered shifters' 10 fF input it was redrawn with small devices (0.36 to 1 um), one gate and one delay stage per output instead of five stages, and the ask gates folded into the output gates, which took away four nets that crossed from the flip-flop's rows to the pairs' rows. The flip-flop sits between the two pairs' rows, each pair's loop (gate 1, delay 1, gate 2, delay 2) is folded into its row so that no link spans more than two of its parts, and PHASE and PB, and each output and its K and gate node, are kept a pitch apart because they swing opposite. The cell holds 64 devices in 2070 um2, against 92 in 3214 um2 before. Most of what it still draws is the wiring of the row generator's channels, about 10 fF on every switching net.
+EN is asynchronous to PHASE. It reaches every unit of a tile at once and resets the phase generator, which can move PHASE just after it, so when EN falls some unit is always within a few nanoseconds of a PHASE edge. A top shifter takes a pulse on its input only if the pulse outlasts its own delay chain (doc/level_shifters.md, "Short input pulses"), and with a shorter T2 pulse S2's shifter keeps its rising edge and loses the falling one, so S2 stays closed while S1 closes. The cell therefore obeys EN falling after a wait. QD is a copy of Q whose fall comes late: an inverter of QB whose pull-down is starved by an lv NMOS 0.36 by 1.5 um with its gate on VDDL, into a 3.5 by 3.5 um lv MOS capacitor. QDB and QDS are its sharp inverse and copy. T1 and B2 ask for the safe code through QDB. T2's pull-up holds PB behind a PMOS on QB, so once Q has fallen PB no longer lowers T2, and a PMOS on QDS does once the wait has passed. B1 falls with Q at once, which the bottom shifter, a level-following latch, takes whatever the pulse. During the wait no output starts a change, whatever PHASE does, so a T2 that has risen stays high for at least the wait, less the time since it rose, and a T1 that has just fallen stays low for the wait. T2 falls 7.1 ns after EN at tt, 12.4 ns at slow_hot and 4.5 ns at fast_cold (the run of the Results section), against the 2.5 ns and 4.75 ns that S2's shifter needs at tt and slow_hot. None of QD, QDB and QDS moves while the unit runs, so the wait costs no energy per period.
+
+Q falling can also cut T2's gate node (T2X) half-way down, as T1K rises towards the end of the gap. A keeper on T2X, a latch of two stacks of three devices gated by T2 and by Q, QB, QDB and QDS, conducts only during the wait. It settles T2X on the side it has reached, and it lets go as QDS falls, so that it never fights the gate while the unit runs or at the end of the wait. How long it takes to settle limits the shortest T2 pulse. A sweep of EN's offset after PHASE falls at tt, in steps down to 0.2 ps around the offset from which T2 no longer rises (the noc_en bench's deck on the extracted cells of this change, run outside the repository), gave no T2 pulse under 5.1 ns, and with that pulse the shifter outputs still kept 1.5 ns between S2's opening and S1's closing. At slow_hot the same sweep in 20 ps steps gave no pulse under 10.8 ns. Q falls sharply because EN's pull-up of QB and Q's inverter are 1 um wide; they do not move while the unit runs.
+
+The cell holds 79 devices in five lines of two rows: the top pair, the flip-flop with QDB's and QDS's inverters, the bottom pair, and at the top the starved inverter with its capacitor, which beside the flip-flop widened the cell and lengthened every net that switches. Each pair's loop (gate 1, delay 2, delay 1, gate 2) is folded into its line so that no link spans more than two of its parts, and PHASE and PB, and each output and its K and gate node, are kept a pitch apart because they swing opposite. Most of what the cell draws is the wiring of the row generator's channels, about 10 fF on every switching net.
 
 ## cc_run
 
