@@ -120,7 +120,7 @@ def measure_all(found):
         taken, stuck = shortest(results)
         figures[f"{prefix}_taken_ns"] = taken
         figures[f"{prefix}_stuck_ns"] = stuck
-        # how late the second edge of the shortest pulse taken comes, and of the longest pulse, which is settled
+        # how late the second edge of the shortest pulse taken comes, and that of the longest pulse
         out = data[f"v(out{index})"]
         figures[f"{prefix}_taken_second_ns"] = second_delay(data["time"], out, vtf, vin, pulses, taken)
         figures[f"{prefix}_long_second_ns"] = second_delay(data["time"], out, vtf, vin, pulses, WIDTHS[-1])

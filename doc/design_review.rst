@@ -532,3 +532,24 @@ This round did not reach the bias cell's settling with the new cascodes during
 a VIN ramp, marginal pulses in a VDDL brown-out with EN high, the force
 device's own stress, a doubled pulse, or the energy lines of the phase
 generator and the non-overlap cell.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 7 25 25 20
+
+   * - Ref
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - I32
+     - EN falling just after PHASE cut T2 short; S2's shifter kept its
+       rising edge.
+     - major
+     - S1 and S2 closed together for up to 100 ns.
+     - cc_nonoverlap waits before the safe code.
+     - Rows noc_en_overlap, noc_en_gap and noc_en_safe.

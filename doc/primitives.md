@@ -16,10 +16,10 @@ Each primitive is a Python function of its sizes. It draws the cell with klayout
 | cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | 5 sg13_lv, 22 sg13_hv | 36.01 x 38.65 | 1392 | 109.2 |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 2 sg13_lv, 10 sg13_hv | 24.18 x 18.46 | 446.4 | 35.6 |
 | cc_vbn_bias | VIN VBN VBR VSS | 101 sg13_hv | 169.16 x 129.63 | 21928 | 1933.9 |
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 64 sg13_lv | 40.34 x 51.29 | 2069 | 270.5 |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | 79 sg13_lv | 48.48 x 67.57 | 3276 | 370.3 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | 21 sg13_hv | 144.77 x 31.06 | 4497 | 325.2 |
 
-Areas and wiring capacitances of the MIM cells are the figures of `signoff run signoff/primitives.toml -j 8` on commit 1c3a7d3, those of the rings of the same command on commit 3c21fc1, those of the two switch pairs of the same command on commit d46faee, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the noc bench's extracted netlist on commit c339038, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
+Areas and wiring capacitances of the MIM cells are the figures of `signoff run signoff/primitives.toml -j 8` on commit 1c3a7d3, those of the rings of the same command on commit 3c21fc1, those of the two switch pairs of the same command on commit d46faee, those of the two top shifters of the same command on commit 0717a29, that of the bias on commit 5b6156e, that of the bottom shifter of `signoff run signoff/primitives.toml --only drc,lvs,pex` and the ls_bottom bench's extracted netlist on commit f6b0534, that of cc_nonoverlap of `signoff run signoff/primitives.toml` on the cells of commit fd32ac1, and that of cc_run of the run recorded in doc/timing.md (Magic extraction, parasitics "c"; the wiring is the sum of the extracted capacitors). DRC and extraction pass for all twelve cells, and LVS passes for the ten that hold devices. signoff's LVS refuses a schematic with no device, so the two rings stand in signoff/pending with a 'tool:' reason, and `carpetcap.rules.check_ring` (tested in tests/test_rings.py) checks instead that each ring is one closed loop of tie diffusion under one Metal1 loop, with no point more than 1 um from a contact and the net's label on it.
 
 ## MIM capacitors
 
@@ -64,7 +64,7 @@ The circuits and their figures are in doc/timing.md. In short:
 
 | Cell | Ports | Function |
 |---|---|---|
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | T1 and B1 high in phase 1 (PHASE high), T2 and B2 in phase 2, with a gap on every change; EN low gives the safe code (T1 and B2 high) at once, and EN rising takes effect as PHASE next enters phase 1 |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | T1 and B1 high in phase 1 (PHASE high), T2 and B2 in phase 2, with a gap on every change; EN falling gives the safe code (T1 and B2 high) after a wait of a few nanoseconds in which no output starts a change, and EN rising takes effect as PHASE next enters phase 1 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | RUN on VIN and both forces on VBP while EN is high; EN low or absent puts RUN on VSS and the forces on VIN, FORCE_S2 first |
 
 cc_run has devices up to 80 um long in one row, which makes it long and thin; the tile issue places it.

@@ -20,7 +20,7 @@ In the safe code S1 and S4 are closed and S2 and S3 open, so T1 and B2 are high.
 
 Each output is one gate and an inverter. The gate takes what its side asks for and the other output of its pair after one slow inverter (K). T1 and B2 are OAI gates, (PHASE or QDB) and K, (PB or QDB) and K, B1 is a three-input NAND of PHASE, Q and K, and T2 a NAND of PB, Q and K whose pull-up is described below. An output can therefore rise only after the other output of its pair has fallen at the cell's pin and K has risen behind it, so the gap holds on every change of the pair, into and out of the safe code, whatever the load. The slow inverter's pull-up sets the gap: an lv PMOS 0.36 um wide and 1.5 um long, which charges the gate input it drives slowly and draws little charge itself. T2 and B2 take PB, which can fall after Q has risen when the unit leaves the safe code in phase 1. T2 cannot glitch then, because T1 is high and holds T2's K low, and B2 only falls.
 
-EN is asynchronous to PHASE. It reaches every unit of a tile at once and resets the phase generator, which can move PHASE just after it, so when EN falls some unit is always within a few nanoseconds of a PHASE edge. A top shifter takes a pulse on its input only if the pulse outlasts its own delay chain (doc/level_shifters.md, "Short input pulses"), and with a shorter T2 pulse S2's shifter keeps its rising edge and loses the falling one, so S2 stays closed while S1 closes. The cell therefore obeys EN falling after a wait. QD is a copy of Q whose fall comes late: an inverter of QB whose pull-down is starved by an lv NMOS 0.36 by 1.5 um with its gate on VDDL, into a 3.5 by 3.5 um lv MOS capacitor. QDB and QDS are its sharp inverse and copy. T1 and B2 ask for the safe code through QDB. T2's pull-up holds PB behind a PMOS on QB, so once Q has fallen PB no longer lowers T2, and a PMOS on QDS does once the wait has passed. B1 falls with Q at once, which the bottom shifter, a level-following latch, takes whatever the pulse. During the wait no output starts a change, whatever PHASE does, so a T2 that has risen stays high for at least the wait, less the time since it rose, and a T1 that has just fallen stays low for the wait. T2 falls 7.1 ns after EN at tt, 12.4 ns at slow_hot and 4.5 ns at fast_cold (the run of the Results section), against the 2.5 ns and 4.75 ns that S2's shifter needs at tt and slow_hot. None of QD, QDB and QDS moves while the unit runs, so the wait costs no energy per period.
+EN is asynchronous to PHASE. It reaches every unit of a tile at once and resets the phase generator, which can move PHASE just after it, so when EN falls some unit is always within a few nanoseconds of a PHASE edge. A top shifter takes a pulse on its input only if the pulse outlasts its own delay chain (doc/level_shifters.md, "Short input pulses"), and with a shorter T2 pulse S2's shifter keeps its rising edge and loses the falling one, so S2 stays closed while S1 closes. The cell therefore obeys EN falling after a wait. QD is a copy of Q whose fall comes late: an inverter of QB whose pull-down is starved by an lv NMOS 0.36 by 1.5 um with its gate on VDDL, into a 3.5 by 3.5 um lv MOS capacitor. QDB and QDS are its sharp inverse and copy. T1 and B2 ask for the safe code through QDB. T2's pull-up holds PB behind a PMOS on QB, so once Q has fallen PB no longer lowers T2, and a PMOS on QDS does once the wait has passed. B1 falls with Q at once, which the bottom shifter, a level-following latch, takes whatever the pulse. During the wait no output starts a change, whatever PHASE does, so a T2 that has risen stays high for at least the wait, less the time since it rose, and a T1 that has just fallen stays low for the wait. T2 falls 7.1 ns after EN at tt, 12.4 ns at slow_hot and 4.5 ns at fast_cold (Results, "EN falling near a PHASE edge"), against the 2.5 ns and 4.75 ns that S2's shifter needs at tt and slow_hot. None of QD, QDB and QDS moves while the unit runs, so the wait costs no energy per period.
 
 Q falling can also cut T2's gate node (T2X) half-way down, as T1K rises towards the end of the gap. A keeper on T2X, a latch of two stacks of three devices gated by T2 and by Q, QB, QDB and QDS, conducts only during the wait. It settles T2X on the side it has reached, and it lets go as QDS falls, so that it never fights the gate while the unit runs or at the end of the wait. How long it takes to settle limits the shortest T2 pulse. A sweep of EN's offset after PHASE falls at tt, in steps down to 0.2 ps around the offset from which T2 no longer rises (the noc_en bench's deck on the extracted cells of this change, run outside the repository), gave no T2 pulse under 5.1 ns, and with that pulse the shifter outputs still kept 1.5 ns between S2's opening and S1's closing. At slow_hot the same sweep in 20 ps steps gave no pulse under 10.8 ns. Q falls sharply because EN's pull-up of QB and Q's inverter are 1 um wide; they do not move while the unit runs.
 
@@ -150,28 +150,43 @@ Each run folder of the two `signoff sim` runs above was rerun with the bench alo
 
 ### The non-overlap cell on the energy budget
 
-With the 10 fF input of the pulse-triggered shifters the non-overlap cell was redrawn as described under cc_nonoverlap, and the bottom shifter's IN fell from 34 to 12 fF with its own redraw (doc/level_shifters.md). Row noc_energy holds the energy per transition from VDDL at 300 fJ at every corner, and row noc_phase_check compares the energy that charging PHASE draws from the phase generator's driver with PHASE's extracted capacitance. PHASE's energy is taken as the net charge into PHASE while it is high, times VDDL, since while PHASE is low its driver's NMOS carries every current to ground. `signoff run signoff/primitives.toml` on commit 5d34a0e (the clean-clone CI run of doc/ci_timing.md, 2 cores):
+Row noc_energy holds the energy per transition from VDDL at 300 fJ at every corner, and row noc_phase_check compares the energy that charging PHASE draws from the phase generator's driver with PHASE's extracted capacitance. PHASE's energy is taken as the net charge into PHASE while it is high, times VDDL, since while PHASE is low its driver's NMOS carries every current to ground. `signoff run signoff/primitives.toml` on the cells of commit fd32ac1 (8 cores):
 
 | Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| noc_gap (ns) | at least 0.5 | 1.29 | 2.11 | 0.84 | 1.45 | 1.24 |
-| noc_gap_tt (ns) | 1.1 to 1.4 | 1.29 | | | | |
-| noc_enter_gap (ns) | at least 0.5 | 1.37 | 2.25 | 0.89 | 1.54 | 1.32 |
-| noc_leave_gap (ns) | at least 0.5 | 1.33 | 2.17 | 0.87 | 1.51 | 1.27 |
-| noc_wait (ns) | at least 0 | 1.21 | 2.04 | 0.79 | 1.70 | 1.05 |
-| noc_energy (fJ) | at most 300 | 194 | 156 | 241 | 155 | 249 |
-| noc_energy_check (x) | 0.8 to 1.5 | 0.92 | 0.92 | 0.95 | 0.91 | 0.98 |
-| noc_phase_check (x) | 0.8 to 1.5 | 0.87 | 0.87 | 0.88 | 0.87 | 0.88 |
+| noc_gap (ns) | at least 0.5 | 1.22 | 2.01 | 0.80 | 1.39 | 1.17 |
+| noc_gap_tt (ns) | 1.1 to 1.4 | 1.22 | | | | |
+| noc_enter_gap (ns) | at least 0.5 | 1.82 | 3.02 | 1.18 | 2.08 | 1.72 |
+| noc_leave_gap (ns) | at least 0.5 | 1.49 | 2.45 | 0.97 | 1.71 | 1.42 |
+| noc_wait (ns) | at least 0 | 3.66 | 6.05 | 2.37 | 4.71 | 3.27 |
+| noc_energy (fJ) | at most 300 | 211 | 170 | 261 | 169 | 268 |
+| noc_energy_check (x) | 0.8 to 1.5 | 0.94 | 0.93 | 0.96 | 0.93 | 0.99 |
+| noc_phase_check (x) | 0.8 to 1.5 | 0.97 | 0.96 | 0.97 | 0.96 | 0.97 |
 
-PHASE takes 24 fJ per transition at tt and 29 fJ at fast_cold, which the phase generator pays. Before the redraw the cell drew 521 fJ from VDDL at tt with the 34 fF bottom loads; the redrawn cell drew 226 fJ with those loads and 194 fJ with the new ones. The least margins are noc_energy at fs_hot (51 fJ) and noc_wait at fast_cold (0.79 ns). At the crossings (`signoff sim signoff/crossings.toml noc` on the same cells, single runs):
+PHASE takes 25 fJ per transition at tt and 31 fJ at fast_cold, which the phase generator pays. The cell without the wait drew 194 fJ at tt and 249 fJ at fs_hot (commit 5d34a0e). The nodes of the wait do not move while the unit runs, and what the change costs is T2's keeper gates and drains, the second series PMOS in T2's pull-up, and the longer channels of a cell 8 um wider, partly paid back by smaller output inverters (0.36 and 0.7 um) and gates (0.36 and 0.5 um). noc_wait grew because leaving the safe code now waits for QDB to fall behind Q. The least margins are noc_energy at fs_hot (32 fJ) and noc_gap_tt (0.12 ns from its lower end). At the crossings (`make crossings` steps for noc and noc_en on the same cells, single runs):
 
 | Crossing | gap (ns) | enter gap (ns) | leave gap (ns) | wait (ns) | energy (fJ) | energy check (x) |
 |---|---|---|---|---|---|---|
-| ss, -40 C, VDDL 1.08 V | 1.77 | 1.88 | 1.86 | 2.11 | 154 | 0.90 |
-| ff, 125 C, VDDL 1.32 V | 1.08 | 1.15 | 1.10 | 0.91 | 269 | 1.06 |
-| tt, VDDL 1.08 V | 1.60 | 1.70 | 1.65 | 1.58 | 156 | 0.91 |
+| ss, -40 C, VDDL 1.08 V | 1.65 | 2.56 | 2.10 | 6.11 | 167 | 0.92 |
+| ff, 125 C, VDDL 1.32 V | 1.04 | 1.51 | 1.23 | 2.66 | 289 | 1.06 |
+| tt, VDDL 1.08 V | 1.52 | 2.27 | 1.86 | 4.71 | 170 | 0.93 |
 
-Every noc row holds at the crossings. The noc bench now runs 6.5 periods with one running period after each entry into phase 1 and takes steps of 20 ps in place of 5 ps. At tt the gaps moved by 0.4 ps and the energy by 0.04 fJ against 5 ps steps on the same netlist, and a run takes 14 s in place of about 100 s.
+Every noc row holds at the crossings, with 11 fJ of margin on noc_energy at ff and 125 C, where leakage and crowbar current lift the simulated energy 6 % over the hand figure. The noc bench runs 6.5 periods with one running period after each entry into phase 1 and takes steps of 20 ps.
+
+### EN falling near a PHASE edge
+
+The noc_en bench runs one unit's timing chain on the extracted cells: cc_nonoverlap into cc_level_shifter_safe_high (T1, S1's cell), cc_level_shifter (T2), and cc_level_shifter_bottom (B1 and B2), each shifter output into 50 fF, with VTF and VOUT at VIN/2, VBP at max(0, VIN - 3.0 V), VBN and VBR from cc_vbn_bias, and FORCE_S1, FORCE_S2 and RUN from cc_run, loaded with one unit's shifters and cc_switch_top on transistors and the other seven units' share as capacitors. PHASE and EN come from sources with 0.1 ns edges through two lv inverters each. EN falls 1 ns before and 1.5, 2, 3 and 4 ns after PHASE falls and after PHASE rises, ten cases per corner, each after two or three PHASE edges that set every latch. A case runs 30 ns past EN and is voided if either force moves within that time, so that the non-overlap cell and not the force decides the safe code. The bench prints, for each case, the overlap of the shifter outputs of each switch pair (both past the middle of their swing), the gap of each pair at the cell's pins, the same gap at the shifter outputs, and the time from EN until all four shifter outputs hold the safe code within 10 % of their swing. `signoff run signoff/primitives.toml` on the cells of commit fd32ac1, the worst of the ten cases at each corner:
+
+| Row | Limit | tt | slow_hot | fast_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| noc_en_overlap (ns) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| noc_en_gap (ns) | at least 0.5 | 1.47 | 2.42 | 0.96 | 1.68 | 1.41 |
+| noc_en_safe (ns) | at most 25 | 10.3 | 17.7 | 6.5 | 11.2 | 11.1 |
+| gap at the shifter outputs (ns), printed | | 1.50 | 1.99 | 0.97 | 1.61 | 1.50 |
+
+So with EN falling at any of these points no two switches of a pair are asked closed together, the gap at the cell's pins never falls under noc_gap's 0.5 ns, and the shifter outputs hold the safe code 6.5 to 17.7 ns after EN. S2 opens after the wait: a T2 that had risen falls 7.1 ns after EN at tt, 12.4 ns at slow_hot, 4.5 ns at fast_cold, 7.8 ns at sf_cold and 7.7 ns at fs_hot, in the case 4 ns after PHASE falls, and a T2 cut by EN stays high for at least 7.4, 12.0, 4.3, 7.7 and 7.2 ns over the cases at the same corners (`signoff sim signoff/primitives.toml noc_en` on the same cells, which gave the same row figures). S1 closes a gap after that, and with EN in the gap after PHASE falls T1 stays low for the wait and then rises. At the crossings (`make crossings` step for noc_en, same cells) the overlap is 0, the gap at the pins at least 1.22 ns and the safe code comes within 13.8 ns.
+
+Fault short_wait (tests/faults/short_wait.patch, in signoff/primitives.toml) draws the starving device and the capacitor of the wait at the kit's smallest size. The noc_en bench on that cell at the five corners (`signoff sim signoff/primitives.toml noc_en` on a copy with the patch) read overlaps of 21.7 to 26.7 ns, with S2's shifter left on VIN until the end of the run.
 
 ## Crossings
 
