@@ -78,7 +78,7 @@ def nonoverlap(layout, sizes=None, name="cc_nonoverlap"):
 
     EN is asynchronous to PHASE, and a top shifter loses the second edge of a pulse shorter than its own delay
     chain. So Q low reaches T1 and B2 only after a wait, as QDB, and a T2 that has risen falls for it only after
-    the same wait, as QDS falls; B1 falls with Q at once. During the wait no output starts a change, whatever PHASE
+    the same wait, as QDS falls; B1 falls with Q at once. During the wait T2 and B1 start no change, whatever PHASE
     does, and a keeper settles T2's gate node if Q cut its change short. The gap holds on every change of a pair,
     into and out of the safe code, whatever the loads."""
     size = _stages(sizes, NONOVERLAP, "sizes")

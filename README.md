@@ -16,7 +16,7 @@ The primitives so far:
 | cc_level_shifter_safe_high | IN FORCE OUT VIN VTF VBN VBP VDDL VSS | the same with FORCE putting the output high |
 | cc_level_shifter_bottom | IN OUT VOUT VDDL VSS | 1.2 V logic to an output between VSS and VOUT |
 | cc_vbn_bias | VIN VBN VBR VSS | VBN = VIN / 2 for the top shifters' sink cascodes and VBR = 2 VIN / 3 for cc_run, with their own decoupling |
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | a unit's two phases for the top pair and the bottom pair, with gaps, the safe code a short wait after EN falls, whatever PHASE does, and phase 1 first after EN rises |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | a unit's two phases for the top pair and the bottom pair, with gaps, the safe code a short wait after EN falls, and phase 1 first after EN rises |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | RUN and the top shifters' forces from EN, on VIN, disabled whenever EN is low or VDDL is absent |
 
 Each primitive is a Python function of its sizes (see `carpetcap/primitives/`). A size the kit cannot take is refused with a `SizeError` that names the parameter, and nothing is drawn.

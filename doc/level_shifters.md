@@ -48,6 +48,22 @@ The pulses are as long as three hv inverter delays on VDDL, from IN's edge to N3
 
 The ls_toggle bench also prints the largest delay of those two periods, an analog figure beside the counts, so that the mismatch samples show that mismatch acts on the cell. Over the 30 samples at tt it spans 1.09 to 1.13 ns for cc_level_shifter and 1.13 to 1.18 ns for the safe-high cell (commit 0717a29).
 
+## Short input pulses
+
+The latch acts on the edges of IN, and the two sinks do not see a short pulse alike. The up sink opens on IN itself and on N3, while the down sink needs N4, IN delayed through four stages of the detector. A high pulse shorter than the detector chain therefore opens the up sink, which sets the latch with a pulse as short as 0.5 ns at tt, and is filtered out before N4 rises, so the down sink never opens and OUT stays high. A low pulse is the same with the roles swapped and needs only N3 to rise, two hv stages, before IN returns.
+
+The ls_pulse bench (`make pulses`, `signoff/pulses.toml`, outside CI) drives each top cell with pulses of 0.25 to 6 ns in steps of 0.25 ns, reads OUT 15 ns after each pulse and then sets the latch again with a long excursion of IN. A pulse is taken when OUT makes both edges and ends on IN's level. The shortest pulse taken, such that every longer one is taken too, on the cells of commit fd32ac1 with the bench of commit b228d8d, equal for both cells:
+
+| Corner | High pulse (ns) | Second edge at that width (ns) | Second edge of a 6 ns pulse (ns) | Low pulse (ns) |
+|---|---|---|---|---|
+| tt | 2.5 | 3.28 | 1.13 | 1.25 |
+| slow_hot | 4.75 | 4.53 | 3.36 | 1.75 |
+| fast_cold | 1.25 | 3.09 | 0.76 | 0.75 |
+| sf_cold | 3.25 | 2.30 | 1.29 | 1.5 |
+| fs_hot | 2.5 | 5.13 | 1.30 | 1.0 |
+
+The second-edge figures are the delay of OUT's second edge after IN's, for cc_level_shifter. Every pulse from 0.5 ns (0.75 ns at slow_hot) up to 0.25 ns under the figure left OUT on the pulse's level until the latch was set again, and 0.25 ns pulses were ignored. Just over the figure the second edge comes late, because the pulse of the second sink starts only when the delayed copy of IN catches up. At slow_hot even a 6 ns pulse gives its second edge 3.4 ns after IN, against the 1.85 ns of ls_delay. The non-overlap cell never gives the top shifters such pulses: once EN has fallen, a T2 that has risen stays high for at least 4.3 ns at fast_cold and 12.0 ns at slow_hot, and a T1 that has fallen stays low until the wait is over (doc/timing.md, "EN falling near a PHASE edge").
+
 ## Bottom shifter
 
 VOUT is at most 0.55 x 3.6 V = 1.98 V, so the bottom shifter needs no cascodes, but every device that can see VOUT is sg13_hv, because an lv gate takes only 1.65 V. The cell is a PMOS latch on VOUT, set by hv NMOS pull-downs that are driven straight from VDDL logic, with a current limiter in each latch branch and two inverters after it:

@@ -64,7 +64,7 @@ The circuits and their figures are in doc/timing.md. In short:
 
 | Cell | Ports | Function |
 |---|---|---|
-| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | T1 and B1 high in phase 1 (PHASE high), T2 and B2 in phase 2, with a gap on every change; EN falling gives the safe code (T1 and B2 high) after a wait of a few nanoseconds in which no output starts a change, and EN rising takes effect as PHASE next enters phase 1 |
+| cc_nonoverlap | PHASE EN T1 T2 B1 B2 VDDL VSS | T1 and B1 high in phase 1 (PHASE high), T2 and B2 in phase 2, with a gap on every change; EN falling gives the safe code (T1 and B2 high) after a wait of a few nanoseconds in which T2 and B1 start no change, and EN rising takes effect as PHASE next enters phase 1 |
 | cc_run | EN RUN FORCE_S1 FORCE_S2 VIN VBR VBP VSS | RUN on VIN and both forces on VBP while EN is high; EN low or absent puts RUN on VSS and the forces on VIN, FORCE_S2 first |
 
 cc_run has devices up to 80 um long in one row, which makes it long and thin; the tile issue places it.

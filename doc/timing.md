@@ -20,7 +20,7 @@ In the safe code S1 and S4 are closed and S2 and S3 open, so T1 and B2 are high.
 
 Each output is one gate and an inverter. The gate takes what its side asks for and the other output of its pair after one slow inverter (K). T1 and B2 are OAI gates, (PHASE or QDB) and K, (PB or QDB) and K, B1 is a three-input NAND of PHASE, Q and K, and T2 a NAND of PB, Q and K whose pull-up is described below. An output can therefore rise only after the other output of its pair has fallen at the cell's pin and K has risen behind it, so the gap holds on every change of the pair, into and out of the safe code, whatever the load. The slow inverter's pull-up sets the gap: an lv PMOS 0.36 um wide and 1.5 um long, which charges the gate input it drives slowly and draws little charge itself. T2 and B2 take PB, which can fall after Q has risen when the unit leaves the safe code in phase 1. T2 cannot glitch then, because T1 is high and holds T2's K low, and B2 only falls.
 
-EN is asynchronous to PHASE. It reaches every unit of a tile at once and resets the phase generator, which can move PHASE just after it, so when EN falls some unit is always within a few nanoseconds of a PHASE edge. A top shifter takes a pulse on its input only if the pulse outlasts its own delay chain (doc/level_shifters.md, "Short input pulses"), and with a shorter T2 pulse S2's shifter keeps its rising edge and loses the falling one, so S2 stays closed while S1 closes. The cell therefore obeys EN falling after a wait. QD is a copy of Q whose fall comes late: an inverter of QB whose pull-down is starved by an lv NMOS 0.36 by 1.5 um with its gate on VDDL, into a 3.5 by 3.5 um lv MOS capacitor. QDB and QDS are its sharp inverse and copy. T1 and B2 ask for the safe code through QDB. T2's pull-up holds PB behind a PMOS on QB, so once Q has fallen PB no longer lowers T2, and a PMOS on QDS does once the wait has passed. B1 falls with Q at once, which the bottom shifter, a level-following latch, takes whatever the pulse. During the wait no output starts a change, whatever PHASE does, so a T2 that has risen stays high for at least the wait, less the time since it rose, and a T1 that has just fallen stays low for the wait. T2 falls 7.1 ns after EN at tt, 12.4 ns at slow_hot and 4.5 ns at fast_cold (Results, "EN falling near a PHASE edge"), against the 2.5 ns and 4.75 ns that S2's shifter needs at tt and slow_hot. None of QD, QDB and QDS moves while the unit runs, so the wait costs no energy per period.
+EN is asynchronous to PHASE. It reaches every unit of a tile at once and resets the phase generator, which can move PHASE just after it, so when EN falls some unit is always within a few nanoseconds of a PHASE edge. A top shifter takes a pulse on its input only if the pulse outlasts its own delay chain (doc/level_shifters.md, "Short input pulses"), and with a shorter T2 pulse S2's shifter keeps its rising edge and loses the falling one, so S2 stays closed while S1 closes. The cell therefore obeys EN falling after a wait. QD is a copy of Q whose fall comes late: an inverter of QB whose pull-down is starved by an lv NMOS 0.36 by 1.5 um with its gate on VDDL, into a 3.5 by 3.5 um lv MOS capacitor. QDB and QDS are its sharp inverse and copy. T1 and B2 ask for the safe code through QDB. T2's pull-up holds PB behind a PMOS on QB, so once Q has fallen PB no longer lowers T2, and a PMOS on QDS does once the wait has passed. B1 falls with Q at once, which the bottom shifter, a level-following latch, takes whatever the pulse. During the wait T2 and B1 start no change, whatever PHASE does, so a T2 that has risen stays high for at least the wait, less the time since it rose, and a T1 that has fallen stays low until the wait is over. T1 and B2 still follow PHASE with their gaps during the wait, as they do while the unit runs, so the cell relies on PHASE not moving in the last nanoseconds of the wait: a PHASE fall there would give T1 a low pulse shorter than S1's shifter takes, and S1 would stay open until the force closes it. The phase generator's reset moves PHASE within a few nanoseconds of EN, and the bench's case with EN 1 ns before PHASE holds. T2 falls 7.1 ns after EN at tt, 12.4 ns at slow_hot and 4.5 ns at fast_cold (Results, "EN falling near a PHASE edge"), against the 2.5 ns and 4.75 ns that S2's shifter needs at tt and slow_hot. None of QD, QDB and QDS moves while the unit runs, so the wait costs no energy per period.
 
 Q falling can also cut T2's gate node (T2X) half-way down, as T1K rises towards the end of the gap. A keeper on T2X, a latch of two stacks of three devices gated by T2 and by Q, QB, QDB and QDS, conducts only during the wait. It settles T2X on the side it has reached, and it lets go as QDS falls, so that it never fights the gate while the unit runs or at the end of the wait. How long it takes to settle limits the shortest T2 pulse. A sweep of EN's offset after PHASE falls at tt, in steps down to 0.2 ps around the offset from which T2 no longer rises (the noc_en bench's deck on the extracted cells of this change, run outside the repository), gave no T2 pulse under 5.1 ns, and with that pulse the shifter outputs still kept 1.5 ns between S2's opening and S1's closing. At slow_hot the same sweep in 20 ps steps gave no pulse under 10.8 ns. Q falls sharply because EN's pull-up of QB and Q's inverter are 1 um wide; they do not move while the unit runs.
 
