@@ -202,7 +202,7 @@ Both cells work at every crossing and every row holds there but the ramp: at ff 
 
 ## Energy and static current
 
-The noc bench prints the energy per transition from VDDL over one running period, as half of the charge drawn in the period times VDDL, with the four loads included: 194 fJ at tt and 241 fJ at fast_cold in the run of commit 5d34a0e (156 fJ at slow_hot). The hand check takes every node that switches while running (extracted wiring, gates and junctions from the process specification) and the four loads, charged to VDDL once a period: 210 fJ at tt, so the simulated figure is 0.92 of it; over the corners the ratio is 0.91 to 0.98 (row noc_energy_check, held between 0.8 and 1.5). Eight units at 15 MHz draw 8 x 2 x 15 MHz x 194 fJ = 0.047 mW from VDDL at tt. Before the redraw the same figures were 734 fJ (e6ba418) and 521 fJ (5b6156e).
+The noc bench prints the energy per transition from VDDL over one running period, as half of the charge drawn in the period times VDDL, with the four loads included: 211 fJ at tt and 261 fJ at fast_cold in the run of commit fd32ac1 (170 fJ at slow_hot). The hand check takes every node that switches while running (extracted wiring, gates and junctions from the process specification) and the four loads, charged to VDDL once a period, and leaves out the nets of the flip-flop, of the wait and of T2's keeper, which do not move while the unit runs: 225 fJ at tt, so the simulated figure is 0.94 of it; over the corners the ratio is 0.93 to 0.99 (row noc_energy_check, held between 0.8 and 1.5). Eight units at 15 MHz draw 8 x 2 x 15 MHz x 211 fJ = 0.051 mW from VDDL at tt.
 
 cc_run draws from VIN 0.0002 to 1.2 nA with EN low (the cell has no VDDL pin, so this is also the case with VDDL absent) and 1.8 to 3.4 uA with EN high, over the corners of the lock (run_disabled_current, run_running_current). The running current flows through the weak pull-up MPW and through MNZ.
 
