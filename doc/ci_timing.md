@@ -1,14 +1,14 @@
 # CI stages
 
-`.ci/run` installs the package with its test extra and then runs `make check`, which prints the time of each stage. The table holds seven runs on clean clones with an empty HOME, held to 2 cores with `taskset -c 0,1`, the size CI is planned for.
+`.ci/run` installs the package with its test extra and then runs `make check`, which prints the time of each stage. The table holds eight runs on clean clones with an empty HOME, held to 2 cores with `taskset -c 0,1`, the size CI is planned for.
 
-| Stage | commit 3c21fc1, 6 cells (s) | commit a7566a6, 10 cells (s) | commit 45fd8c4, 10 cells (s) | commit 2e40e28, 12 cells (s) | commit a30298d, 12 cells (s) | commit 5d34a0e, 12 cells (s) | commit e8d075c, 12 cells (s) |
-|---|---|---|---|---|---|---|---|
-| install (`pip install -e '.[test]'`) | 7 | 5 | 5 | 5 | 4 | 4 | 5 |
-| build (`make all`) | 1 | 1 | 1 | 2 | 1 | 1 | 1 |
-| signoff (`signoff run signoff/primitives.toml`) | 14 | 649 | 723 | 1265 | 1509 | 369 | 425 |
-| pytest | 17 (104 tests) | 14 (197 tests) | 14 (201 tests) | 19 (240 tests) | 26 (343 tests) | 23 (443 tests) | 28 (507 tests) |
-| total | about 40 | 669 | 743 | about 1290 | about 1540 | about 400 | about 460 |
+| Stage | commit 3c21fc1, 6 cells (s) | commit a7566a6, 10 cells (s) | commit 45fd8c4, 10 cells (s) | commit 2e40e28, 12 cells (s) | commit a30298d, 12 cells (s) | commit 5d34a0e, 12 cells (s) | commit e8d075c, 12 cells (s) | commit 50acd72, 12 cells (s) |
+|---|---|---|---|---|---|---|---|---|
+| install (`pip install -e '.[test]'`) | 7 | 5 | 5 | 5 | 4 | 4 | 5 | 6 |
+| build (`make all`) | 1 | 1 | 1 | 2 | 1 | 1 | 1 | 2 |
+| signoff (`signoff run signoff/primitives.toml`) | 14 | 649 | 723 | 1265 | 1509 | 369 | 425 | 1301 |
+| pytest | 17 (104 tests) | 14 (197 tests) | 14 (201 tests) | 19 (240 tests) | 26 (343 tests) | 23 (443 tests) | 28 (507 tests) | 29 (543 tests) |
+| total | about 40 | 669 | 743 | about 1290 | about 1540 | about 400 | about 460 | about 1340 |
 
 Nearly all of the sign-off stage is the shifters' benches: the ls bench runs 20 times (five corners, each at its own supply, at 125 C and at VIN 3.0 and 3.6 V), force_ramp 30 mismatch samples, and vbn five corners with 16 shifters switching for 12 periods. On all 8 cores of the machine the same sign-off takes about 3 minutes (20 CPU minutes). Between a7566a6 and 45fd8c4 the top shifters and the bias cell were redrawn (doc/level_shifters.md), and the sign-off stage grew by 74 s. The 45fd8c4 run shared the machine with schematic simulations on the other six cores. Between 45fd8c4 and 2e40e28 cc_level_shifter gained its K stage, the vbn toggle run a start from 0 V, and cc_nonoverlap and cc_run came with the noc bench (five corners) and the run bench (15 points and 30 mismatch samples of its VIN ramp); the sign-off stage grew by 542 s. The 2e40e28 run shared the machine with short pytest and single-device runs on the other six cores. The tile's benches are not built yet, and the plan expects them to take most of the 60 minutes, so the shifters' share will have to shrink before they come.
 
@@ -52,3 +52,4 @@ The 0717a29 column is the last full sign-off in the main work tree before the cu
 
 Between 5d34a0e and e8d075c no bench was cut or lengthened. S2 gained its blocking device and the MIM cell grew to 73 um (doc/sizing.md), the run bench loads RUN with eight blocking gates, and pytest gained the sizing study's tests and the one-unit efficiency comparison (64 tests more). The sign-off stage took 425 s on 2 cores, 56 s more than at 5d34a0e, with the machine's other six cores idle but for short commands. The benches whose decks and cells did not change took 10 to 25 % longer as well (ls_toggle 286 s against 231 s), and we found no cause in the runs; the share of each is in the last column above. On all 8 cores a clean-clone run of commit 65cfb5a, which differs from e8d075c in one document, took 120 s of sign-off and 27 s of pytest.
 
+Between e8d075c and 50acd72 the non-overlap cell gained its wait after EN falls, and the sign-off gained the noc_en bench and the fault short_wait (doc/timing.md, "EN falling near a PHASE edge"). The sign-off stage took 1301 s on 2 cores, with the machine's other six cores idle. signoff printed 892 s for its spec group and 407 s for the fault, which rebuilds the patched cells and runs noc_en again at all five corners. noc_en runs ten cases at each corner, each a separate deck of about 15 CPU s, of which about 9 s are the operating point of the chain with the bias cell, and its five runs took 803 s between them (from the times of the files in each run folder). Every case starts from the same operating point, so one operating point a corner, or the cases in one run, would cut the bench by about half. The whole run is within the 60 minutes of CI, but well over the six minutes that the plan leaves the primitives before the tile's benches come.
