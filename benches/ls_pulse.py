@@ -38,12 +38,11 @@ def slots():
 
 
 def source(baseline, other):
-    points = [(0.0, baseline)]
+    changes = []
     for at, width in slots()[0]:
-        for when, level in ((at, other), (at + width, baseline), (at + width + SETTLE, other),
-                            (at + width + SETTLE + HOLD, baseline)):
-            points += [(when, points[-1][1]), (when + EDGE, level)]
-    return "pwl(" + " ".join(f"{time:g} {volts:g}" for time, volts in points) + ")"
+        changes += [(at, other), (at + width, baseline), (at + width + SETTLE, other),
+                    (at + width + SETTLE + HOLD, baseline)]
+    return bench.stepped(baseline, changes, EDGE)
 
 
 def outer_nets(index):

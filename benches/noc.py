@@ -58,10 +58,8 @@ def hand_energy(netlist, vddl):
 
 
 def en_source(vddl):
-    points = [(0.0, 0.0)]
-    for when, level in ((EN_RISE_IN_2, vddl), (EN_FALL_IN_2, 0.0), (EN_RISE_IN_1, vddl), (EN_FALL_IN_1, 0.0)):
-        points += [(when * PERIOD, points[-1][1]), (when * PERIOD + EDGE, level)]
-    return "pwl(" + " ".join(f"{time:g} {volts:g}" for time, volts in points) + ")"
+    changes = ((EN_RISE_IN_2, vddl), (EN_FALL_IN_2, 0.0), (EN_RISE_IN_1, vddl), (EN_FALL_IN_1, 0.0))
+    return bench.stepped(0.0, [(when * PERIOD, level) for when, level in changes], EDGE)
 
 
 def running_gaps(data, level):

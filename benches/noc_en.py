@@ -75,21 +75,14 @@ def driver(name, source, out, vddl):
     return lines
 
 
-def step(start, end, at):
-    return f"pwl(0 {start:g} {at:g} {start:g} {at + SOURCE_EDGE:g} {end:g})"
-
-
 def edge_at(rising):
     """When PHASE makes the edge of the case."""
     return FIRST + (2 if rising else 1) * SPACING
 
 
 def phase_source(rising, vddl):
-    points = [(0.0, 0.0)]
-    for index in range(3 if rising else 2):
-        when = FIRST + index * SPACING
-        points += [(when, points[-1][1]), (when + SOURCE_EDGE, vddl if index % 2 == 0 else 0.0)]
-    return "pwl(" + " ".join(f"{time:g} {volts:g}" for time, volts in points) + ")"
+    changes = [(FIRST + index * SPACING, vddl if index % 2 == 0 else 0.0) for index in range(3 if rising else 2)]
+    return bench.stepped(0.0, changes, SOURCE_EDGE)
 
 
 def loads(netlist):
@@ -108,7 +101,7 @@ def circuit(found, netlist, rising, offset):
     fall = edge_at(rising) + offset
     lines = [f"vvin vin 0 {vin:g}", f"vvddl vddl 0 {vddl:g}", f"vvtf vtf 0 {vtf:g}", f"vvout vout 0 {vtf:g}",
              f"vvbp vbp 0 {vbp:g}", f"vphase phase_in 0 {phase_source(rising, vddl)}",
-             f"ven en_in 0 {step(vddl, 0.0, fall)}"]
+             f"ven en_in 0 {bench.stepped(vddl, [(fall, 0.0)], SOURCE_EDGE)}"]
     lines += driver("phase", "phase_in", "phase", vddl) + driver("en", "en_in", "en", vddl)
 
     duts = {"noc": bench.Dut(netlist, NOC, "xnoc", {"PHASE": "phase", "EN": "en", "T1": "t1", "T2": "t2", "B1": "b1",
@@ -139,7 +132,7 @@ def circuit(found, netlist, rising, offset):
     lines.append(bench.bias_hints(duts["bias"], vin))
     # phase 2 while running; without these hints the operating point failed at fs_hot for the earlier cell
     lines.append(duts["noc"].nodeset({"T1": 0.0, "T2": vddl, "B1": 0.0, "B2": vddl}))
-    lines.append(duts["s3"].nodeset({"OUT": 0.0}) + " " + duts["s4"].nodeset({"OUT": vtf})[len(".nodeset "):])
+    lines += [duts["s3"].nodeset({"OUT": 0.0}), duts["s4"].nodeset({"OUT": vtf})]
     lines.append(duts["run"].nodeset({"X": vbp + 0.3, "Y": vin, "NX": 0.0, "FB": vin, "R1": vin, "R2": 0.0,
                                       "RUN": vin, "FORCE_S1": vbp, "FORCE_S2": vbp}))
     return "\n".join(lines), duts
@@ -173,8 +166,8 @@ def pair_gap(time, one, two, level, after):
     no output rises."""
     worst = math.inf
     for rising_wave, other in ((one, two), (two, one)):
-        rises, _ = level_crossings(time, rising_wave, level, True)
-        falls, _ = level_crossings(time, other, level, False)
+        rises = level_crossings(time, rising_wave, level, True)
+        falls = level_crossings(time, other, level, False)
         for rise in rises[rises > after]:
             if float(numpy.interp(rise, time, other)) >= level:
                 later = falls[falls > rise]
@@ -189,9 +182,9 @@ def pair_gap(time, one, two, level, after):
 
 
 def level_crossings(time, wave, level, rising):
+    """Times of the crossings of level in one sense."""
     times, up = waves.level_edges(time, wave, level)
-    chosen = up if rising else ~up
-    return times[chosen], up[chosen]
+    return times[up if rising else ~up]
 
 
 def safe_time(time, outputs, after):

@@ -149,6 +149,14 @@ def judged(name, supply):
     return inside
 
 
+def stepped(start, changes, edge):
+    """A source that starts at 'start' and moves to each (time, level) of changes in 'edge', as ngspice pwl text."""
+    points = [(0.0, start)]
+    for when, level in changes:
+        points += [(when, points[-1][1]), (when + edge, level)]
+    return "pwl(" + " ".join(f"{time:g} {volts:g}" for time, volts in points) + ")"
+
+
 def square(high, period, edge):
     """An input that starts low and rises at half a period, as ngspice pulse text."""
     return f"pulse(0 {high:g} {period / 2:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"

@@ -552,4 +552,5 @@ Found while building
      - major
      - S1 and S2 closed together for up to 100 ns.
      - cc_nonoverlap waits before the safe code.
-     - Rows noc_en_overlap, noc_en_gap and noc_en_safe.
+     - Rows noc_en_overlap, noc_en_gap and noc_en_safe of the noc_en
+       bench, and fault short_wait.

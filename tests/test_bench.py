@@ -96,3 +96,8 @@ def test_a_latch_on_the_other_side_voids_the_run(level, starts_high):
     # the middle of the swing from 1.65 V to 3.3 V is 2.475 V
     with pytest.raises(MeasureError, match="not on the side"):
         bench.check_side(SIDE_TIME, numpy.full_like(SIDE_TIME, level), 5e-9, 1.65, 3.3, starts_high, "case")
+
+
+def test_stepped_source_holds_each_level_until_the_next_change():
+    assert bench.stepped(0.0, [(1e-9, 1.2), (3e-9, 0.0)], 0.1e-9) == "pwl(0 0 1e-09 0 1.1e-09 1.2 3e-09 1.2 3.1e-09 0)"
+    assert bench.stepped(1.2, [], 0.1e-9) == "pwl(0 1.2)"
