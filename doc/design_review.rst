@@ -146,7 +146,7 @@ First review
        ls_bottom bench). All three are met since cc_level_shifter ends in a K
        stage and a final inverter, as the safe-high cell does: 0.39, 0.36 and
        0.39 ns at slow_hot in ``signoff run signoff/primitives.toml`` on
-       commit d910787 (doc/level_shifters.md, "How ls_edge was met").
+       commit d910787 (doc/level_shifters.md, "How the earlier cell looked").
        The price is about 0.8 pJ more from VIN per transition of
        cc_level_shifter. Row efficiency of the load bench is not built yet.
    * - R10

@@ -82,7 +82,7 @@ VOUT is at most 0.55 x 3.6 V = 1.98 V, so the bottom shifter needs no cascodes, 
 
 The lv inverter on VDDL makes INB, and the lv devices touch only IN, INB, VDDL and VSS. MN1 pulls A1 low while IN is high and MN2 pulls A2 low while IN is low. The limiter of each latch PMOS has its gate on the same input as the pull-down of its node, so while that pull-down is on the stack above the node has only VOUT - VDDL of gate drive (0.03 to 0.9 V over the corners) and hardly fights it. When the input turns back, the limiter's gate goes to 0 V before the latch PMOS above it turns on, and from then on it only adds its resistance to the pull-up. The earlier cell had no limiters, so its 8 um pull-downs had to overpower 2.2 um latch PMOS that had the whole of VOUT as gate drive, and its latch nodes and the node before the output inverter carried 35 to 37 fF each. A2 follows IN and drives B, and B drives the output inverter.
 
-The rising output takes the longer path: MN1 pulls A1 down, MP2 and ML2 pull A2 up, then B falls and OUT rises. The falling output goes from INB through A2 and B. A2's side is therefore wide, with its devices in two fingers so that each drain on A2, B and C2 is one strip between two gates, while A1's side is as small as the kit allows, because A1 rising only completes the latch. MN2 and ML2 sit on INB, so their size loads VDDL and not IN. IN sees MN1, ML1 and the lv inverter, 11.9 fF after extraction (34.2 fF before). At slow_hot and VOUT = 1.35 V each hv stage takes 0.3 to 0.6 ns, and the rising output comes 1.80 ns and the falling one 1.78 ns after the input. At VOUT = 1.98 V the limiter of A2 has 0.9 V of gate drive while MN2 pulls A2 down, so there the falling output is the slower one, 1.57 ns against 1.23 ns, which sets lsb_skew. The output inverter is sized for lsb_edge at VOUT = 1.35 V, where the PMOS has only 1.35 V of gate drive: 0.44 ns for the rising edge and 0.42 ns for the falling one at slow_hot. The devices are placed in signal order, the NMOS and the lv PMOS in the lower row and the hv PMOS in the upper one, so that most nets join neighbours.
+The rising output takes the longer path: MN1 pulls A1 down, MP2 and ML2 pull A2 up, then B falls and OUT rises. The falling output goes from INB through A2 and B. A2's side is therefore wide, with its devices in two fingers so that each drain on A2, B and C2 is one strip between two gates, while A1's side is as small as the kit allows, because A1 rising only completes the latch. MN2 and ML2 sit on INB, so their size loads VDDL and not IN. IN sees MN1, ML1 and the lv inverter, 11.9 fF after extraction (34.2 fF before). At slow_hot and VOUT = 1.35 V each hv stage takes 0.3 to 0.6 ns, and the rising output comes 1.80 ns and the falling one 1.78 ns after the input. At VOUT = 1.98 V the limiter of A2 has 0.9 V of gate drive while MN2 pulls A2 down, so there the falling output is the slower one, 1.57 ns against 1.23 ns, which sets lsb_skew. The output inverter is sized for lsb_edge at VOUT = 1.35 V, where the PMOS has only 1.35 V of gate drive: 0.44 ns for the rising edge and 0.42 ns for the falling one from 20 to 80 % at slow_hot. The devices are placed in signal order, the NMOS and the lv PMOS in the lower row and the hv PMOS in the upper one, so that most nets join neighbours.
 
 ### Results
 
@@ -94,7 +94,7 @@ The rising output takes the longer path: MN1 pulls A1 down, MP2 and ML2 pull A2 
 | before | | 1.13 | 1.61 | 0.81 | 1.04 | 1.24 |
 | lsb_skew (ns), after | 0.5 | 0.10 | 0.33 | 0.11 | 0.19 | 0.14 |
 | before | | 0.20 | 0.34 | 0.19 | 0.26 | 0.27 |
-| lsb_edge (ns), after | 0.5 | 0.35 | 0.44 | 0.27 | 0.30 | 0.40 |
+| lsb_edge, 20 to 80 % (ns), after | 0.5 | 0.35 | 0.44 | 0.27 | 0.30 | 0.40 |
 | before | | 0.31 | 0.39 | 0.24 | 0.27 | 0.35 |
 | lsb_hv_stress (V), after | 3.3 | 2.15 | 2.14 | 2.16 | 2.13 | 2.17 |
 | before | | 2.20 | 2.17 | 2.20 | 2.17 | 2.22 |
@@ -132,7 +132,7 @@ Each attempt is a `signoff sim` of the ls_bottom bench on the extracted cell of 
 | Limiters above the latch PMOS, sources on VOUT | 1.96 (skew 0.62) | 198 | when A2 falls, MN2 must also discharge C2 through MP2 |
 | No limiter on A1's side, MP1 0.36 / 1.5 um | 1.94 | 199 | A1 rises slowly, and ML2 and MP2 conduct meanwhile |
 | 250 random orders of the two rows (extraction only), one row, three rows | | | nothing beat the signal order: the wiring is mostly within and next to each device (1 to 2 fF a terminal) and moves little with the order |
-| Every size group 0.75 and 1.3 times its value in an earlier sizing | 1.83 to 2.04 | 187 to 196 | flat; smaller output devices miss lsb_edge (0.53 to 0.57 ns) |
+| Every size group 0.75 and 1.3 times its value in an earlier sizing | 1.83 to 2.04 | 187 to 196 | flat; smaller output devices miss lsb_edge (0.53 to 0.57 ns, 20 to 80 %) |
 | MPI 0.5 / 0.18 um, for less leakage | 1.95 (skew 0.55) | 189 | over lsb_skew |
 | MPI 0.55 / 0.15 um | 1.85 (skew 0.42) | | 6.2 nA at ff and 125 C against 10.7 nA; not taken, for the delay margin |
 
@@ -169,7 +169,7 @@ A hand check of the bias: two equal diodes in series put VBN at VIN / 2 and thre
 | ls_stress (V) | 3.3 | 3.10 | 3.10 | 3.11 | 3.10 | 3.10 |
 | ls_lv_stress (V) | 1.65 | 1.52 | 1.46 | 1.56 | 1.46 | 1.58 |
 | ls_energy (fJ) | 400 | 397 | 359 | 444 | 496 | 334 |
-| ls_edge (ns) | 0.5 | 0.26 | 0.40 | 0.17 | 0.18 | 0.36 |
+| ls_edge, 20 to 80 % (ns) | 0.5 | 0.26 | 0.40 | 0.17 | 0.18 | 0.36 |
 | ls_high_delay (ns) | 2 | 1.19 | 1.92 | 0.81 | 1.39 | 1.29 |
 | ls_high_skew (ns) | 0.5 | 0.11 | 0.15 | 0.08 | 0.23 | 0.04 |
 | ls_high_energy (fJ) | 400 | 402 | 363 | 449 | 501 | 338 |
@@ -179,7 +179,7 @@ A hand check of the bias: two equal diodes in series put VBN at VIN / 2 and thre
 | vbn_toggle_low (V) | 1.45 | 1.63 | 1.49 | 1.78 | 1.78 | 1.49 |
 | vbn_current (nA) | 50 | 27.6 | 20.6 | 37.9 | 35.1 | 22.1 |
 
-The safe-high cell's static current, stress and edge are within 2 % of those of cc_level_shifter. The output swings fully in the floor state at every corner (ls_floor_swing, at least 101 %). Every toggle, hold and unpowered row reads 0 edges at every corner and in the 30 samples. With VDDL at 0 V and FORCE on VIN both top cells hold their safe side within 0.007 % of their swing while VIN ramps, and draw at most 0.1 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN and VBR are inside their windows before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us).
+The safe-high cell's static current, stress and 20 to 80 % edge (ls_high_edge) are within 2 % of those of cc_level_shifter. The output swings fully in the floor state at every corner (ls_floor_swing, at least 101 %). Every toggle, hold and unpowered row reads 0 edges at every corner and in the 30 samples. With VDDL at 0 V and FORCE on VIN both top cells hold their safe side within 0.007 % of their swing while VIN ramps, and draw at most 0.1 nA from VIN after it, in 30 mismatch samples (force_ramp_hold, force_ramp_current). VBN is inside its window before VIN reaches 3.0 V on a 10 us ramp at every corner (vbn_settle reads 0 us). VBR is not: as VIN passes 3.0 V it is still under the 1.85 V at which its window starts, and it enters the window only after the ramp has ended.
 
 Every row of this page is met except ls_energy and ls_high_energy, which stand in signoff/pending. The rows with the least margin are ls_high_delay (1.92 ns against 2 ns at slow_hot, at the low end of the VBN window) and ls_static (8.8 nA against 10 nA at ff and 125 C, most of it the two lv sink devices that are off in either state).
 
@@ -243,7 +243,7 @@ The first signed top shifter (commit d910787) latched through a 3 V swing, betwe
 
 `signoff/crossings.toml` holds the crossings that the lock's corners leave out, and `make crossings` runs the benches there. These figures are from single runs with the cells of commit 0717a29 and the ls bench of commit a30298d, whose static current comes from one operating point for each input level (the sweep from one level to the other left the safe-low cell on the metastable point of Q and OUT at ss and -40 C, 52 nA; see idle_levels). The ls bench runs with `--all`, so every part at the crossing's own supply and temperature.
 
-| Crossing | ls_delay (ns) | ls_skew (ns) | high delay (ns) | edge (ns) | static (nA) | hv / lv stress (V) | energy (fJ) | force (ns), cells of 5b6156e | toggle and hold edges |
+| Crossing | ls_delay (ns) | ls_skew (ns) | high delay (ns) | edge, 20 to 80 % (ns) | static (nA) | hv / lv stress (V) | energy (fJ) | force (ns), cells of 5b6156e | toggle and hold edges |
 |---|---|---|---|---|---|---|---|---|---|
 | ss, -40 C, 3.0 V, VDDL 1.08 V | 1.62 | 0.10 | 1.70 | 0.35 | 0.003 | 3.03 / 1.38 | 422 | 2.64 | 0 |
 | ff, 125 C, 3.0 V, VDDL 1.32 V | 1.09 | 0.04 | 1.09 | 0.28 | 8.8 | 3.04 / 1.53 | 337 | 2.07 | 0 |
@@ -253,7 +253,7 @@ No cell stops working at a crossing, and every row holds there but the energy, w
 
 The bottom shifter of commit f6b0534 at the crossings (`signoff sim signoff/crossings.toml ls_bottom --out build/crossings/ls_bottom`, single runs), with the cell of commit 64785c7 under the same bench for comparison:
 
-| Crossing | delay (ns) | skew (ns) | edge (ns) | hv / lv stress (V) | lsb_energy (fJ) | lsb_energy_check (x) | static (nA) | before: delay, energy, static |
+| Crossing | delay (ns) | skew (ns) | edge, 20 to 80 % (ns) | hv / lv stress (V) | lsb_energy (fJ) | lsb_energy_check (x) | static (nA) | before: delay, energy, static |
 |---|---|---|---|---|---|---|---|---|
 | ss, -40 C, 3.0 V, VDDL 1.08 V | 1.59 | 0.23 | 0.44 | 2.13 / 1.09 | 124.4 | 0.86 | 0.001 | 1.41 ns, 225.0 fJ, 0.003 nA |
 | ff, 125 C, 3.0 V, VDDL 1.32 V | 1.08 | 0.09 | 0.30 | 2.17 / 1.32 | 136.6 | 0.91 | 10.7 | 0.98 ns, 242.0 fJ, 6.2 nA |
