@@ -95,7 +95,7 @@ def loads(netlist):
 
 
 def circuit(found, netlist, rising, offset):
-    """The deck of one case and the cells in it."""
+    """The deck of one case."""
     vin, vddl = found.vdd, found.vddl
     vtf, vbp = vin / 2, vbp_nominal(vin)
     fall = edge_at(rising) + offset
@@ -135,7 +135,7 @@ def circuit(found, netlist, rising, offset):
     lines += [duts["s3"].nodeset({"OUT": 0.0}), duts["s4"].nodeset({"OUT": vtf})]
     lines.append(duts["run"].nodeset({"X": vbp + 0.3, "Y": vin, "NX": 0.0, "FB": vin, "R1": vin, "R2": 0.0,
                                       "RUN": vin, "FORCE_S1": vbp, "FORCE_S2": vbp}))
-    return "\n".join(lines), duts
+    return "\n".join(lines)
 
 
 def above(time, wave, low, high):
@@ -202,15 +202,13 @@ def safe_time(time, outputs, after):
 
 
 def measure_case(found, netlist, name, rising, offset):
-    vin, vddl = found.vdd, found.vddl
-    vtf, vbp = vin / 2, vbp_nominal(vin)
-    body, duts = circuit(found, netlist, rising, offset)
+    body = circuit(found, netlist, rising, offset)
     vectors = ["v(phase)", "v(en)", "v(t1)", "v(t2)", "v(b1)", "v(b2)", "v(fs1)", "v(fs2)"]
     vectors += [f"v({output})" for output, *_ in OUTPUTS]
     at = edge_at(rising)
     end = at + offset + WINDOW
     data = bench.simulate(found, f"noc_en_{name}", body, vectors, f"tran {STEP:g} {end:g} 0 {STEP:g}")
-    return case_figures(data, name, rising, vin, vddl)
+    return case_figures(data, name, rising, found.vdd, found.vddl)
 
 
 def case_figures(data, name, rising, vin, vddl):
