@@ -554,3 +554,20 @@ Found while building
      - cc_nonoverlap waits before the safe code.
      - Rows noc_en_overlap, noc_en_gap and noc_en_safe of the noc_en
        bench, and fault short_wait.
+   * - I33
+     - doc/level_shifters.md gave the shifters' edge figures without their
+       definition, and said VBR was inside its window before VIN reached
+       3.0 V on a 10 us ramp.
+     - minor
+     - Read as 10 to 90 %, the 0.40 ns of ls_edge at slow_hot sizes a
+       driver for an edge half again faster than the cells give. VBR is
+       under 1.85 V as VIN passes 3.0 V, which vbn_settle (VBN alone)
+       does not see.
+     - The document names the 20 to 80 % edge and claims the window by
+       3.0 V for VBN only. No circuit changed.
+     - No test reads the document. The rows it quotes: ls_edge,
+       ls_high_edge and lsb_edge (20 % to 80 % in their text in
+       signoff/primitives.toml), and vbn_settle. No row judges VBR
+       during the ramp; run_ramp_low holds RUN there with VBR from
+       cc_vbn_bias. The 10 to 90 % times and the VBR voltages come from
+       the issue and were not rerun.
